@@ -1,0 +1,49 @@
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+
+CELLS   := ptat_bias const_bias startup ring5 ring11 level_buffer
+NETLIST := build/netlist
+CONFIG  := signoff/anotherm.toml
+XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
+
+.PHONY: all netlists logic package test signoff convert review sweeps clean
+
+all: netlists logic package
+
+include mk/logic.mk
+
+netlists: $(CELLS:%=$(NETLIST)/%.spice)
+
+# xschem exits 1 with no netlist where HOME has no .xschem folder
+$(NETLIST)/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p $(@D) $(HOME)/.xschem
+	$(XSCHEM) -o $(@D) $<
+	@grep -q '^\.subckt $*' $@ || { echo "no subckt in $@"; rm -f $@; exit 1; }
+
+logic: $(LOGIC_BUILD)/anotherm_ctrl_n4.vvp
+
+package:
+	python3 -m pip install -q --disable-pip-version-check -e ".[test]"
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+test: all
+	python3 -m pytest -q
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# one whole-circuit conversion at typical, printing the code and the ratio
+convert: all
+	signoff sim $(CONFIG) conversion --corner typical
+
+review: all
+	@mkdir -p doc/results
+	signoff sim $(CONFIG) review_core_supply --corner typical | tee doc/results/core_supply_typical.txt
+	for corner in typical slow fast; do \
+	  signoff sim $(CONFIG) review_ptat_temp --corner $$corner | tee doc/results/ptat_temp_$$corner.txt; done
+	signoff sim $(CONFIG) review_off_leakage --corner fast | tee doc/results/off_leakage_fast.txt
+	signoff sim $(CONFIG) review_ptat_op --corner typical | tee doc/results/ptat_op_typical.txt
+
+clean:
+	rm -rf build

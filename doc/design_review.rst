@@ -1,0 +1,87 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who read only the specification, the plan and the locked limits. They worked concrete cases by hand and ran no simulation, so their figures are estimates. A second reading of the plan added cases S1 and S2. Each case that held for the plan is listed below with its fix and the test or run that covers it. "Covered now" means that the test or run exists and was run in this tree; "later" names the work that will bring it.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R1
+     - high
+     - Supply from 1.08 to 1.32 V at 27 C. The output conductances of the two cores do not cancel in the ratio, and without cascodes the shift needs an Early voltage of about 73 V.
+     - The branch whose drain follows vdda (the NMOS mirror device of each core) and each output device are cascoded, with self-derived cascode gates. Each core's DC bench is loaded by the ring input device.
+     - Covered now: ``make review`` (core output current against vdda, typical) and the supply bench at every corner.
+   * - R2
+     - high
+     - Trim at 0 and 100 C, read at -40 C. With a near-linear resistor and m = 1.5 no resistor mix nulls the curvature of the ratio, leaving 3.2 C.
+     - All-rsil constant-core resistor, its value and K chosen from a measured temperature sweep. The rppd value of the PTAT core is the second knob.
+     - Later: temperature sweeps of both cores at each corner and the model rows (trim_error, monotonic).
+   * - R3
+     - high
+     - Start-up at slow, -40 C. Settling to 1% of a weak-inversion current takes about 5 time constants after charging, over 2 us, and gate-node decoupling was not counted.
+     - No decoupling on the core gate nodes. The PTAT pair was halved in width to shorten its time constant. The start-up circuit drives both gate nodes of each core and releases on a current ratio.
+     - Covered now: startup bench at -40, 27 and 125 C, every corner. Later on the extracted core.
+   * - R4
+     - high
+     - NMOS pair in the PTAT core at 125 C. The diode device falls to about 1.6 thermal voltages and leaves saturation, bending the current by 14%.
+     - PMOS pair with an NMOS mirror.
+     - Covered now: ``make review`` (ptat_bias from -40 to 125 C, diode voltage in thermal voltages, deviation from a line) at each corner.
+   * - R5
+     - high
+     - en low for 10 us or 1 ms in mid-window, or a dead ring. The logic did not see en, and a later start took a stale window or the previous code.
+     - en goes to the logic. en low, reset or the watchdog clears every ring domain through its own reset synchroniser. The counter is cleared at each start, the window opens after a guard of 64 reference cycles, and an abort returns done with code 0.
+     - Covered now: Icarus cases of short and long en drops and of a dead PTAT ring and a dead reference ring at clk of 10 and 100 MHz. Later: the whole-circuit run with en low for 1 us in mid-window.
+   * - R6
+     - high
+     - clk at 100 MHz with a one-cycle start. The reference-domain synchroniser catches it about 20% of the time.
+     - A request level held in the clk domain until the reference domain acknowledges it.
+     - Covered now: Icarus run of 50 starts at swept phases at clk 100 MHz, and the whole-circuit conversion at clk 100 MHz.
+   * - R7
+     - high
+     - Noise at fast, 125 C, where the relative slope of the ratio is 1.65e-3 to 2.5e-3 per K, so 3e-4 of ratio noise reads as 0.125 to 0.18 C.
+     - Budget at the flattest slope, 2e-4 of ratio plus 0.04 C of quantization.
+     - Later: the noise row on the model and .noise of both cores at 125 C.
+   * - R8
+     - medium
+     - Trim codes and a reading taken days apart. 1/f noise integrated from 1e-5 Hz raises the variance about 3.3 times.
+     - The row is the resolution over a record of 1000 conversions (from 10 Hz). The model also prints the figure from 1 mHz.
+     - Later: the model noise figure at both lower bounds.
+   * - R9
+     - medium
+     - 156.25 MHz ripple through 5 ohm. On-chip decoupling cannot filter it, a starve gate decoupled to the wrong rail rectifies it, and the PTAT ring crosses 156.25/4 and 156.25/3 MHz inside the range.
+     - No decoupling credit. Identical ring stages, PMOS starve gates decoupled to vdd and NMOS starve gates to vss.
+     - Covered now: ripple bench at -40, 27 and 125 C on the schematic. Later: on the extracted core, and the crossing sweep in 0.25 C steps.
+   * - R10
+     - medium
+     - Fast, 125 C. A long-channel enable shunt at zero gate voltage leaks 2 to 4.5% of the PTAT branch.
+     - Stacked enable shunts and series-gated start-up injectors. Every off device on a core node stays below 0.1% of that node's current.
+     - Covered now: ``make review`` (off-state current of each such device at fast, 1.32 V, 125 C).
+   * - R11
+     - low
+     - ptat_bias at typical, 27 C. A resistor sized from n UT ln K with the body on vss gives 12% less current than planned.
+     - The rppd length was set from the simulated operating point, with the bulk of the pair on vdd.
+     - Covered now: ``make review`` (ptat_bias operating point at typical, 27 C).
+   * - R12
+     - low
+     - CI time. The plan's CPU table summed wrongly and left out start-up runs, fault reruns, extraction and the flow.
+     - Runs were measured. The whole-circuit conversion takes about 3 minutes of CPU once its tolerance is 1e-3.
+     - Covered now: the CI wall time in the README.
+   * - S1
+     - high
+     - The drawn core has no configuration of kind analog, so DRC, LVS and the extracted ripple and trim runs judge nothing. A miswired dummy or an extra wire load on one ring stage would ship with every row met.
+     - A configuration of kind analog for anotherm_core, with DRC, LVS and the ripple bench on the extracted netlist. The trim model takes its parameters from the same extraction.
+     - Later: comes with the layout of the core. Listed in signoff/pending.
+   * - S2
+     - medium
+     - A start held high until done. Logic that samples the level begins another conversion at once, so done is high for one clk cycle and a slow host never sees it.
+     - A conversion begins only on a rising edge of start, and start must return low before the next one.
+     - Covered now: Icarus case of start held past done at clk 10 and 100 MHz.

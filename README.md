@@ -1,0 +1,66 @@
+# Anotherm
+
+Anotherm is an on-die temperature sensor for IHP SG13G2 at 1.2 V. A ring oscillator starved by a PTAT current is counted against a second ring starved by a near-constant current. Both rings share one supply, so a supply shift moves both alike and cancels to first order in their frequency ratio. The control logic counts PTAT-ring edges during 2^N reference-ring cycles and returns the count as a 14-bit code. Trim at 0 and 100 C is computed off chip from two codes.
+
+```
+               en                                              clk rst_n start en
+               |                                                |    |    |    |
+  +------------+---------- anotherm_core ------------+      +-------------------+
+  |  startup --+--> ptat_bias  --iptat-->  ring5     |-->   | level_buffer x2   |
+  |            +--> const_bias --iconst--> ring11    |-->   |                   |
+  +--------------------------------------------------+      +--+-----------+----+
+               anotherm_analog (core and buffers)              | clk_ptat  | clk_ref
+                                                           +---+-----------+----+
+                                                           |   anotherm_ctrl    |--> code[13:0]
+                                                           |  (SystemVerilog)   |--> done
+                                                           +--------------------+
+```
+
+## Results
+
+Every figure below is from the schematic with estimated wire loads (nothing is drawn yet). The run that made it is named beside it. `make convert` and `make review` print them again, and `signoff run signoff/anotherm.toml` prints every row.
+
+RESULTS_TABLE
+
+The rows of the model (trim error, noise, monotonic code, agreement), the logic bench and the OpenROAD flow have no bench yet. They stand in `signoff/pending` with the parts not built yet, and CI prints that list.
+
+## Blocks
+
+| Block | View | Content |
+|---|---|---|
+| ptat_bias | xschem | weak-inversion beta multiplier, PMOS pair K = 8, rppd resistor, cascoded NMOS mirror and output |
+| const_bias | xschem | the same topology in strong inversion, PMOS pair K = 4, rsil resistor |
+| startup | xschem | one circuit for both cores, drives both gate nodes of a core until a current ratio of 4 is sensed |
+| ring5, ring11 | xschem | the same current-starved stage written out 5 and 11 times, with a starved NAND enable stage |
+| level_buffer | xschem | current-limited inverter with hysteresis, then a sized inverter |
+| anotherm_core, anotherm_analog | SPICE | the levels above the leaves, in `spice/` |
+| anotherm_ctrl | SystemVerilog | start request held until acknowledged, guard of 64 reference cycles, window of 2^N reference cycles, 14-bit saturating count, watchdog of 2^16 clk cycles |
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdda, vddd | supply | 1.08 to 1.32 V, one net at the top, separate so that analog power can be measured |
+| vss | ground | common ground and substrate |
+| en | input | 1 powers the cores and rings; 0 aborts a conversion and clears every clock domain |
+| rst_n | input | asynchronous reset of the logic, active low |
+| start | input | synchronous to clk; a conversion begins on its rising edge, and start must return low before the next one |
+| clk | input | logic clock, 10 to 100 MHz |
+| code[13:0] | output | PTAT-ring edges counted during 2^N reference-ring cycles; 0 marks an aborted conversion |
+| done | output | high from the end of a conversion until the next start, reset or en low |
+
+## Use
+
+The project needs the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice with XSPICE and d_cosim, xschem, Icarus Verilog, Python 3.11 with pip, and `signoff`, the project's sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
+
+One whole-circuit conversion at typical (N = 4, clk at 100 MHz), which prints the code, the expected code and the ring ratio:
+
+    make convert
+
+The tests (pytest, then `signoff run` on each configuration in `signoff/`):
+
+    make test
+
+Both commands install the Python packages and build the netlists, the logic image and the package into `build/` first. `bash .ci/run` does the same as CI, with the system packages too, and prints `signoff/pending`. Its wall time on 8 cores is given under Results.
+
+The measurement code is the Python package `anotherm` (`python3 -m anotherm ratio|conversion|shift|trim`). It reads ngspice raw files, finds interpolated ring edges, computes the ratio over a window and applies the two-point trim. The design benches of the review findings run with `make review` and write to `doc/results/`. The review table is in `doc/design_review.rst`, and each design failure met so far is in `doc/design_notes.rst`.
