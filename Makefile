@@ -8,7 +8,7 @@ NETLIST := build/netlist
 CONFIG  := signoff/anotherm.toml
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists logic package test signoff convert review sweeps clean
+.PHONY: all netlists logic package test signoff convert review blocks clean
 
 all: netlists logic package
 
@@ -44,6 +44,15 @@ review: all
 	  signoff sim $(CONFIG) review_ptat_temp --corner $$corner | tee doc/results/ptat_temp_$$corner.txt; done
 	signoff sim $(CONFIG) review_off_leakage --corner fast | tee doc/results/off_leakage_fast.txt
 	signoff sim $(CONFIG) review_ptat_op --corner typical | tee doc/results/ptat_op_typical.txt
+
+# block benches of the rings and buffer, used while sizing and by no row
+BLOCKS := $(wildcard benches/block/*.sp)
+
+blocks: netlists
+	@mkdir -p build/blocks
+	cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit build/blocks/
+	set -o pipefail; for deck in $(BLOCKS); do \
+	  (cd build/blocks && ngspice -b $(CURDIR)/$$deck) | grep -E '^(result|error)' || exit 1; done
 
 clean:
 	rm -rf build

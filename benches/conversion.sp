@@ -38,7 +38,16 @@ xctrl vddd 0 clk rst_n en start clk_ptat clk_ref done window
 .control
 set num_threads=1
 save clk_ptat clk_ref window done code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13
-tran 0.1n 6.3u
+* stop 50 ns after done rises; a conversion with no done runs the whole 12 us
+stop when time > 1.6u when v(done) > 0.9
+tran 0.1n 12u
+let tlast = time[length(time)-1]
+if tlast < 11.9u
+  let tend = tlast + 50n
+  delete all
+  stop when time > $&tend
+  resume
+end
 write conversion.raw clk_ptat clk_ref window done code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13
 .endc
 .end

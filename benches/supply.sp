@@ -17,21 +17,22 @@ cclk_ref clk_ref 0 20f
 set num_threads=1
 save clk_ptat clk_ref
 
-* trim points at the corner supply
+* trim points at the corner supply; the slope alone is taken from them
+* a 200 ps step stops with 'timestep too small' at fast, 0 C
 option temp=0
-tran 50p 3.5u
+tran 100p 2.5u
 write trim0.raw clk_ptat clk_ref
 option temp=100
-tran 50p 3.5u
+tran 100p 2.5u
 write trim100.raw clk_ptat clk_ref
 
 * supply ends at 27 C
 option temp=27
 alter vsup dc=1.08
-tran 50p 3.5u
+tran 100p 2.5u
 write supply_low.raw clk_ptat clk_ref
 alter vsup dc=1.32
-tran 50p 3.5u
+tran 100p 2.5u
 write supply_high.raw clk_ptat clk_ref
 .endc
 .end

@@ -25,10 +25,13 @@ Slow settling of the PTAT core
    With the PTAT pair unit at 64/2 um (inversion coefficient 0.1) the gate node carried about 10 pF and the core took 1.0 us after enable to settle within 1% at typical, 27 C. The widths were halved (inversion coefficient about 0.2), which brought the figure to 0.7 us at typical and 0.87 us at slow, -40 C, 1.08 V.
 
 Off-state leakage of the injectors
-   The first injectors were single 0.5/1 um devices. At fast, 1.32 V, 125 C the NMOS injector on the PTAT gate node leaked 0.98% of that node's current (review_off_leakage), ten times the allowed 0.1%. Long-channel devices of this kit have the lower threshold (0.12 V at L = 1 um against 0.31 V at L = 0.13 um, fast, 125 C). Each NMOS injector is now a stacked pair at minimum length and each PMOS injector a stacked pair of 0.5/1 um devices. The worst device now leaks 0.031%.
+   The first injectors were single 0.5/1 um devices of the same type as their node. At fast, 1.32 V, 125 C the NMOS injector on the PTAT gate node leaked 0.98% of that node's current (review_off_leakage), ten times the allowed 0.1%. Long-channel devices of this kit have the lower threshold (0.12 V at L = 1 um against 0.31 V at L = 0.13 um, fast, 125 C). A stacked pair of minimum-length NMOS injectors brought the leakage down, but the start-up bench then stopped with 'timestep too small' at the release edge. Each injector is now of the type opposite to its node, in series with a device gated by en or its inverse: a PMOS pulls the PMOS gate node down and an NMOS pulls the NMOS gate node up. Once released, each injector's gate sits beyond its source, so it is held off with a reverse gate voltage. The worst device on a core node now leaks 0.011% of that node's current (the enable shunt of the PTAT core) and the worst injector 0.004% (review_off_leakage, fast).
 
 Whole circuit
 -------------
 
 Run time of the conversion bench
-   An 8 us whole-circuit run at reltol 1e-4 took about 18 minutes, which does not fit the CI aim. The code is compared with the ratio of the very edges that the logic saw, so the bench runs at reltol 1e-3 and stops at 6.3 us, shortly after done.
+   An 8 us whole-circuit run at reltol 1e-4 took about 18 minutes, which does not fit the CI aim. The code is compared with the ratio of the very edges that the logic saw, so the bench runs at reltol 1e-3.
+
+Fixed stop time of the conversion bench
+   The bench first stopped at 6.3 us, shortly after done at typical. At slow the reference ring is slower, its guard of 64 cycles ends later, and the window opened at 5.95 us and never closed within the run (first full signoff run). The bench now stops 50 ns after done rises, and a conversion that never ends runs to 12 us, where the measurement reports the missing edge.

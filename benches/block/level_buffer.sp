@@ -1,9 +1,9 @@
 level buffer driven by its ring, typical 27 C 1.2 V 2.7 uA
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
-.include ../../build/ring/ring5.spice
-.include ../../build/ring/ring11.spice
-.include ../../build/ring/level_buffer.spice
+.include ../../build/netlist/ring5.spice
+.include ../../build/netlist/ring11.spice
+.include ../../build/netlist/level_buffer.spice
 .option method=gear reltol=1e-4
 .temp 27
 
@@ -41,7 +41,7 @@ let z11 = -1
 let ib5 = -1
 let ib11 = -1
 let top = -1
-let bottom = -1
+let bottom = -10
 let r0 = -1
 let r1 = -1
 let f0 = -1
@@ -66,7 +66,7 @@ if a5 < 0 or z5 < 0 or a11 < 0 or z11 < 0 or ib5 <= 0 or ib11 <= 0
   echo "error: ring or supply measurement failed"
   quit 1
 end
-if top < 0 or bottom < -1 or r0 < 0 or r1 < 0 or f0 < 0 or f1 < 0 or up < 0 or down < 0
+if top < 0 or bottom < -5 or r0 < 0 or r1 < 0 or f0 < 0 or f1 < 0 or up < 0 or down < 0
   echo "error: buffer edge or threshold measurement failed"
   quit 1
 end

@@ -1,8 +1,8 @@
 five-stage ring at the fast corner, 125 C 1.32 V, 4.0 uA
 .lib cornerMOSlv.lib mos_ff
 .lib cornerCAP.lib cap_bcs
-.include ../../build/ring/ring5.spice
-.include ../../build/ring/level_buffer.spice
+.include ../../build/netlist/ring5.spice
+.include ../../build/netlist/level_buffer.spice
 .option method=gear reltol=1e-4
 .temp 125
 

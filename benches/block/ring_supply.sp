@@ -1,9 +1,9 @@
 ring frequency against supply at fixed bias current, typical 27 C
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
-.include ../../build/ring/ring5.spice
-.include ../../build/ring/ring11.spice
-.include ../../build/ring/level_buffer.spice
+.include ../../build/netlist/ring5.spice
+.include ../../build/netlist/ring11.spice
+.include ../../build/netlist/level_buffer.spice
 .option method=gear reltol=1e-4
 .temp 27
 

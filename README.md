@@ -36,6 +36,8 @@ The rows of the model (trim error, noise, monotonic code, agreement), the logic 
 | anotherm_core, anotherm_analog | SPICE | the levels above the leaves, in `spice/` |
 | anotherm_ctrl | SystemVerilog | start request held until acknowledged, guard of 64 reference cycles, window of 2^N reference cycles, 14-bit saturating count, watchdog of 2^16 clk cycles |
 
+The text of ring5.sch, ring11.sch and level_buffer.sch was first written out from one stage by a short script, which was not kept. The schematics are the source since and are edited as such.
+
 ## Pins
 
 | Pin | Direction | Description |
