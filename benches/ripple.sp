@@ -27,7 +27,7 @@ set num_threads=1
 save clk_ptat_on clk_ref_on clk_ptat_off clk_ref_off
 
 * the row temperature first: 1.5 us to settle, then the 2 us window
-tran 50p 3.5u
+tran 100p 3.5u
 let clk_ptat = clk_ptat_on
 let clk_ref = clk_ref_on
 write ripple_on.raw clk_ptat clk_ref

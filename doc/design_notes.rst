@@ -15,6 +15,9 @@ Output device in triode
 Mirror drain voltage of the PTAT core
    A first cascode bias diode in strong inversion put the mirror drains near 0.25 V at 27 C and 0.38 V at 125 C. The diode-side cascode then left saturation and the two branches differed enough to lower the PTAT current by a third. The bias diode length was chosen from a sweep (8 um), which keeps the drains between 0.08 and 0.16 V from -40 to 125 C. A 3% mismatch between the branch currents remains at typical, 27 C (review_ptat_op), because the two mirror drains differ by 14 mV in weak inversion.
 
+Temperature sweep of the PTAT core
+   After the injectors were changed, review_ptat_temp stopped with 'timestep too small' at node pgc or pgp: its fresh operating point at each temperature failed at typical, -40 C, and at slow from -40 to 5 C. A 1e12 ohm shunt on the gate nodes cured typical only, and a start-up transient at each temperature stopped the same way. The bench now sweeps temperature in one DC run from 125 C down in 5 C steps, so each point starts from the last (1.5 s a corner).
+
 Start-up
 --------
 
@@ -33,5 +36,35 @@ Whole circuit
 Run time of the conversion bench
    An 8 us whole-circuit run at reltol 1e-4 took about 18 minutes, which does not fit the CI aim. The code is compared with the ratio of the very edges that the logic saw, so the bench runs at reltol 1e-3.
 
+Benches at the 200 ps and 50 ps steps
+   The supply bench at fast stopped with 'timestep too small' at 1.89 us of the 0 C trim run (node vdda) with a 200 ps step limit. At 100 ps it runs (263 s on a loaded machine). The supply ends at 100 ps and at 25 ps agree to 0.01% of the ratio (fast, 27 C: ratio change -1.64% in both), so the step does not set the figure. The ripple bench first took separate rippled and quiet runs. At 20 ps each took about 13 minutes; at 200 ps and reltol 1e-3 the shift at 27 C moved from -0.14 to +0.24 C, so the step error was larger than the effect. It now simulates a rippled and a quiet copy in one run, which share one time grid so that most of the step error cancels in the shift. At 50 ps that run took over 30 minutes on a loaded machine, so the step limit went to 100 ps. At 27 C, typical, the shift then reads -0.11 C (a run of the deck without its trims, scaled by the slope of the 50 ps run) against -0.13 C at 50 ps and -0.14 C from the separate 20 ps runs, and the rippled run took 573 s with seven other simulations on the machine.
+
+First planted fault
+   The first planted circuit fault swapped en and its inverse on the start-up injectors. The injectors then fought the enable shunts, but the core still started (0.47 us at fast), and at typical, -40 C the operating point failed, so the fault did not show as a clean start-up failure. It was replaced by series devices of the PTAT injectors held off, which a wrong rail label makes. The PTAT core then leaves zero current by leakage only; the start-up bench reads the whole run (3.0 us at -40 and 27 C, 2.95 us at 125 C, typical, against at most 2 us).
+
 Fixed stop time of the conversion bench
    The bench first stopped at 6.3 us, shortly after done at typical. At slow the reference ring is slower, its guard of 64 cycles ends later, and the window opened at 5.95 us and never closed within the run (first full signoff run). The bench now stops 50 ns after done rises, and a conversion that never ends runs to 12 us, where the measurement reports the missing edge.
+
+Supply shift at fast
+   Open. The supply bench reads 3.13 C at fast against at most 2 C, with 0.42 C at typical and 1.65 C at slow (signoff run of 2026-12-25). At fast, 27 C the ratio falls 1.64% from 1.08 to 1.32 V. The core output currents alone change their ratio by -0.21% (vmeters in the running circuit: PTAT 3.037 to 3.075 uA, constant 3.362 to 3.411 uA), so most of the shift is in the rings. Both rings alone at fast, 27 C, fed from ideal currents and loaded by their level buffers (diagnostic decks, not kept):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Ring currents
+        - Stage load
+        - Ratio change, 1.08 to 1.32 V
+      * - 3.037 and 3.362 uA, as in the circuit
+        - as drawn in the schematic
+        - -1.42%
+      * - 3.2 uA in both
+        - as drawn
+        - -0.27%
+      * - 3.037 and 3.362 uA
+        - load capacitor doubled
+        - -1.18%
+      * - 3.2 uA in both
+        - load capacitor doubled
+        - -0.07%
+
+   The supply term cancels in the ratio only while both rings run at one current. At fast the two cores differ by 10% at 27 C, and the part of the shift that follows from that difference does not shrink with a larger stage load, so it does not come from the part of the stage delay that the current does not set; the starve devices are the likely seat, which no run here has shown yet. A larger load removes the rest. The fix belongs with the corner work: starve devices whose current does not follow their drain voltage (longer or cascoded), or core currents that stay equal at 27 C over the corners. The row stands in signoff/pending with its figure.

@@ -73,7 +73,7 @@ Findings
    * - R12
      - low
      - CI time. The plan's CPU table summed wrongly and left out start-up runs, fault reruns, extraction and the flow.
-     - Runs were measured. The whole-circuit conversion takes about 3 minutes of CPU once its tolerance is 1e-3.
+     - Runs were measured in the full signoff run: a whole-circuit conversion takes 5.5 to 6 minutes at reltol 1e-3, the supply bench 7 to 10 minutes, the ripple bench about 20 minutes a temperature, and the planted fault's nine start-up reruns 7 minutes, with eight simulations at once. The ripple bench is listed first so that it starts first.
      - Covered now: the CI wall time in the README.
    * - S1
      - high

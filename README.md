@@ -18,9 +18,24 @@ Anotherm is an on-die temperature sensor for IHP SG13G2 at 1.2 V. A ring oscilla
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (nothing is drawn yet). The run that made it is named beside it. `make convert` and `make review` print them again, and `signoff run signoff/anotherm.toml` prints every row.
+Every figure below is from the schematic with estimated wire loads (nothing is drawn yet). The run that made it is named beside it: "signoff run" is `signoff run signoff/anotherm.toml` of 2026-12-25 on the circuit of this tree, which CI repeats, and "make review" wrote the files in `doc/results/`. `make convert` and `make review` print them again, and `signoff run signoff/anotherm.toml` prints every row.
 
-RESULTS_TABLE
+| Figure | Value | Limit | Run | View |
+|---|---|---|---|---|
+| conversion, typical: code, expected code, ring ratio | 36, 35.62, 2.2264 (0.38 LSB) | within 2 LSB | signoff run, conversion, typical | schematic |
+| conversion, slow: code, expected code, ring ratio | 27, 27.39, 1.7122 (0.39 LSB) | within 2 LSB | signoff run, conversion, slow | schematic |
+| conversion, fast: code, expected code, ring ratio | 48, 48.04, 3.0028 (0.04 LSB) | within 2 LSB | signoff run, conversion, fast | schematic |
+| supply shift, 1.08 to 1.32 V at 27 C: typical, slow, fast | 0.42, 1.65, 3.13 C | at most 2 C | signoff run, supply | schematic; fast unmet, in signoff/pending |
+| ripple shift at typical: -40, 27, 125 C | 0.25, 0.11, 0.09 C | at most 0.5 C | signoff run, ripple | schematic (the row asks for the extracted core, not drawn yet) |
+| start-up of the PTAT core, worst | 1.08 us (slow, -40 C) | at most 2 us | signoff run, startup | schematic |
+| start-up of the constant core, worst | 0.84 us (slow, 125 C) | at most 2 us | signoff run, startup | schematic |
+| analog power, typical, 27 C | 40.3 uW | at most 100 uW | signoff run, power | schematic |
+| planted fault (PTAT injectors held off) | caught by startup_ptat | caught | signoff run, faults | schematic |
+| core output current change, 1.08 to 1.32 V, typical, 27 C: PTAT, constant, their ratio | 1.22%, 1.51%, -0.29% | (review R1) | make review, core_supply_typical | schematic |
+| PTAT diode device, lowest, -40 to 125 C: typical, slow, fast | 8.29, 9.48, 7.09 thermal voltages | (review R4) | make review, ptat_temp | schematic |
+| worst off-state current on a core node, fast, 1.32 V, 125 C | 0.011% of the node current | 0.1% (review R10) | make review, off_leakage_fast | schematic |
+| PTAT core at typical, 27 C: branch and output current | 1.368 uA, 2.690 uA | (review R11) | make review, ptat_op_typical | schematic |
+| CI wall time, fresh clone, 8 cores | CI_TIME | aim 30 min | .ci/run | |
 
 The rows of the model (trim error, noise, monotonic code, agreement), the logic bench and the OpenROAD flow have no bench yet. They stand in `signoff/pending` with the parts not built yet, and CI prints that list.
 
