@@ -73,7 +73,7 @@ Findings
    * - R12
      - low
      - CI time. The plan's CPU table summed wrongly and left out start-up runs, fault reruns, extraction and the flow.
-     - Runs were measured in the full signoff run: a whole-circuit conversion takes 5.5 to 6 minutes at reltol 1e-3, the supply bench 7 to 10 minutes, the ripple bench about 20 minutes a temperature, and the planted fault's nine start-up reruns 7 minutes, with eight simulations at once. The ripple bench is listed first so that it starts first.
+     - Runs were measured in the full signoff run: a whole-circuit conversion takes 5.5 to 6 minutes at reltol 1e-3, the supply bench 7 to 10 minutes, the ripple bench about 20 minutes a temperature, and the planted fault's nine start-up reruns 7 minutes, with eight simulations at once. signoff started the conversion and supply runs before the third ripple run whichever bench was listed first, so that run waits for a free slot and ends the spec check.
      - Covered now: the CI wall time in the README.
    * - S1
      - high
