@@ -36,9 +36,7 @@ let clk_ref = clk_ref_off
 write ripple_off.raw clk_ptat clk_ref
 
 * trim points, quiet supply; the slope alone is taken from them
-* the rippled copy is held disabled, its en left on a 20 ms time constant
 alter vripple pulse = [ 0 0 0 100p 100p 3.1n 6.4n ]
-alter ren_on 1e12
 option temp=0
 tran 200p 2.5u
 let clk_ptat = clk_ptat_off

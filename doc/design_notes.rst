@@ -37,7 +37,7 @@ Run time of the conversion bench
    An 8 us whole-circuit run at reltol 1e-4 took about 18 minutes, which does not fit the CI aim. The code is compared with the ratio of the very edges that the logic saw, so the bench runs at reltol 1e-3.
 
 Benches at the 200 ps and 50 ps steps
-   The supply bench at fast stopped with 'timestep too small' at 1.89 us of the 0 C trim run (node vdda) with a 200 ps step limit. At 100 ps it runs (263 s on a loaded machine). The supply ends at 100 ps and at 25 ps agree to 0.01% of the ratio (fast, 27 C: ratio change -1.64% in both), so the step does not set the figure. The ripple bench first took separate rippled and quiet runs. At 20 ps each took about 13 minutes; at 200 ps and reltol 1e-3 the shift at 27 C moved from -0.14 to +0.24 C, so the step error was larger than the effect. It now simulates a rippled and a quiet copy in one run, which share one time grid so that most of the step error cancels in the shift. At 50 ps that run took over 30 minutes on a loaded machine, so the step limit went to 100 ps. At 27 C, typical, the shift then reads -0.11 C (a run of the deck without its trims, scaled by the slope of the 50 ps run) against -0.13 C at 50 ps and -0.14 C from the separate 20 ps runs, and the rippled run took 573 s with seven other simulations on the machine.
+   The supply bench at fast stopped with 'timestep too small' at 1.89 us of the 0 C trim run (node vdda) with a 200 ps step limit. At 100 ps it runs (263 s on a loaded machine). The supply ends at 100 ps and at 25 ps agree to 0.01% of the ratio (fast, 27 C: ratio change -1.64% in both), so the step does not set the figure. The ripple bench first took separate rippled and quiet runs. At 20 ps each took about 13 minutes; at 200 ps and reltol 1e-3 the shift at 27 C moved from -0.14 to +0.24 C, so the step error was larger than the effect. It now simulates a rippled and a quiet copy in one run, which share one time grid so that most of the step error cancels in the shift. At 50 ps that run took over 30 minutes on a loaded machine, so the step limit went to 100 ps. At 27 C, typical, the shift then reads -0.11 C (a run of the deck without its trims, scaled by the slope of the 50 ps run) against -0.13 C at 50 ps and -0.14 C from the separate 20 ps runs, and the rippled run took 573 s with seven other simulations on the machine. Holding the rippled copy disabled during the trim runs, through a 1e12 ohm enable resistor, left the trim figures unchanged (slope 93.558 against 93.556 C per unit ratio) but made their operating points converge only by ngspice's transient fallback, so both copies run in the trims.
 
 First planted fault
    The first planted circuit fault swapped en and its inverse on the start-up injectors. The injectors then fought the enable shunts, but the core still started (0.47 us at fast), and at typical, -40 C the operating point failed, so the fault did not show as a clean start-up failure. It was replaced by series devices of the PTAT injectors held off, which a wrong rail label makes. The PTAT core then leaves zero current by leakage only; the start-up bench reads the whole run (3.0 us at -40 and 27 C, 2.95 us at 125 C, typical, against at most 2 us).
