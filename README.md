@@ -35,7 +35,7 @@ Every figure below is from the schematic with estimated wire loads (nothing is d
 | PTAT diode device, lowest, -40 to 125 C: typical, slow, fast | 8.29, 9.48, 7.09 thermal voltages | (review R4) | make review, ptat_temp | schematic |
 | worst off-state current on a core node, fast, 1.32 V, 125 C | 0.011% of the node current | 0.1% (review R10) | make review, off_leakage_fast | schematic |
 | PTAT core at typical, 27 C: branch and output current | 1.368 uA, 2.690 uA | (review R11) | make review, ptat_op_typical | schematic |
-| CI wall time, fresh clone, 8 cores | 32.3 min (1935 s), above the aim: the third ripple run waits for a free slot, then the fault reruns take 7 min | aim 30 min | .ci/run on a fresh clone, 2026-12-25 | |
+| CI wall time, fresh clone, 8 cores | 32.6 min (1958 s), above the aim: the third ripple run waits for a free slot, then the fault reruns take 7 min | aim 30 min | .ci/run on a fresh clone, 2026-12-25 | |
 
 The rows of the model (trim error, noise, monotonic code, agreement), the logic bench and the OpenROAD flow have no bench yet. They stand in `signoff/pending` with the parts not built yet, and CI prints that list.
 
