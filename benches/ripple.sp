@@ -40,9 +40,11 @@ let clk_ref = clk_ref_off
 write ripple_off.raw clk_ptat clk_ref
 
 * trim points, quiet supply. Only their slope is used, which needs the ratio to about 1e-3,
-* so they run short and at the coarser tolerance.
+* so they run short and at the coarser tolerance. The 0 C trim stopped with 'timestep too
+* small' at vdda_on during start-up; a 1e12 ohm shunt on every node (1.2 pA) lets it through.
 alter vripple pulse = [ 0 0 0 100p 100p 3.1n 6.4n ]
 option reltol=1e-3
+option rshunt=1e12
 option temp=0
 tran 200p 1.7u
 let clk_ptat = clk_ptat_off

@@ -50,6 +50,7 @@ ripple-crossings: all
 	  for corner in $(CORNERS); do \
 	    python3 -m anotherm crossings --corner $$corner $$(find $(SIM_OUT)/crossing_coarse_$$corner -name point.txt) \
 	      --pulls $$(find $(SIM_OUT)/crossing_pull_$$corner -name pull.txt 2>/dev/null) || exit 1; \
+	    echo; \
 	  done; } > $(RESULTS)/ripple_crossings.txt || { cat $(RESULTS)/ripple_crossings.txt; exit 1; }
 	@# a missed ripple row still gives its figures, which are all that is wanted here
 	-signoff sim $(CROSSINGS) ripple_fine --corner typical --at temp=-40 -j 1 \

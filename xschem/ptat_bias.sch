@@ -36,12 +36,12 @@ C {devices/lab_pin.sym} 230 -250 0 0 {name=l10 lab=pc}
 C {devices/lab_pin.sym} 270 -220 0 0 {name=l11 lab=ng}
 C {devices/lab_pin.sym} 270 -250 0 0 {name=l12 lab=d2}
 T {own well: little drain edge leakage into ng at 125 C} 230 -205 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 250 -600 0 0 {name=R2 w=1u l=9.52u model=rhigh body=vss spiceprefix=X b=0
+C {sg13g2_pr/rhigh.sym} 250 -600 0 0 {name=R2 w=1u l=1.62u model=rhigh body=vss spiceprefix=X b=0
 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
 C {devices/lab_pin.sym} 250 -630 0 0 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 250 -570 0 0 {name=l14 lab=nr}
 T {rhigh share nulls the curvature of the resistor ratio} 270 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 -600 0 0 {name=R1 w=0.5u l=58.1u model=rppd body=vss spiceprefix=X b=0
+C {sg13g2_pr/rppd.sym} 600 -600 0 0 {name=R1 w=0.5u l=80.56u model=rppd body=vss spiceprefix=X b=0
 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
 C {devices/lab_pin.sym} 600 -630 0 0 {name=l15 lab=nr}
 C {devices/lab_pin.sym} 600 -570 0 0 {name=l16 lab=ns}

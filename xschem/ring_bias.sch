@@ -79,14 +79,14 @@ C {devices/lab_pin.sym} 20 670 0 1 {name=l31 lab=x}
 C {devices/lab_pin.sym} 20 730 0 1 {name=l32 lab=vss}
 C {devices/lab_pin.sym} 20 700 0 1 {name=l33 lab=vss}
 C {devices/lab_pin.sym} -20 700 0 0 {name=l34 lab=x}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 500 0 0 {name=MPK l=8u w=0.15u ng=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 500 0 0 {name=MPK l=40u w=0.15u ng=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps"
 ad=0.051p as=0.051p pd=0.98u ps=0.98u}
 C {devices/lab_pin.sym} 320 470 0 1 {name=l35 lab=vdd}
 C {devices/lab_pin.sym} 320 530 0 1 {name=l36 lab=nc}
 C {devices/lab_pin.sym} 320 500 0 1 {name=l37 lab=vdd}
 C {devices/lab_pin.sym} 280 500 0 0 {name=l38 lab=vss}
-T {always on; without it the cascode loop also rests at zero current} 380 455 0 0 0.18 0.18 {}
+T {always on, about 0.1 uA; without it the cascode loop can rest at zero current} 380 455 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 300 650 0 0 {name=CC model=cap_cmim w=5e-6 l=5e-6 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 300 620 0 1 {name=l39 lab=nc}
