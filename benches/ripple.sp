@@ -21,17 +21,13 @@ xoff vdda_off 0 en_off clk_ptat_off clk_ref_off anotherm_analog
 cclk_ptat_off clk_ptat_off 0 20f
 cclk_ref_off clk_ref_off 0 20f
 
-* step limit of the rippled run, made smaller by the step check of make ripple-crossings
-.param ripple_step = 100p
-.csparam step_limit = {ripple_step}
-
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
 save clk_ptat_on clk_ref_on clk_ptat_off clk_ref_off
 
-* the row temperature first: 1.1 us of start-up after enable, then the 2 us window
-tran $&step_limit 3.2u
+* the row temperature first: 1.5 us to settle, then the 2 us window
+tran 100p 3.5u
 let clk_ptat = clk_ptat_on
 let clk_ref = clk_ref_on
 write ripple_on.raw clk_ptat clk_ref
@@ -39,19 +35,15 @@ let clk_ptat = clk_ptat_off
 let clk_ref = clk_ref_off
 write ripple_off.raw clk_ptat clk_ref
 
-* trim points, quiet supply. Only their slope is used, which needs the ratio to about 1e-3,
-* so they run short and at the coarser tolerance. The 0 C trim stopped with 'timestep too
-* small' at vdda_on during start-up; a 1e12 ohm shunt on every node (1.2 pA) lets it through.
+* trim points, quiet supply; the slope alone is taken from them
 alter vripple pulse = [ 0 0 0 100p 100p 3.1n 6.4n ]
-option reltol=1e-3
-option rshunt=1e12
 option temp=0
-tran 200p 1.7u
+tran 200p 2.5u
 let clk_ptat = clk_ptat_off
 let clk_ref = clk_ref_off
 write trim0.raw clk_ptat clk_ref
 option temp=100
-tran 200p 1.7u
+tran 200p 2.5u
 let clk_ptat = clk_ptat_off
 let clk_ref = clk_ref_off
 write trim100.raw clk_ptat clk_ref

@@ -68,3 +68,29 @@ Supply shift at fast
         - -0.07%
 
    The supply term cancels in the ratio only while both rings run at one current. At fast the two cores differ by 10% at 27 C, and the part of the shift that follows from that difference does not shrink with a larger stage load, so it does not come from the part of the stage delay that the current does not set; the starve devices are the likely seat, which no run here has shown yet. A larger load removes the rest. The fix belongs with the corner work: starve devices whose current does not follow their drain voltage (longer or cascoded), or core currents that stay equal at 27 C over the corners. The row stands in signoff/pending with its figure.
+
+Rework of the rings and cores
+-----------------------------
+
+Open. A rework of the rings, the bias cores and the start-up bench for the review of the first circuit (C1 to C8) was committed as 6bd120d and 028b4fe and taken back in the next commit, because its ripple bench did not run. The circuit of this tree is the first circuit. What the rework contained and what it measured (schematic, ``signoff sim`` of 2026-12-25 on its own tree):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Change
+     - Figure
+   * - rings (C1, C5)
+     - one stage cell and one bias cell placed by SPICE levels; starve devices at L = 0.5 um (PMOS 4/0.5 um, NMOS 1.5/0.5 um); the NMOS device that mirrors the input into the PMOS bias diode cascoded
+     - supply shift 0.02, 0.27 and 0.12 C at typical, slow and fast (limit 2 C, stretch 0.5 C)
+   * - PTAT ring frequency (C4)
+     - bench ring_frequency for the row ptat_frequency
+     - 77.2 MHz at fast, 1.08 V, the highest of both supply ends at every corner (limit 100 MHz)
+   * - start-up bench (C3)
+     - ring input node read through a replica of the ring bias cell, 1% of the current into each ring, DC operating point of the same corner, sense nodes checked
+     - worst 0.75 us (PTAT) and 0.85 us (constant), slow, 125 C; the planted fault read 2.6 us at typical, -40 and 27 C
+   * - cores (C2, C3, C6)
+     - PTAT pair at L = 0.5 um with a cascode, rhigh share in the PTAT resistor, output cascode gate from its own diode chain; the constant core with the PTAT core's sizes and an rsil serpentine
+     - analog power 44.0 uW at typical, 27 C; core currents 2.68 and 2.69 uA at typical, 27 C
+
+The ripple bench on the rework stopped with 'timestep too small' at node vdda_on after 0.29 us at typical, 27 C and at -40 C (two runs), and two earlier states of the rework read 2.07 C at 27 C and 2.70 C at -40 C against at most 0.5 C, where the first circuit reads 0.25 C at most. The ratio fell 0.7% under ripple. The cause has not been found. The rework also put the constant core in weak inversion, which departs from the specification's strong-inversion core, and the first ripple-crossing record on it showed lock ranges of 0.6 to 5.0 C at the crossings, above the 0.5 C that the review set. The rework is to be taken up again from 028b4fe with the ripple row held at every step.

@@ -85,3 +85,58 @@ Findings
      - A start held high until done. Logic that samples the level begins another conversion at once, so done is high for one clk cycle and a slow host never sees it.
      - A conversion begins only on a rising edge of start, and start must return low before the next one.
      - Covered now: Icarus case of start held past done at clk 10 and 100 MHz.
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read as a designer reads it at a design review: leaf netlists, benches, notes and recorded results, with one whole-circuit temperature sweep at six temperatures and three corners. Its findings are C1 to C8. None of the fixes is in this tree yet: a first rework was taken back because its ripple bench did not run (doc/design_notes.rst, Rework of the rings and cores). The fix column gives the planned fix, and each case stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - C1
+     - high
+     - Supply shift at fast, 27 C: 3.13 C against at most 2 C. The PMOS starve devices were not current sources near the switching point, and each ring's PMOS bias followed vdda through an uncascoded mirror device, which cancels only at equal ring currents.
+     - Starve devices at L = 0.5 um and a lower saturation voltage (PMOS 4/0.5 um, NMOS 1.5/0.5 um), the NMOS-to-PMOS bias mirror of each ring cascoded from a stacked-diode bias, stage load resized with the frequency row.
+     - Open: not in this tree.
+   * - C2
+     - high
+     - Curvature after two-point trim: +1.47 C at -40 C (typical), -3.00 C at -40 C and +1.87 C at 60 C (slow), +1.32 C at -40 C (fast). The PTAT core bent 2.4 to 4.7% off a line.
+     - PTAT pair with an output-side cascode and an rhigh share in its resistor; the constant core's resistor as the drawn rsil serpentine. The residual at every corner and supply end is not recorded on the final sizes yet.
+     - Open: not in this tree.
+   * - C3
+     - high
+     - The start-up bench timed the PTAT branch, so a core that settled to a wrong value passed.
+     - The bench reads each ring's input node and turns it into current through a replica of the ring bias cell, times that current to 1% of its final value, and reads the whole run when the final value is more than 1% off a DC operating point of the same corner or a start-up sense node has not released. The PTAT output cascode gate is biased from its own diode chain.
+     - Open: not in this tree.
+   * - C4
+     - medium
+     - The PTAT ring's 100 MHz limit had no row, and stronger starve devices raise the frequency.
+     - A bench ring_frequency for the locked row ptat_frequency, stage load sized with C1.
+     - Open: not in this tree.
+   * - C5
+     - medium
+     - The ring sheets wrote the stage out 5 and 11 times, so nothing kept the copies equal.
+     - One stage cell (``ring_stage``, with its tap, dummy load and enable devices) and one bias cell (``ring_bias``), placed by the SPICE levels ``spice/ring5.sp`` and ``spice/ring11.sp``. The first stage is the same cell with its enable active.
+     - Open: not in this tree.
+   * - C6
+     - medium
+     - The constant core's 2834 um rsil was a straight bar, which cannot be drawn.
+     - Entered as a serpentine (w = 0.5 um, b = 39).
+     - Open: not in this tree.
+   * - C7
+     - medium
+     - No bench printed the saturation margins of either core.
+     - The cores' temperature bench prints vds minus vdsat in thermal voltages of every branch, mirror and output device of both cores at both temperature ends and both supply ends.
+     - Open: not in this tree.
+   * - C8
+     - medium
+     - Ripple crossings: the PTAT ring crosses 156.25/4 and 156.25/3 MHz and the reference ring 156.25/7 and 156.25/8 MHz inside the range, between the ripple row's temperatures.
+     - A make target finds each crossing at each corner and measures the pull there with a short core-and-ring bench swept finely.
+     - Open: not in this tree.

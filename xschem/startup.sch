@@ -35,16 +35,16 @@ C {devices/lab_pin.sym} -280 -280 0 0 {name=l5 lab=enb}
 C {devices/lab_pin.sym} -320 -250 0 0 {name=l6 lab=en}
 C {devices/lab_pin.sym} -280 -220 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} -280 -250 0 0 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 -400 0 0 {name=MSP l=0.5u w=16u ng=2 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 -400 0 0 {name=MSP l=2u w=16u ng=2 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps"
 ad=5.44p as=5.44p pd=33.4u ps=33.4u}
 C {devices/lab_pin.sym} -80 -430 0 0 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} -120 -400 0 0 {name=l10 lab=pgp}
 C {devices/lab_pin.sym} -80 -370 0 0 {name=l11 lab=sp}
 C {devices/lab_pin.sym} -80 -400 0 0 {name=l12 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 -100 0 0 {name=MDP l=16u w=0.5u ng=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 -100 0 0 {name=MDP l=8u w=1u ng=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps"
-ad=0.17p as=0.17p pd=1.68u ps=1.68u}
+ad=0.34p as=0.34p pd=2.68u ps=2.68u}
 C {devices/lab_pin.sym} -80 -130 0 0 {name=l13 lab=sp}
 C {devices/lab_pin.sym} -120 -100 0 0 {name=l14 lab=ngp}
 C {devices/lab_pin.sym} -80 -70 0 0 {name=l15 lab=vss}
@@ -98,16 +98,16 @@ C {devices/lab_pin.sym} 1120 -280 0 0 {name=l41 lab=kp}
 C {devices/lab_pin.sym} 1080 -250 0 0 {name=l42 lab=tp}
 C {devices/lab_pin.sym} 1120 -220 0 0 {name=l43 lab=ngp}
 C {devices/lab_pin.sym} 1120 -250 0 0 {name=l44 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 300 0 0 {name=MSC l=0.5u w=16u ng=2 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 300 0 0 {name=MSC l=4u w=3u ng=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps"
-ad=5.44p as=5.44p pd=33.4u ps=33.4u}
+ad=1.02p as=1.02p pd=6.68u ps=6.68u}
 C {devices/lab_pin.sym} -80 270 0 0 {name=l45 lab=vdd}
 C {devices/lab_pin.sym} -120 300 0 0 {name=l46 lab=pgc}
 C {devices/lab_pin.sym} -80 330 0 0 {name=l47 lab=sc}
 C {devices/lab_pin.sym} -80 300 0 0 {name=l48 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 600 0 0 {name=MDC l=16u w=0.5u ng=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 600 0 0 {name=MDC l=4u w=1u ng=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps"
-ad=0.17p as=0.17p pd=1.68u ps=1.68u}
+ad=0.34p as=0.34p pd=2.68u ps=2.68u}
 C {devices/lab_pin.sym} -80 570 0 0 {name=l49 lab=sc}
 C {devices/lab_pin.sym} -120 600 0 0 {name=l50 lab=ngc}
 C {devices/lab_pin.sym} -80 630 0 0 {name=l51 lab=vss}

@@ -1,7 +1,5 @@
 anotherm ptat_bias operating point
 
-.include ../../spice/anotherm_core.sp
-
 vsup vdda 0 {vdd}
 ven en 0 {vdd}
 xptat vdda 0 en iptat pgp ngp ptat_bias
@@ -23,28 +21,24 @@ let ids_ua = @n.xptat.xmp1.nsg13_lv_pmos[ids] * 1e6
 echo "xmp1 ids_ua $&ids_ua vgs $&@n.xptat.xmp1.nsg13_lv_pmos[vgs] vds $&@n.xptat.xmp1.nsg13_lv_pmos[vds] vth $&@n.xptat.xmp1.nsg13_lv_pmos[vth] vdsat $&@n.xptat.xmp1.nsg13_lv_pmos[vdss]"
 let ids_ua = @n.xptat.xmp2.nsg13_lv_pmos[ids] * 1e6
 echo "xmp2 ids_ua $&ids_ua vgs $&@n.xptat.xmp2.nsg13_lv_pmos[vgs] vds $&@n.xptat.xmp2.nsg13_lv_pmos[vds] vth $&@n.xptat.xmp2.nsg13_lv_pmos[vth] vdsat $&@n.xptat.xmp2.nsg13_lv_pmos[vdss]"
-let ids_ua = @n.xptat.xmp2c.nsg13_lv_pmos[ids] * 1e6
-echo "xmp2c ids_ua $&ids_ua vgs $&@n.xptat.xmp2c.nsg13_lv_pmos[vgs] vds $&@n.xptat.xmp2c.nsg13_lv_pmos[vds] vth $&@n.xptat.xmp2c.nsg13_lv_pmos[vth] vdsat $&@n.xptat.xmp2c.nsg13_lv_pmos[vdss]"
 let ids_ua = @n.xptat.xmpo.nsg13_lv_pmos[ids] * 1e6
 echo "xmpo ids_ua $&ids_ua vgs $&@n.xptat.xmpo.nsg13_lv_pmos[vgs] vds $&@n.xptat.xmpo.nsg13_lv_pmos[vds] vth $&@n.xptat.xmpo.nsg13_lv_pmos[vth] vdsat $&@n.xptat.xmpo.nsg13_lv_pmos[vdss]"
 let ids_ua = @n.xptat.xmpoc.nsg13_lv_pmos[ids] * 1e6
 echo "xmpoc ids_ua $&ids_ua vgs $&@n.xptat.xmpoc.nsg13_lv_pmos[vgs] vds $&@n.xptat.xmpoc.nsg13_lv_pmos[vds] vth $&@n.xptat.xmpoc.nsg13_lv_pmos[vth] vdsat $&@n.xptat.xmpoc.nsg13_lv_pmos[vdss]"
 let ids_ua = @n.xptat.xmpb.nsg13_lv_pmos[ids] * 1e6
 echo "xmpb ids_ua $&ids_ua vgs $&@n.xptat.xmpb.nsg13_lv_pmos[vgs] vds $&@n.xptat.xmpb.nsg13_lv_pmos[vds] vth $&@n.xptat.xmpb.nsg13_lv_pmos[vth] vdsat $&@n.xptat.xmpb.nsg13_lv_pmos[vdss]"
-let ids_ua = @n.xptat.xmpr1.nsg13_lv_pmos[ids] * 1e6
-echo "xmpr1 ids_ua $&ids_ua vgs $&@n.xptat.xmpr1.nsg13_lv_pmos[vgs] vds $&@n.xptat.xmpr1.nsg13_lv_pmos[vds] vth $&@n.xptat.xmpr1.nsg13_lv_pmos[vth] vdsat $&@n.xptat.xmpr1.nsg13_lv_pmos[vdss]"
-let ids_ua = @n.xptat.xmpr2.nsg13_lv_pmos[ids] * 1e6
-echo "xmpr2 ids_ua $&ids_ua vgs $&@n.xptat.xmpr2.nsg13_lv_pmos[vgs] vds $&@n.xptat.xmpr2.nsg13_lv_pmos[vds] vth $&@n.xptat.xmpr2.nsg13_lv_pmos[vth] vdsat $&@n.xptat.xmpr2.nsg13_lv_pmos[vdss]"
+let ids_ua = @n.xptat.xmppb.nsg13_lv_pmos[ids] * 1e6
+echo "xmppb ids_ua $&ids_ua vgs $&@n.xptat.xmppb.nsg13_lv_pmos[vgs] vds $&@n.xptat.xmppb.nsg13_lv_pmos[vds] vth $&@n.xptat.xmppb.nsg13_lv_pmos[vth] vdsat $&@n.xptat.xmppb.nsg13_lv_pmos[vdss]"
 let ids_ua = @n.xptat.xmn1.nsg13_lv_nmos[ids] * 1e6
 echo "xmn1 ids_ua $&ids_ua vgs $&@n.xptat.xmn1.nsg13_lv_nmos[vgs] vds $&@n.xptat.xmn1.nsg13_lv_nmos[vds] vth $&@n.xptat.xmn1.nsg13_lv_nmos[vth] vdsat $&@n.xptat.xmn1.nsg13_lv_nmos[vdss]"
 let ids_ua = @n.xptat.xmn1c.nsg13_lv_nmos[ids] * 1e6
 echo "xmn1c ids_ua $&ids_ua vgs $&@n.xptat.xmn1c.nsg13_lv_nmos[vgs] vds $&@n.xptat.xmn1c.nsg13_lv_nmos[vds] vth $&@n.xptat.xmn1c.nsg13_lv_nmos[vth] vdsat $&@n.xptat.xmn1c.nsg13_lv_nmos[vdss]"
 let ids_ua = @n.xptat.xmn2.nsg13_lv_nmos[ids] * 1e6
 echo "xmn2 ids_ua $&ids_ua vgs $&@n.xptat.xmn2.nsg13_lv_nmos[vgs] vds $&@n.xptat.xmn2.nsg13_lv_nmos[vds] vth $&@n.xptat.xmn2.nsg13_lv_nmos[vth] vdsat $&@n.xptat.xmn2.nsg13_lv_nmos[vdss]"
-let ids_ua = @n.xptat.xmnb1.nsg13_lv_nmos[ids] * 1e6
-echo "xmnb1 ids_ua $&ids_ua vgs $&@n.xptat.xmnb1.nsg13_lv_nmos[vgs] vds $&@n.xptat.xmnb1.nsg13_lv_nmos[vds] vth $&@n.xptat.xmnb1.nsg13_lv_nmos[vth] vdsat $&@n.xptat.xmnb1.nsg13_lv_nmos[vdss]"
-let ids_ua = @n.xptat.xmnb2.nsg13_lv_nmos[ids] * 1e6
-echo "xmnb2 ids_ua $&ids_ua vgs $&@n.xptat.xmnb2.nsg13_lv_nmos[vgs] vds $&@n.xptat.xmnb2.nsg13_lv_nmos[vds] vth $&@n.xptat.xmnb2.nsg13_lv_nmos[vth] vdsat $&@n.xptat.xmnb2.nsg13_lv_nmos[vdss]"
+let ids_ua = @n.xptat.xmn2c.nsg13_lv_nmos[ids] * 1e6
+echo "xmn2c ids_ua $&ids_ua vgs $&@n.xptat.xmn2c.nsg13_lv_nmos[vgs] vds $&@n.xptat.xmn2c.nsg13_lv_nmos[vds] vth $&@n.xptat.xmn2c.nsg13_lv_nmos[vth] vdsat $&@n.xptat.xmn2c.nsg13_lv_nmos[vdss]"
+let ids_ua = @n.xptat.xmnb.nsg13_lv_nmos[ids] * 1e6
+echo "xmnb ids_ua $&ids_ua vgs $&@n.xptat.xmnb.nsg13_lv_nmos[vgs] vds $&@n.xptat.xmnb.nsg13_lv_nmos[vds] vth $&@n.xptat.xmnb.nsg13_lv_nmos[vth] vdsat $&@n.xptat.xmnb.nsg13_lv_nmos[vdss]"
 let ids_ua = @n.xptat.xmnpb.nsg13_lv_nmos[ids] * 1e6
 echo "xmnpb ids_ua $&ids_ua vgs $&@n.xptat.xmnpb.nsg13_lv_nmos[vgs] vds $&@n.xptat.xmnpb.nsg13_lv_nmos[vds] vth $&@n.xptat.xmnpb.nsg13_lv_nmos[vth] vdsat $&@n.xptat.xmnpb.nsg13_lv_nmos[vdss]"
 .endc

@@ -37,6 +37,8 @@ Every figure below is from the schematic with estimated wire loads (nothing is d
 | PTAT core at typical, 27 C: branch and output current | 1.368 uA, 2.690 uA | (review R11) | make review, ptat_op_typical | schematic |
 | CI wall time, fresh clone, 8 cores | 32.6 min (1958 s), above the aim: the third ripple run waits for a free slot, then the fault reruns take 7 min | aim 30 min | .ci/run on a fresh clone, 2026-12-25 | |
 
+The review of the first circuit (C1 to C8 in `doc/design_review.rst`) is not mended in this tree. A first rework of the rings, cores and start-up bench met the supply row at every corner but stopped the ripple bench, so it was taken back; `doc/design_notes.rst` gives its figures under Rework of the rings and cores.
+
 The rows of the model (trim error, noise, monotonic code, agreement), the logic bench and the OpenROAD flow have no bench yet. They stand in `signoff/pending` with the parts not built yet, and CI prints that list.
 
 ## Blocks
