@@ -2,6 +2,11 @@ import argparse
 import sys
 
 from .measure import MeasureError, check_conversion, read_pair
+from .crossing import crossing_pull, find_crossings, read_points, read_pull
+from .crossing import table as crossing_table
+from .pull import check_pull
+from .startup import CORES, check_startup
+from .sweep import SweepError, read_point, sweep_by_supply, table
 from .trim import TrimError, read_sweep_csv, shift_c, sweep_trim, two_point
 from .waveform import WaveformError
 
@@ -52,6 +57,67 @@ def run_shift(args):
     ]
 
 
+def run_startup(args):
+    results = check_startup(args.tran, args.replica, args.operating, args.temp, args.enable)
+    figures = []
+    for core in CORES:
+        result = results[core]
+        if result.failure:
+            print(f"anotherm: {core} core: {result.failure}", file=sys.stderr)
+        figures.append((f"{core}_us", result.settle * 1e6))
+    figures.append(("both_us", max(results[core].settle for core in CORES) * 1e6))
+    for core in CORES:
+        result = results[core]
+        figures += [
+            (f"{core}_ua", result.final * 1e6),
+            (f"{core}_op_ua", result.operating * 1e6),
+            (f"{core}_op_error_pct", result.error * 100),
+            (f"{core}_sense_v", result.sense),
+        ]
+    return figures
+
+
+def run_pull(args):
+    rings = {name: (rippled, quiet) for name, rippled, quiet in args.ring}
+    if len(rings) != len(args.ring):
+        raise UsageError("anotherm pull: error: a ring is named twice")
+    figures = []
+    for name, result in check_pull(args.file, rings, args.period, args.skip).items():
+        if isinstance(result, Exception):
+            print(f"anotherm: {name} ring: {result}", file=sys.stderr)
+            continue
+        figures += [
+            (f"{name}_f_quiet_hz", result.f_quiet),
+            (f"{name}_f_rippled_hz", result.f_rippled),
+            (f"{name}_ripple_ratio", result.ratio),
+            (f"{name}_phase_turns", result.turns),
+            (f"{name}_mean_ppm", result.mean * 1e6),
+            (f"{name}_lock_ppm", result.lock * 1e6),
+        ]
+    if not figures:
+        raise MeasureError(f"{args.file}: no ring could be measured")
+    return figures
+
+
+def run_crossings(args):
+    crossings = find_crossings(read_points(args.points))
+    if args.temps:
+        print(",".join(sorted({format(crossing.run_temp, "g") for crossing in crossings}, key=float)))
+        return []
+    pulls = [crossing_pull(crossing, [read_pull(path) for path in args.pulls]) for crossing in crossings]
+    print(crossing_table(args.corner, pulls))
+    return [("largest_lock_c", max((pull.lock_c for pull in pulls), default=0.0))]
+
+
+def run_sweep(args):
+    sweeps = sweep_by_supply([read_point(path) for path in args.points], args.bits)
+    print(table(sweeps, args.bits))
+    return [
+        ("largest_residual_c", max(sweep.worst_residual for sweep in sweeps)),
+        ("least_slope_lsb_per_c", min(sweep.least_slope_lsb for sweep in sweeps)),
+    ]
+
+
 def run_trim(args):
     temps, readings = read_sweep_csv(args.file)
     try:
@@ -95,6 +161,33 @@ def build_parser():
     shift.add_argument("--skip", type=float, default=0.0, help="settling time left out, in seconds")
     shift.set_defaults(run=run_shift)
 
+    startup = commands.add_parser("startup", help="settling of each bias core's current into its ring after enable")
+    startup.add_argument("--tran", required=True, help="raw file of the enable transient")
+    startup.add_argument("--replica", required=True, help="raw file of the dc sweep of the ring input replicas")
+    startup.add_argument("--operating", required=True, help="raw file of the operating point, swept down to --temp")
+    startup.add_argument("--temp", type=float, required=True, help="bench temperature in C")
+    startup.add_argument("--enable", type=float, required=True, help="time of the enable edge, in seconds")
+    startup.set_defaults(run=run_startup)
+
+    pull = commands.add_parser("pull", help="frequency change of each ring against the phase of a detuned ripple")
+    pull.add_argument("file")
+    pull.add_argument("--ring", nargs=3, action="append", required=True, metavar=("NAME", "RIPPLED", "QUIET"))
+    pull.add_argument("--period", type=float, required=True, help="ripple period in seconds")
+    pull.add_argument("--skip", type=float, default=0.0, help="settling time left out, in seconds")
+    pull.set_defaults(run=run_pull)
+
+    crossings = commands.add_parser("crossings", help="ripple crossings of both rings and the pull at each")
+    crossings.add_argument("points", nargs="+", help="quiet point files at the corner's supply, as the sweep bench writes")
+    crossings.add_argument("--temps", action="store_true", help="print the run temperature of each crossing and stop")
+    crossings.add_argument("--corner", default="", help="corner name for the table")
+    crossings.add_argument("--pulls", nargs="*", default=[], help="pull files of the runs at the crossings")
+    crossings.set_defaults(run=run_crossings)
+
+    sweep = commands.add_parser("sweep", help="table of a temperature sweep: ratio, trim residual and code slope")
+    sweep.add_argument("points", nargs="+", help="point files with temp_c, vdd_v, ratio, f_ptat_hz and f_ref_hz")
+    sweep.add_argument("--bits", type=int, default=11, help="window length is 2^BITS reference cycles")
+    sweep.set_defaults(run=run_sweep)
+
     trim = commands.add_parser("trim", help="worst error of a sweep after two-point trim at 0 C and 100 C")
     trim.add_argument("file", help="csv with columns temp_c and reading")
     trim.set_defaults(run=run_trim)
@@ -107,7 +200,7 @@ def main(argv=None):
         figures = args.run(args)
     except UsageError as error:
         message, status = str(error), 2
-    except (WaveformError, MeasureError, TrimError) as error:
+    except (WaveformError, MeasureError, TrimError, SweepError) as error:
         message, status = f"anotherm: error: {error}", 1
     except Exception as error:
         message, status = f"anotherm: internal error, {type(error).__name__}: {error}", 3

@@ -19,6 +19,10 @@ class Waveform:
     time: np.ndarray
     vectors: dict
 
+    @property
+    def scale(self):
+        return self.time
+
     def find(self, name):
         wanted = name.strip().lower()
         for key in self.vectors:
@@ -134,7 +138,7 @@ def _ascii_values(path, data, offset, width, points):
         _fail(path, f"garbled data, {error}")
 
 
-def read_raw(path, names=None):
+def read_raw(path, names=None, scale="time"):
     path = Path(path)
     try:
         data = path.read_bytes()
@@ -146,8 +150,10 @@ def read_raw(path, names=None):
         _fail(path, "empty file")
 
     fields, header_names, points, binary, offset = _read_header(path, data)
-    if header_names[0].lower() != "time":
-        _fail(path, f"scale vector is '{header_names[0]}', not time, so this is no transient plot")
+    if header_names[0].lower() != scale:
+        if scale == "time":
+            _fail(path, f"scale vector is '{header_names[0]}', not time, so this is no transient plot")
+        _fail(path, f"scale vector is '{header_names[0]}', not {scale}")
     read_values = _binary_values if binary else _ascii_values
     values = read_values(path, data, offset, len(header_names), points)
 
@@ -166,10 +172,20 @@ def read_raw(path, names=None):
         if bad.size:
             what = "NaN" if np.isnan(vector[bad[0]]) else "an infinite value"
             _fail(path, f"vector '{name}' holds {what} at point {bad[0]}")
-    backwards = np.flatnonzero(np.diff(wave.time) < 0)
+    # time may repeat at a breakpoint; a dc sweep runs either way but never turns back
+    steps = np.diff(wave.time)
+    if scale == "time":
+        backwards = np.flatnonzero(steps < 0)
+        unit = " s"
+    else:
+        backwards = np.flatnonzero(steps * (steps[0] if steps.size else 1.0) <= 0)
+        unit = ""
     if backwards.size:
         point = backwards[0] + 1
-        _fail(path, f"non-monotonic time at point {point} ({wave.time[point]:.9g} s after {wave.time[point - 1]:.9g} s)")
+        _fail(
+            path,
+            f"non-monotonic {scale} at point {point} ({wave.time[point]:.9g}{unit} after {wave.time[point - 1]:.9g}{unit})",
+        )
     return wave
 
 
@@ -177,7 +193,7 @@ def _vector_type(name):
     return "current" if name.lower().startswith("i(") else "voltage"
 
 
-def write_raw(path, time, vectors, binary=True, title="anotherm", date=None, command="ngspice-45"):
+def write_raw(path, time, vectors, binary=True, title="anotherm", date=None, command="ngspice-45", scale="time"):
     time = np.asarray(time, dtype=float)
     columns = [time] + [np.asarray(vector, dtype=float) for vector in vectors.values()]
     for name, column in zip(vectors, columns[1:]):
@@ -185,17 +201,20 @@ def write_raw(path, time, vectors, binary=True, title="anotherm", date=None, com
             raise ValueError(f"vector '{name}' has shape {column.shape}, time has {time.shape}")
     if date is None:
         date = datetime.now().strftime("%a %b %d %H:%M:%S  %Y")
+    plotname, kind = ("Transient Analysis", "time") if scale == "time" else ("DC transfer characteristic", scale)
+    if scale.startswith("v("):
+        kind = "voltage"
 
     lines = [
         f"Title: {title}",
         f"Date: {date}",
         f"Command: {command}",
-        "Plotname: Transient Analysis",
+        f"Plotname: {plotname}",
         "Flags: real",
         f"No. Variables: {len(columns)}",
         f"No. Points: {time.size}",
         "Variables:",
-        "\t0\ttime\ttime",
+        f"\t0\t{scale}\t{kind}",
     ]
     lines += [f"\t{index}\t{name}\t{_vector_type(name)}" for index, name in enumerate(vectors, start=1)]
     table = np.column_stack(columns)

@@ -1,11 +1,12 @@
-anotherm start-up of both bias cores after enable
+anotherm start-up of both bias cores after enable, current into each ring
 
 .include ../spice/anotherm_core.sp
 
 * supply through its source impedance, en from a driver with a real edge
 vsup vsup 0 {vdd}
 rsup vsup vdda 5
-ven en_drive 0 pwl(0 0 0.2u 0 0.2001u {vdd})
+vhold en_hold 0 0
+ven en_drive en_hold pwl(0 0 0.1u 0 0.1001u {vdd})
 ren en_drive en 1k
 cen en 0 20f
 
@@ -16,27 +17,47 @@ xload_ref vdda 0 ring_ref buf_ref level_buffer
 cbuf_ptat buf_ptat 0 20f
 cbuf_ref buf_ref 0 20f
 
+* replicas of the ring input diodes (xmnb of ring5 and ring11), outside the circuit; their dc
+* sweep turns the voltage of each ring input node into the current that the ring takes
+vreplica replica 0 0
+vmeter_ptat replica replica_ptat 0
+vmeter_const replica replica_const 0
+xreplica_ptat replica_ptat replica_ptat 0 0 sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xreplica_const replica_const replica_const 0 0 sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* reads the bench temperature
+rtemp rtemp 0 1
+.csparam supply_level = {vdd}
+
 .option method=gear reltol=1e-3
 .control
 set num_threads=1
+save v(vdda) v(xcore.iptat) v(xcore.iconst) v(xcore.xstart.sp) v(xcore.xstart.sc) i(vmeter_ptat) i(vmeter_const)
+
 * a 2 ns step limit ends in 'timestep too small' once the rings run
-tran 50p 3.2u
-* the resistor voltage of each core is its branch current times a fixed R
-let vr_ptat = v(vdda) - v(xcore.xptat.ns)
-let vr_const = v(vdda) - v(xcore.xconst.ns)
-let final_ptat = mean(vr_ptat[length(vr_ptat)-50,length(vr_ptat)-1])
-let final_const = mean(vr_const[length(vr_const)-50,length(vr_const)-1])
-* time of the last sample outside 1%, from the en edge; a core that never starts reads the whole run
-let out_ptat = abs(vr_ptat / final_ptat - 1) gt 0.01
-let out_const = abs(vr_const / final_const - 1) gt 0.01
-let ptat_us = (vecmax(time * out_ptat) - 0.2u) * 1e6
-let const_us = (vecmax(time * out_const) - 0.2u) * 1e6
-if final_ptat lt 10m
-  let ptat_us = 3
-end
-if final_const lt 10m
-  let const_us = 3
-end
-print ptat_us const_us
+tran 100p 2.7u
+let supply = v(vdda)
+let ptat_ring = v(xcore.iptat)
+let const_ring = v(xcore.iconst)
+let ptat_sense = v(xcore.xstart.sp)
+let const_sense = v(xcore.xstart.sc)
+write startup.raw supply ptat_ring ptat_sense const_ring const_sense
+
+* replicas, cores off
+dc vreplica -0.1 1.35 0.5m
+let ptat_replica = i(vmeter_ptat)
+let const_replica = i(vmeter_const)
+write replica.raw ptat_replica const_replica
+
+* operating point with en high. A fresh one fails at slow, -40 C, so it is swept down in
+* temperature from 130 C and each point starts from the last.
+let bench_temp = @rtemp[temp]
+let steps = ceil((130 - bench_temp) / 5)
+let step = (bench_temp - 130) / steps
+alter vhold dc = $&supply_level
+dc temp 130 $&bench_temp $&step
+let ptat_ring = v(xcore.iptat)
+let const_ring = v(xcore.iconst)
+write operating.raw ptat_ring const_ring
 .endc
 .end

@@ -69,10 +69,13 @@ Supply shift at fast
 
    The supply term cancels in the ratio only while both rings run at one current. At fast the two cores differ by 10% at 27 C, and the part of the shift that follows from that difference does not shrink with a larger stage load, so it does not come from the part of the stage delay that the current does not set; the starve devices are the likely seat, which no run here has shown yet. A larger load removes the rest. The fix belongs with the corner work: starve devices whose current does not follow their drain voltage (longer or cascoded), or core currents that stay equal at 27 C over the corners. The row stands in signoff/pending with its figure.
 
+Start-up bench on the ring currents
+   The start-up bench timed the voltage across each core's resistor, which is the branch current and not the current that reaches the ring, so a core that settled to a wrong value passed. It now reads the input node of each ring and turns it into current through a replica of the ring input diode (1/2 um, as xmnb in ring5 and ring11) outside the circuit, swept at the bench temperature; the replica must follow that device when the ring is resized. A fresh operating point with en high failed at slow, -40 C, so the bench sweeps temperature down from 130 C to the bench temperature in one DC run and compares the final transient current with that point. On the first circuit the worst figures are 1.31 us (PTAT, slow, -40 C) and 1.01 us (constant, slow, 125 C), against 1.08 and 0.84 us by the old measure (signoff sim of 2026-12-25, schematic).
+
 Rework of the rings and cores
 -----------------------------
 
-Open. A rework of the rings, the bias cores and the start-up bench for the review of the first circuit (C1 to C8) was committed as 6bd120d and 028b4fe and taken back in the next commit, because its ripple bench did not run. The circuit of this tree is the first circuit. What the rework contained and what it measured (schematic, ``signoff sim`` of 2026-12-25 on its own tree):
+Open. A rework of the rings, the bias cores and the benches for the review of the first circuit (C1 to C8) was committed as 6bd120d and 028b4fe and taken back in the next commit, because its ripple bench did not run. The circuit of this tree is the first circuit; of the rework only the start-up bench (above), the ring_frequency bench and the measurement code they use were kept. What the rework contained and what it measured (schematic, ``signoff sim`` of 2026-12-25 on its own tree):
 
 .. list-table::
    :header-rows: 1

@@ -27,8 +27,9 @@ Every figure below is from the schematic with estimated wire loads (nothing is d
 | conversion, fast: code, expected code, ring ratio | 48, 48.04, 3.0028 (0.04 LSB) | within 2 LSB | signoff run, conversion, fast | schematic |
 | supply shift, 1.08 to 1.32 V at 27 C: typical, slow, fast | 0.42, 1.65, 3.13 C | at most 2 C | signoff run, supply | schematic; fast unmet, in signoff/pending |
 | ripple shift at typical: -40, 27, 125 C | 0.25, 0.11, 0.09 C | at most 0.5 C | signoff run, ripple | schematic (the row asks for the extracted core, not drawn yet) |
-| start-up of the PTAT core, worst | 1.08 us (slow, -40 C) | at most 2 us | signoff run, startup | schematic |
-| start-up of the constant core, worst | 0.84 us (slow, 125 C) | at most 2 us | signoff run, startup | schematic |
+| start-up of the PTAT core, worst, current into its ring | 1.31 us (slow, -40 C) | at most 2 us | signoff sim, startup, every corner, 2026-12-25 | schematic |
+| start-up of the constant core, worst, current into its ring | 1.01 us (slow, 125 C) | at most 2 us | signoff sim, startup, every corner, 2026-12-25 | schematic |
+| PTAT ring frequency, highest of both supply ends | 80.0 MHz (fast, 1.08 V) | at most 100 MHz | signoff sim, ring_frequency, every corner, 2026-12-25 | schematic |
 | analog power, typical, 27 C | 40.3 uW | at most 100 uW | signoff run, power | schematic |
 | planted fault (PTAT injectors held off) | caught by startup_ptat | caught | signoff run, faults | schematic |
 | core output current change, 1.08 to 1.32 V, typical, 27 C: PTAT, constant, their ratio | 1.22%, 1.51%, -0.29% | (review R1) | make review, core_supply_typical | schematic |
@@ -37,7 +38,7 @@ Every figure below is from the schematic with estimated wire loads (nothing is d
 | PTAT core at typical, 27 C: branch and output current | 1.368 uA, 2.690 uA | (review R11) | make review, ptat_op_typical | schematic |
 | CI wall time, fresh clone, 8 cores | 32.6 min (1958 s), above the aim: the third ripple run waits for a free slot, then the fault reruns take 7 min | aim 30 min | .ci/run on a fresh clone, 2026-12-25 | |
 
-The review of the first circuit (C1 to C8 in `doc/design_review.rst`) is not mended in this tree. A first rework of the rings, cores and start-up bench met the supply row at every corner but stopped the ripple bench, so it was taken back; `doc/design_notes.rst` gives its figures under Rework of the rings and cores.
+Of the review of the first circuit (C1 to C8 in `doc/design_review.rst`) only C3 and C4 are mended in this tree. The start-up bench now times the current into each ring (C3) and the ring_frequency bench holds the PTAT ring's limit (C4). A first rework of the rings and cores met the supply row at every corner but stopped the ripple bench, so it was taken back; `doc/design_notes.rst` gives its figures under Rework of the rings and cores.
 
 The rows of the model (trim error, noise, monotonic code, agreement), the logic bench and the OpenROAD flow have no bench yet. They stand in `signoff/pending` with the parts not built yet, and CI prints that list.
 
