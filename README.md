@@ -36,7 +36,7 @@ Every figure below is from the schematic with estimated wire loads (nothing is d
 | PTAT diode device, lowest, -40 to 125 C: typical, slow, fast | 8.29, 9.48, 7.09 thermal voltages | (review R4) | make review, ptat_temp | schematic |
 | worst off-state current on a core node, fast, 1.32 V, 125 C | 0.011% of the node current | 0.1% (review R10) | make review, off_leakage_fast | schematic |
 | PTAT core at typical, 27 C: branch and output current | 1.368 uA, 2.690 uA | (review R11) | make review, ptat_op_typical | schematic |
-| CI wall time, fresh clone, 8 cores | 32.6 min (1958 s), above the aim: the third ripple run waits for a free slot, then the fault reruns take 7 min | aim 30 min | .ci/run on a fresh clone, 2026-12-25 | |
+| CI wall time, fresh clone, 8 cores | 32.6 min (1958 s) before the ring_frequency bench and the new start-up bench, above the aim: the third ripple run waits for a free slot, then the fault reruns take 7 min. Not measured again with the six ring_frequency runs (about 2.5 min each) | aim 30 min | .ci/run on a fresh clone, 2026-12-25 | |
 
 Of the review of the first circuit (C1 to C8 in `doc/design_review.rst`) only C3 and C4 are mended in this tree. The start-up bench now times the current into each ring (C3) and the ring_frequency bench holds the PTAT ring's limit (C4). A first rework of the rings and cores met the supply row at every corner but stopped the ripple bench, so it was taken back; `doc/design_notes.rst` gives its figures under Rework of the rings and cores.
 
