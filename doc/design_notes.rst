@@ -96,4 +96,4 @@ Open. A rework of the rings, the bias cores and the benches for the review of th
      - PTAT pair at L = 0.5 um with a cascode, rhigh share in the PTAT resistor, output cascode gate from its own diode chain; the constant core with the PTAT core's sizes and an rsil serpentine
      - analog power 44.0 uW at typical, 27 C; core currents 2.68 and 2.69 uA at typical, 27 C
 
-The ripple bench on the rework stopped with 'timestep too small' at node vdda_on after 0.29 us at typical, 27 C and at -40 C (two runs), and two earlier states of the rework read 2.07 C at 27 C and 2.70 C at -40 C against at most 0.5 C, where the first circuit reads 0.25 C at most. The ratio fell 0.7% under ripple. The cause has not been found. The rework also put the constant core in weak inversion, which departs from the specification's strong-inversion core, and the first ripple-crossing record on it showed lock ranges of 0.6 to 5.0 C at the crossings, above the 0.5 C that the review set. The rework is to be taken up again from 028b4fe with the ripple row held at every step.
+The ripple bench on the rework stopped with 'timestep too small' at node vdda_on after 0.29 us at typical, 27 C and at -40 C (two runs), and two earlier states of the rework read 2.07 C at 27 C and 2.70 C at -40 C against at most 0.5 C, where the first circuit reads 0.25 C at most. The ratio fell 0.7% under ripple, and short runs with a quiet and a rippled copy showed the reference ring running 0.4 to 0.9% faster under ripple. The 2.07 and 2.70 C figures were measured with the reworked cores and the first circuit's rings, so the miss comes with the core rework and not with the ring rework. The 'timestep too small' stop came later, with the reworked rings, in the 0 C trim run of the ripple bench. The cause of either has not been found. The rework also put the constant core in weak inversion, which departs from the specification's strong-inversion core, and the first ripple-crossing record on it showed lock ranges of 0.6 to 5.0 C at the crossings, above the 0.5 C that the review set. The rework is to be taken up again from 028b4fe with the ripple row held at every step.
