@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import CubicSpline
 
-from .sweep import SweepError, read_point
+from .sweep import SweepError, read_figures, read_point
 
 RIPPLE_HZ = 156.25e6
 DIVISORS = {"ptat": (4, 3), "ref": (7, 8)}
@@ -62,19 +62,7 @@ def find_crossings(points):
 
 def read_pull(path):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise SweepError(f"{path}: no such file") from None
-    values = {}
-    for number, line in enumerate(text.splitlines(), start=1):
-        name, equals, value = line.partition(" = ")
-        if not equals:
-            raise SweepError(f"{path}: line {number} '{line[:60]}' is not 'name = value'")
-        try:
-            values[name.strip()] = float(value)
-        except ValueError:
-            raise SweepError(f"{path}: line {number} '{line[:60]}' holds no number") from None
+    values = read_figures(path)
     if "temp_c" not in values:
         raise SweepError(f"{path}: no temp_c")
     return values

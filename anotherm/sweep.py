@@ -13,7 +13,7 @@ class SweepError(Exception):
     pass
 
 
-def read_point(path):
+def read_figures(path):
     path = Path(path)
     try:
         text = path.read_text()
@@ -33,6 +33,12 @@ def read_point(path):
             values[name.strip()] = float(value)
         except ValueError:
             raise SweepError(f"{path}: line {number} '{line[:60]}' holds no number") from None
+    return values
+
+
+def read_point(path):
+    path = Path(path)
+    values = read_figures(path)
     missing = [name for name in FIELDS if name not in values]
     if missing:
         raise SweepError(f"{path}: no {', '.join(missing)}")
