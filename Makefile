@@ -3,7 +3,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-CELLS   := ptat_bias const_bias startup ring5 ring11 level_buffer
+CELLS   := ptat_bias const_bias startup ring_stage ring_bias level_buffer
 NETLIST := build/netlist
 CONFIG  := signoff/anotherm.toml
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'

@@ -17,13 +17,16 @@ xload_ref vdda 0 ring_ref buf_ref level_buffer
 cbuf_ptat buf_ptat 0 20f
 cbuf_ref buf_ref 0 20f
 
-* replicas of the ring input diodes (xmnb of ring5 and ring11), outside the circuit; their dc
-* sweep turns the voltage of each ring input node into the current that the ring takes
+* replicas of the ring bias cells, outside the circuit; the dc sweep of their inputs turns
+* the voltage of each ring input node into the current that the ring takes. The include
+* serves a configuration where ring_bias is no listed cell, as under the extracted core.
+.include ../build/netlist/ring_bias.spice
 vreplica replica 0 0
+vreplica_supply replica_supply 0 {vdd}
 vmeter_ptat replica replica_ptat 0
 vmeter_const replica replica_const 0
-xreplica_ptat replica_ptat replica_ptat 0 0 sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xreplica_const replica_const replica_const 0 0 sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xreplica_ptat replica_supply 0 replica_ptat replica_pg_ptat ring_bias
+xreplica_const replica_supply 0 replica_const replica_pg_const ring_bias
 
 * reads the bench temperature
 rtemp rtemp 0 1

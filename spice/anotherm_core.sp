@@ -1,5 +1,8 @@
 * anotherm_core: bias cores, start-up and the two rings
 
+.include ring5.sp
+.include ring11.sp
+
 .subckt anotherm_core vdd vss en ring_ptat ring_ref
 xptat vdd vss en iptat pgp ngp ptat_bias
 xconst vdd vss en iconst pgc ngc const_bias

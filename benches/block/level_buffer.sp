@@ -1,8 +1,10 @@
 level buffer driven by its ring, typical 27 C 1.2 V 2.7 uA
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
-.include ../../build/netlist/ring5.spice
-.include ../../build/netlist/ring11.spice
+.include ../../build/netlist/ring_stage.spice
+.include ../../build/netlist/ring_bias.spice
+.include ../../spice/ring5.sp
+.include ../../spice/ring11.sp
 .include ../../build/netlist/level_buffer.spice
 .option method=gear reltol=1e-4
 .temp 27

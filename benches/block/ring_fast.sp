@@ -1,7 +1,9 @@
 five-stage ring at the fast corner, 125 C 1.32 V, 4.0 uA
 .lib cornerMOSlv.lib mos_ff
 .lib cornerCAP.lib cap_bcs
-.include ../../build/netlist/ring5.spice
+.include ../../build/netlist/ring_stage.spice
+.include ../../build/netlist/ring_bias.spice
+.include ../../spice/ring5.sp
 .include ../../build/netlist/level_buffer.spice
 .option method=gear reltol=1e-4
 .temp 125

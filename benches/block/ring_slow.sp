@@ -1,7 +1,9 @@
 five-stage ring at the slow corner, -40 C 1.08 V, 1.8 uA
 .lib cornerMOSlv.lib mos_ss
 .lib cornerCAP.lib cap_wcs
-.include ../../build/netlist/ring5.spice
+.include ../../build/netlist/ring_stage.spice
+.include ../../build/netlist/ring_bias.spice
+.include ../../spice/ring5.sp
 .include ../../build/netlist/level_buffer.spice
 .option method=gear reltol=1e-4
 .temp -40

@@ -1,8 +1,10 @@
 stage delays of both rings, typical 1.2 V 2.7 uA
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
-.include ../../build/netlist/ring5.spice
-.include ../../build/netlist/ring11.spice
+.include ../../build/netlist/ring_stage.spice
+.include ../../build/netlist/ring_bias.spice
+.include ../../spice/ring5.sp
+.include ../../spice/ring11.sp
 .include ../../build/netlist/level_buffer.spice
 .option method=gear reltol=1e-4
 
@@ -30,7 +32,7 @@ op
 let low = 1.2*0.02
 let high = 1.2*0.98
 let idle = 0
-foreach node xr5.s1 xr5.s2 xr5.s3 xr5.s4 o5 xr11.s1 xr11.s2 xr11.s3 xr11.s4 xr11.s5 xr11.s6 xr11.s7 xr11.s8 xr11.s9 xr11.s10 o11
+foreach node xr5.s1 xr5.s2 xr5.s3 xr5.s4 xr5.s5 o5 xr11.s1 xr11.s2 xr11.s3 xr11.s4 xr11.s5 xr11.s6 xr11.s7 xr11.s8 xr11.s9 xr11.s10 xr11.s11 o11
   if v($node) > low and v($node) < high
     let idle = idle + 1
     echo "error: $node at mid rail while disabled"
@@ -41,10 +43,10 @@ if idle > 0
 end
 echo "result disabled nodes at rails"
 
-set in5 = ( o5 xr5.s1 xr5.s2 xr5.s3 xr5.s4 )
-set out5 = ( xr5.s1 xr5.s2 xr5.s3 xr5.s4 o5 )
-set in11 = ( o11 xr11.s1 xr11.s2 xr11.s3 xr11.s4 xr11.s5 xr11.s6 xr11.s7 xr11.s8 xr11.s9 xr11.s10 )
-set out11 = ( xr11.s1 xr11.s2 xr11.s3 xr11.s4 xr11.s5 xr11.s6 xr11.s7 xr11.s8 xr11.s9 xr11.s10 o11 )
+set in5 = ( xr5.s5 xr5.s1 xr5.s2 xr5.s3 xr5.s4 )
+set out5 = ( xr5.s1 xr5.s2 xr5.s3 xr5.s4 xr5.s5 )
+set in11 = ( xr11.s11 xr11.s1 xr11.s2 xr11.s3 xr11.s4 xr11.s5 xr11.s6 xr11.s7 xr11.s8 xr11.s9 xr11.s10 )
+set out11 = ( xr11.s1 xr11.s2 xr11.s3 xr11.s4 xr11.s5 xr11.s6 xr11.s7 xr11.s8 xr11.s9 xr11.s10 xr11.s11 )
 foreach temp -40 27 125
   option temp=$temp
   tran 20p 700n
@@ -67,13 +69,13 @@ foreach temp -40 27 125
     let sum5 = sum5 + delay
     echo "result temp $temp ring5 stage $k delay_ps $&delay"
     if $k = 1
-      let nand5 = delay
+      let first5 = delay
     end
     if $k = 4
-      let next5 = delay
+      let before5 = delay
     end
     if $k = 5
-      let tap5 = delay
+      let last5 = delay
     end
   end
   foreach k 1 2 3 4 5 6 7 8 9 10 11
@@ -92,28 +94,28 @@ foreach temp -40 27 125
     let sum11 = sum11 + delay
     echo "result temp $temp ring11 stage $k delay_ps $&delay"
     if $k = 1
-      let nand11 = delay
+      let first11 = delay
     end
     if $k = 10
-      let next11 = delay
+      let before11 = delay
     end
     if $k = 11
-      let tap11 = delay
+      let last11 = delay
     end
   end
   if failed > 0
     echo "error: stage edges not found at $temp C"
     quit 1
   end
-  let inner5 = (sum5-nand5-tap5)/3
-  let inner11 = (sum11-nand11-tap11)/9
-  let nand5 = (nand5/inner5-1)*100
-  let tap5 = (tap5/next5-1)*100
-  let nand11 = (nand11/inner11-1)*100
-  let tap11 = (tap11/next11-1)*100
+  let inner5 = (sum5-first5-last5)/3
+  let inner11 = (sum11-first11-last11)/9
+  let first5 = (first5/inner5-1)*100
+  let last5 = (last5/before5-1)*100
+  let first11 = (first11/inner11-1)*100
+  let last11 = (last11/before11-1)*100
   let cross = (inner11/inner5-1)*100
-  echo "result temp $temp nand_vs_inverters_percent ring5 $&nand5 ring11 $&nand11"
-  echo "result temp $temp tap_vs_dummy_loaded_percent ring5 $&tap5 ring11 $&tap11"
+  echo "result temp $temp first_vs_inner_percent ring5 $&first5 ring11 $&first11"
+  echo "result temp $temp tapped_vs_previous_percent ring5 $&last5 ring11 $&last11"
   echo "result temp $temp ring11_vs_ring5_inverter_percent $&cross"
 end
 quit 0

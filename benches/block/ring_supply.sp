@@ -1,8 +1,10 @@
 ring frequency against supply at fixed bias current, typical 27 C
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
-.include ../../build/netlist/ring5.spice
-.include ../../build/netlist/ring11.spice
+.include ../../build/netlist/ring_stage.spice
+.include ../../build/netlist/ring_bias.spice
+.include ../../spice/ring5.sp
+.include ../../spice/ring11.sp
 .include ../../build/netlist/level_buffer.spice
 .option method=gear reltol=1e-4
 .temp 27

@@ -1,5 +1,7 @@
 anotherm core output currents against vdda, each loaded by its ring input
 
+.include ../../spice/anotherm_core.sp
+
 * rings held stopped so that the operating point is a true dc one
 vsup vdda 0 {vdd}
 ven en 0 {vdd}

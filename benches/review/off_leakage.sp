@@ -1,5 +1,7 @@
 anotherm off-state current of every device on a core gate node
 
+.include ../../spice/anotherm_core.sp
+
 * enable shunts and start-up injectors are off in operation; each is listed against its node current
 vsup vdda 0 {vdd}
 ven en 0 {vdd}

@@ -1,5 +1,7 @@
 anotherm ptat_bias from -40 to 125 C, diode voltage in thermal voltages
 
+.include ../../spice/anotherm_core.sp
+
 vsup vdda 0 {vdd}
 ven en 0 {vdd}
 xptat vdda 0 en iptat pgp ngp ptat_bias
