@@ -1,0 +1,378 @@
+if {![info exists env(PDK_ROOT)] || ![file isdirectory $env(PDK_ROOT)/ihp-sg13g2/libs.tech/magic]} {
+    puts stderr "anotherm_core.tcl: no ihp-sg13g2 kit under PDK_ROOT"
+    exit 1
+}
+if {[info commands magic::gencell] eq "" || ![namespace exists sg13g2]} {
+    puts stderr "anotherm_core.tcl: run under Magic with the ihp-sg13g2 magicrc"
+    exit 1
+}
+
+# device sizes, as in the schematics (w is the total width)
+set size(startup.MI1)  {w 0.5 l 0.5 ng 1}
+set size(startup.MI2)  {w 0.5 l 0.5 ng 1}
+set size(startup.MSP)  {w 16 l 2 ng 2}
+set size(startup.MDP)  {w 1 l 8 ng 1}
+set size(startup.MCP)  {w 0.5 l 0.5 ng 1}
+set size(startup.MTP1) {w 0.5 l 0.5 ng 1}
+set size(startup.MTP2) {w 0.5 l 0.5 ng 1}
+set size(startup.MJP1) {w 0.5 l 1 ng 1}
+set size(startup.MJP2) {w 0.5 l 1 ng 1}
+set size(startup.MKP1) {w 0.5 l 1 ng 1}
+set size(startup.MKP2) {w 0.5 l 1 ng 1}
+set size(startup.MSC)  {w 3 l 4 ng 1}
+set size(startup.MDC)  {w 1 l 4 ng 1}
+set size(startup.MCC)  {w 0.5 l 0.5 ng 1}
+set size(startup.MTC1) {w 0.5 l 0.5 ng 1}
+set size(startup.MTC2) {w 0.5 l 0.5 ng 1}
+set size(startup.MJC1) {w 0.5 l 1 ng 1}
+set size(startup.MJC2) {w 0.5 l 1 ng 1}
+set size(startup.MKC1) {w 0.5 l 1 ng 1}
+set size(startup.MKC2) {w 0.5 l 1 ng 1}
+
+# floor plan (um)
+set pitch(track)  0.6
+set pitch(column) 0.6
+set pitch(device) 0.6
+set via_gap       0.6
+set layout_dir    [file normalize build/layout]
+
+# drawing primitives
+proc grid {value} { return [format %.3f [expr {round($value / 0.005) * 0.005}]] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid [expr {min($x1, $x2)}]] [grid [expr {min($y1, $y2)}]] \
+        [grid [expr {max($x1, $x2)}]] [grid [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# one cut with its metals; the metal below and above is stretched in y
+# so that the end cover of every via is met along the wire (a stripe of a
+# device already covers its cut)
+proc via {cut below above x y {stretch 1}} {
+    if {$stretch} {
+        rect $below [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+    }
+    rect $above [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+    rect $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# landing pads between stacked cuts must meet the 0.144 um2 minimum area
+proc pad {layer x y} {
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.38}] [expr {$x + 0.1}] [expr {$y + 0.38}]
+}
+
+# device cells
+set generated 0
+proc device {type args} {
+    global devices generated layout_dir
+    set key [list $type {*}$args]
+    if {[info exists devices($key)]} { return $devices($key) }
+    load scratch
+    box values 0 0 0 0
+    set before [cellname list children scratch]
+    magic::gencell sg13g2::$type device[incr generated] {*}$args
+    foreach child [cellname list children scratch] {
+        if {$child ni $before} { set cell $child }
+    }
+    load $cell
+    save $layout_dir/$cell
+    set devices($key) [read_geometry $cell]
+    return $devices($key)
+}
+
+# labels and fixed box of a generated cell, in um
+proc read_geometry {cell} {
+    global layout_dir
+    set file [open $layout_dir/$cell.mag]
+    set scale 0.01
+    set labels {}
+    while {[gets $file line] >= 0} {
+        if {[regexp {^magscale 1 2} $line]} { set scale 0.005 }
+        if {[regexp {^rlabel \S+ (-?\d+) (-?\d+) \S+ \S+ \S+ (\S+)} $line -> x y name]} {
+            dict set labels $name [list [expr {$x * $scale}] [expr {$y * $scale}]]
+        }
+        if {[regexp {^string FIXED_BBOX (.*)} $line -> bbox]} {
+            set box [lmap value $bbox {expr {$value * $scale}}]
+        }
+    }
+    close $file
+    return [dict create cell $cell labels $labels box $box]
+}
+
+proc mos {kind w l nf} {
+    if {$kind eq "n"} {
+        return [device sg13_lv_nmos w $w l $l nf $nf guard 1]
+    }
+    return [device sg13_lv_pmos w $w l $l nf $nf guard 1]
+}
+
+# a device of the schematic as units of nf fingers each (all of it by default)
+proc split_units {block name kind drain gate source {nf 0}} {
+    global size
+    set ng [dict get $size($block.$name) ng]
+    if {$nf == 0} { set nf $ng }
+    set finger [expr {[dict get $size($block.$name) w] / double($ng)}]
+    set unit [list [mos $kind $finger [dict get $size($block.$name) l] $nf] $nf $drain $gate $source $kind $finger]
+    return [lrepeat [expr {$ng / $nf}] $unit]
+}
+
+# pins of a placed unit: {net x y} for every stripe and every gate
+proc unit_pins {unit x0 y0} {
+    lassign $unit geometry nf drain gate source kind
+    set labels [dict get $geometry labels]
+    if {$nf == 1} {
+        set first [dict get $labels D]
+        set second [dict get $labels S]
+        set gate_y [lindex [dict get $labels G] 1]
+    } else {
+        set first [dict get $labels D0]
+        set second [dict get $labels S1]
+        set gate_y [lindex [dict get $labels G0] 1]
+    }
+    set step [expr {[lindex $second 0] - [lindex $first 0]}]
+    set spare_y [expr {2 * [lindex $first 1] - $gate_y}]
+    if {$kind eq "n"} { lassign [list $spare_y $gate_y] gate_y spare_y }
+    set stripes {}
+    set gates {}
+    set spares {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [expr {$x0 + [lindex $first 0] + $k * $step}]
+        lappend stripes [list [expr {$k % 2 ? $source : $drain}] $x [expr {$y0 + [lindex $first 1]}]]
+        if {$k < $nf} {
+            lappend gates [list $gate [expr {$x + $step / 2.0}] [expr {$y0 + $gate_y}]]
+            lappend spares [list [expr {$x + $step / 2.0}] [expr {$y0 + $spare_y}]]
+        }
+    }
+    return [list $stripes $gates $spares]
+}
+
+# a block: NMOS row at the bottom, PMOS row above, and three channels of
+# Metal4 tracks (NMOS gates below, drains and sources between, PMOS gates
+# above). Every pin is taken on Metal2 to a via row outside its device
+# and up on Metal3 (Metal5 for the PMOS stripes, which cross the NMOS ones).
+# Metal3 link columns on the left join a net's tracks and the rails.
+proc block {name nrow prow ports} {
+    global pitch via_gap pins
+    load $name
+
+    # nets of each channel
+    foreach row {n p} {
+        set x 0
+        set list [expr {$row eq "n" ? $nrow : $prow}]
+        foreach unit $list {
+            set box [dict get [lindex $unit 0] box]
+            set width [expr {[lindex $box 2] - [lindex $box 0]}]
+            lappend kit($row) [list $unit $x $width]
+            set x [expr {$x + $width + $pitch(device)}]
+        }
+    }
+    set channel(bottom) {}; set channel(middle) {}; set channel(top) {}
+    foreach row {n p} gatechannel {bottom top} {
+        foreach entry $kit($row) {
+            lassign [unit_pins [lindex $entry 0] 0 0] stripes gates
+            foreach pin $stripes { lappend channel(middle) [lindex $pin 0] }
+            foreach pin $gates { lappend channel($gatechannel) [lindex $pin 0] }
+        }
+    }
+    foreach side {bottom middle top} { set channel($side) [lsort -unique $channel($side)] }
+
+    # link columns: nets in more than one channel, ports and rails
+    set linked [concat $ports {vdd vss}]
+    foreach net [concat $channel(bottom) $channel(middle) $channel(top)] {
+        set count 0
+        foreach side {bottom middle top} { if {$net in $channel($side)} { incr count } }
+        if {$count > 1} { lappend linked $net }
+    }
+    set linked [lsort -unique $linked]
+    set column_x {}
+    set x 0.5
+    foreach net $linked {
+        dict set column_x $net $x
+        set x [expr {$x + $pitch(column)}]
+    }
+    set row_x [expr {$x + 1.0}]
+
+    # heights
+    set y 0.5
+    foreach side {bottom middle top} { set track($side) {} }
+    foreach net $channel(bottom) {
+        dict set track(bottom) $net $y
+        set y [expr {$y + $pitch(track)}]
+    }
+    set gate_via(n) [expr {$y + $via_gap}]
+    set rail(n) [expr {$gate_via(n) + 0.8}]
+    set top 0
+    foreach entry $kit(n) {
+        set box [dict get [lindex [lindex $entry 0] 0] box]
+        set top [expr {max($top, [lindex $box 3] - [lindex $box 1])}]
+    }
+    set y [expr {$rail(n) + $top + 0.2 + $via_gap}]
+    foreach net $channel(middle) {
+        dict set track(middle) $net $y
+        set y [expr {$y + $pitch(track)}]
+    }
+    set pmos_bottom [expr {$y - $pitch(track) + 0.9}]
+    set height 0
+    foreach entry $kit(p) {
+        set box [dict get [lindex [lindex $entry 0] 0] box]
+        set height [expr {max($height, [lindex $box 3] - [lindex $box 1])}]
+    }
+    set rail(p) [expr {$pmos_bottom + 0.2 + $height}]
+    set gate_via(p) [expr {$rail(p) + 0.8}]
+    set y [expr {$gate_via(p) + 0.2 + $via_gap}]
+    foreach net $channel(top) {
+        dict set track(top) $net $y
+        set y [expr {$y + $pitch(track)}]
+    }
+    set block_top $y
+
+    # place the rows and draw every pin to its track
+    set reach {}
+    foreach row {n p} {
+        foreach entry $kit($row) {
+            lassign $entry unit offset width
+            set geometry [lindex $unit 0]
+            set box [dict get $geometry box]
+            set bulk_y [lindex [dict get [dict get $geometry labels] B] 1]
+            set x0 [expr {$row_x + $offset - [lindex $box 0]}]
+            if {$row eq "n"} {
+                set y0 [expr {$rail(n) - $bulk_y}]
+            } else {
+                set y0 [expr {$rail(p) + $bulk_y}]
+            }
+            box values [grid $x0] [grid $y0] [grid $x0] [grid $y0]
+            getcell [dict get $geometry cell] child 0 0 parent [grid $x0] [grid $y0]
+            lassign [unit_pins $unit $x0 $y0] stripes gates spares
+
+            # outer stripes of narrow devices are widened outwards to the
+            # Metal2 minimum area, because the gate contacts sit beside them
+            set stripe_height [expr {max([lindex $unit 6] - 0.06, 0.29)}]
+            if {$stripe_height * 0.2 < 0.15} {
+                set extra [expr {0.15 / $stripe_height - 0.2}]
+                foreach pin [list [lindex $stripes 0] [lindex $stripes end]] side {-1 1} {
+                    lassign $pin net x y
+                    rect metal2 [expr {$x - $side * 0.1}] [expr {$y - $stripe_height / 2}] \
+                        [expr {$x + $side * (0.1 + $extra)}] [expr {$y + $stripe_height / 2}]
+                }
+            }
+
+            # the gate contact left unused is too small alone
+            foreach spare $spares {
+                lassign $spare x y
+                set away [expr {$row eq "n" ? 0.76 : -0.76}]
+                rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$y + $away}]
+            }
+            foreach pin $stripes {
+                lassign $pin net x y
+                set ty [dict get $track(middle) $net]
+                via via2 metal2 metal3 $x $y 0
+                if {$row eq "n"} {
+                    rect metal3 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$ty + 0.15}]
+                    via via3 metal3 metal4 $x $ty
+                } else {
+                    pad metal3 $x $y
+                    via via3 metal3 metal4 $x $y
+                    pad metal4 $x $y
+                    via via4 metal4 metal5 $x $y
+                    rect metal5 [expr {$x - 0.1}] [expr {$y + 0.15}] [expr {$x + 0.1}] [expr {$ty - 0.15}]
+                    via via4 metal4 metal5 $x $ty
+                }
+                dict lappend reach $net $x
+            }
+            foreach pin $gates {
+                lassign $pin net x y
+                if {$row eq "n"} {
+                    set ty [dict get $track(bottom) $net]
+                    rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$gate_via(n) - 0.15}]
+                    via via2 metal2 metal3 $x $gate_via(n)
+                    rect metal3 [expr {$x - 0.1}] [expr {$gate_via(n) + 0.15}] [expr {$x + 0.1}] [expr {$ty - 0.15}]
+                } else {
+                    set ty [dict get $track(top) $net]
+                    rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$gate_via(p) + 0.15}]
+                    via via2 metal2 metal3 $x $gate_via(p)
+                    rect metal3 [expr {$x - 0.1}] [expr {$gate_via(p) - 0.15}] [expr {$x + 0.1}] [expr {$ty + 0.15}]
+                }
+                via via3 metal3 metal4 $x $ty
+                dict lappend reach $net $x
+            }
+            set row_end($row) [expr {$x0 + [lindex $box 2]}]
+        }
+    }
+
+    # tracks, from the link column (if any) to the last pin
+    foreach side {bottom middle top} {
+        dict for {net ty} $track($side) {
+            set xs [dict get $reach $net]
+            if {[dict exists $column_x $net]} { lappend xs [dict get $column_x $net] }
+            rect metal4 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {$ty - 0.15}] \
+                [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] [expr {$ty + 0.15}]
+        }
+    }
+
+    # rails on the tie rows of the guard rings
+    set rail_end [expr {max($row_end(n), $row_end(p))}]
+    rect metal1 [expr {[dict get $column_x vss] - 0.3}] [expr {$rail(n) - 0.2}] $row_end(n) [expr {$rail(n) + 0.08}]
+    rect metal1 [expr {[dict get $column_x vdd] - 0.3}] [expr {$rail(p) - 0.08}] $row_end(p) [expr {$rail(p) + 0.2}]
+
+    # link columns, up to the top edge where the ports are labelled
+    dict for {net x} $column_x {
+        set ys {}
+        foreach side {bottom middle top} {
+            if {[dict exists $track($side) $net]} {
+                set ty [dict get $track($side) $net]
+                lappend ys $ty
+                via via3 metal3 metal4 $x $ty
+            }
+        }
+        if {$net eq "vss"} { lappend ys $rail(n); set rail_y [expr {$rail(n) - 0.06}] }
+        if {$net eq "vdd"} { lappend ys $rail(p); set rail_y [expr {$rail(p) + 0.06}] }
+        if {$net in {vdd vss}} {
+            via via1 metal1 metal2 $x $rail_y
+            pad metal2 $x $rail_y
+            via via2 metal2 metal3 $x $rail_y
+        }
+        rect metal3 [expr {$x - 0.1}] [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] [expr {$x + 0.1}] $block_top
+        if {$net in $ports} {
+            rect metal3 [expr {$x - 0.1}] [expr {$block_top - 0.3}] [expr {$x + 0.1}] $block_top
+            label $net c metal3
+            port make
+        }
+        dict set pins($name) $net [list $x $block_top]
+    }
+    dict set pins($name) "" [list $rail_end $block_top]
+}
+
+proc build {} {
+global layout_dir
+file mkdir $layout_dir
+cd $layout_dir
+
+set nrow {}
+foreach {name drain gate source} {
+    MI2 enb en vss  MDP sp ngp vss  MCP sp enb vss  MTP2 tp sp vss  MJP2 jp en vss
+    MKP2 kp tp ngp  MDC sc ngc vss  MCC sc enb vss  MTC2 tc sc vss  MJC2 jc en vss
+    MKC2 kc tc ngc
+} { lappend nrow {*}[split_units startup $name n $drain $gate $source] }
+set prow {}
+foreach {name drain gate source} {
+    MI1 enb en vdd  MSP sp pgp vdd  MTP1 tp sp vdd  MJP1 jp sp pgp  MKP1 kp enb vdd
+    MSC sc pgc vdd  MTC1 tc sc vdd  MJC1 jc sc pgc  MKC1 kc enb vdd
+} { lappend prow {*}[split_units startup $name p $drain $gate $source] }
+block startup $nrow $prow {vdd vss en pgp ngp pgc ngc}
+
+load startup
+cellname delete scratch
+}
+
+# a failed step must fail make, and Magic alone exits 0
+if {[catch build message]} {
+    puts stderr "anotherm_core.tcl: $message"
+    puts stderr $::errorInfo
+    exit 1
+}
+load startup
+writeall force
+select top cell
+drc catchup
+drc count total
+quit -noprompt
