@@ -29,6 +29,36 @@ set size(startup.MJC2) {w 0.5 l 1 ng 1}
 set size(startup.MKC1) {w 0.5 l 1 ng 1}
 set size(startup.MKC2) {w 0.5 l 1 ng 1}
 
+set size(ring_stage.MPS) {w 4 l 0.5 ng 1}
+set size(ring_stage.MPI) {w 1.2 l 0.13 ng 1}
+set size(ring_stage.MNI) {w 0.6 l 0.13 ng 1}
+set size(ring_stage.MNS) {w 1.5 l 0.5 ng 1}
+set size(ring_stage.MNE) {w 4 l 0.13 ng 1}
+set size(ring_stage.MPE) {w 0.15 l 0.13 ng 1}
+set size(ring_stage.MPL) {w 0.15 l 0.5 ng 1}
+set size(ring_stage.MPA) {w 0.3 l 0.13 ng 1}
+set size(ring_stage.MNA) {w 0.15 l 0.13 ng 1}
+set size(ring_stage.MNL) {w 0.15 l 1 ng 1}
+set size(ring_stage.MPC) {w 0.6 l 0.13 ng 1}
+set size(ring_stage.MPD) {w 0.6 l 0.13 ng 1}
+set size(ring_stage.MNC) {w 0.3 l 0.13 ng 1}
+set size(ring_stage.MND) {w 0.3 l 0.13 ng 1}
+# 1.14 by 1.14 um is under the MIM minimum area (MIM.f, 1.30 um2), so one
+# side is drawn 10 nm longer, 0.9% more area and within the LVS tolerance
+set size(ring_stage.CL)  {w 1.15 l 1.14}
+
+set size(ring_bias.MNB)  {w 1.5 l 0.5 ng 1}
+set size(ring_bias.MNM)  {w 1.5 l 0.5 ng 1}
+set size(ring_bias.MNC)  {w 1.5 l 0.5 ng 1}
+set size(ring_bias.MPB)  {w 4 l 0.5 ng 1}
+set size(ring_bias.MPX)  {w 1 l 0.5 ng 1}
+set size(ring_bias.MNX2) {w 0.375 l 0.5 ng 1}
+set size(ring_bias.MNX1) {w 0.375 l 0.5 ng 1}
+set size(ring_bias.MPK)  {w 0.15 l 40 ng 1}
+set size(ring_bias.CN)   {w 20 l 20}
+set size(ring_bias.CP)   {w 20 l 20}
+set size(ring_bias.CC)   {w 5 l 5}
+
 # floor plan (um)
 set pitch(track)  0.6
 set pitch(column) 0.6
@@ -75,7 +105,7 @@ proc device {type args} {
         if {$child ni $before} { set cell $child }
     }
     load $cell
-    save $layout_dir/$cell
+    save
     set devices($key) [read_geometry $cell]
     return $devices($key)
 }
@@ -99,11 +129,33 @@ proc read_geometry {cell} {
     return [dict create cell $cell labels $labels box $box]
 }
 
-proc mos {kind w l nf} {
-    if {$kind eq "n"} {
-        return [device sg13_lv_nmos w $w l $l nf $nf guard 1]
+# below about 1.5 um the generator's top plate contact holds no via
+# (MIM.h), so a small plate is made contact over its whole area
+proc mim {block name} {
+    global size layout_dir
+    set w [dict get $size($block.$name) w]
+    set l [dict get $size($block.$name) l]
+    set geometry [device cap_cmim w $w l $l lmin 1.14 wmin 1.14]
+    if {$w < 1.6 || $l < 1.6} {
+        load [dict get $geometry cell]
+        box values [grid [expr {-$w / 2}]] [grid [expr {-$l / 2}]] [grid [expr {$w / 2}]] [grid [expr {$l / 2}]]
+        erase mimcap
+        paint mimcc
+        rect metal6 -0.82 -0.82 0.82 0.82
+        save
     }
-    return [device sg13_lv_pmos w $w l $l nf $nf guard 1]
+    return $geometry
+}
+
+# the generator puts the gate contacts of narrow devices too near their
+# source and drain contacts (M1.b, V1.b), so they are moved out
+proc mos {kind w l nf} {
+    set extra {}
+    if {$w < 1.0} { set extra {gate_to_polycont 0.42} }
+    if {$kind eq "n"} {
+        return [device sg13_lv_nmos w $w l $l nf $nf guard 1 {*}$extra]
+    }
+    return [device sg13_lv_pmos w $w l $l nf $nf guard 1 {*}$extra]
 }
 
 # a device of the schematic as units of nf fingers each (all of it by default)
@@ -151,8 +203,8 @@ proc unit_pins {unit x0 y0} {
 # above). Every pin is taken on Metal2 to a via row outside its device
 # and up on Metal3 (Metal5 for the PMOS stripes, which cross the NMOS ones).
 # Metal3 link columns on the left join a net's tracks and the rails.
-proc block {name nrow prow ports} {
-    global pitch via_gap pins
+proc block {name nrow prow ports {caps {}}} {
+    global pitch via_gap pins extent
     load $name
 
     # nets of each channel
@@ -174,6 +226,7 @@ proc block {name nrow prow ports} {
             foreach pin $gates { lappend channel($gatechannel) [lindex $pin 0] }
         }
     }
+    foreach cap $caps { lappend channel(middle) {*}[lrange $cap 1 2] }
     foreach side {bottom middle top} { set channel($side) [lsort -unique $channel($side)] }
 
     # link columns: nets in more than one channel, ports and rails
@@ -256,6 +309,14 @@ proc block {name nrow prow ports} {
                 }
             }
 
+            # so are their source and drain contacts on Metal1
+            if {[lindex $unit 6] < 0.45} {
+                foreach pin $stripes {
+                    lassign $pin net x y
+                    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.2}]
+                }
+            }
+
             # the gate contact left unused is too small alone
             foreach spare $spares {
                 lassign $spare x y
@@ -299,6 +360,33 @@ proc block {name nrow prow ports} {
         }
     }
 
+    # capacitors right of the rows: the bottom plate lands on its track,
+    # the top plate goes over on TopMetal1 to a Metal5 island beside it
+    set x [expr {max($row_end(n), $row_end(p)) + 2.0}]
+    foreach cap $caps {
+        lassign $cap geometry top_net bottom_net
+        set box [dict get $geometry box]
+        set bottom_y [dict get $track(middle) $bottom_net]
+        set top_y [dict get $track(middle) $top_net]
+        set x0 [expr {$x - [lindex $box 0]}]
+        set y0 [expr {$bottom_y - 0.6 - [lindex $box 1]}]
+        box values [grid $x0] [grid $y0] [grid $x0] [grid $y0]
+        getcell [dict get $geometry cell] child 0 0 parent [grid $x0] [grid $y0]
+        set plate_x [expr {$x + 0.4}]
+        via via4 metal4 metal5 $plate_x $bottom_y 0
+        dict lappend reach $bottom_net $plate_x
+        set island_x [expr {$x0 + [lindex $box 2] + 1.1}]
+        rect metal5 [expr {$island_x - 0.5}] [expr {$top_y - 0.5}] [expr {$island_x + 0.5}] [expr {$top_y + 1.3}]
+        via via4 metal4 metal5 $island_x $top_y 0
+        rect via5 [expr {$island_x - 0.31}] [expr {$top_y + 0.49}] [expr {$island_x + 0.31}] [expr {$top_y + 1.11}]
+        rect metal6 [expr {$x0 - 0.82}] [expr {min($y0, $top_y + 0.8) - 0.82}] \
+            [expr {$island_x + 0.82}] [expr {max($y0, $top_y + 0.8) + 0.82}]
+        dict lappend reach $top_net $island_x
+        set block_top [expr {max($block_top, $y0 + [lindex $box 3] + 1.0)}]
+        set x [expr {$island_x + 2.6}]
+        set row_end(n) [expr {max($row_end(n), $island_x + 1.0)}]
+    }
+
     # tracks, from the link column (if any) to the last pin
     foreach side {bottom middle top} {
         dict for {net ty} $track($side) {
@@ -339,7 +427,65 @@ proc block {name nrow prow ports} {
         }
         dict set pins($name) $net [list $x $block_top]
     }
-    dict set pins($name) "" [list $rail_end $block_top]
+    set extent($name) [list $rail_end $block_top]
+}
+
+# a level of cells placed side by side, joined by Metal4 tracks above
+# them; each child pin comes up on Metal3 from the child's top edge, and
+# ports go on up to this cell's top edge at its left
+proc assemble {name children ports} {
+    global pitch pins extent
+    load $name
+    set x [expr {[llength $ports] * $pitch(column) + 1.5}]
+    set top 0
+    set points {}
+    foreach child $children {
+        lassign $child cell netmap
+        box values [grid $x] 0 [grid $x] 0
+        getcell $cell child 0 0 parent [grid $x] 0
+        dict for {net point} $pins($cell) {
+            set outer [expr {[dict exists $netmap $net] ? [dict get $netmap $net] : $net}]
+            if {$outer eq "-"} continue
+            lappend points [list $outer [expr {$x + [lindex $point 0]}] [lindex $point 1]]
+        }
+        set top [expr {max($top, [lindex $extent($cell) 1])}]
+        set x [expr {$x + [lindex $extent($cell) 0] + 2.0}]
+    }
+    set width $x
+    set nets [lsort -unique [concat [lmap point $points {lindex $point 0}] $ports]]
+    set y [expr {$top + 1.0}]
+    foreach net $nets {
+        dict set track $net $y
+        set y [expr {$y + $pitch(track)}]
+    }
+    set cell_top [expr {$y + 0.5}]
+    set reach {}
+    foreach point $points {
+        lassign $point net px py
+        set ty [dict get $track $net]
+        rect metal3 [expr {$px - 0.1}] [expr {$py - 0.3}] [expr {$px + 0.1}] [expr {$ty + 0.15}]
+        via via3 metal3 metal4 $px $ty
+        dict lappend reach $net $px
+    }
+    set pins($name) {}
+    set px 0.8
+    foreach net $ports {
+        set ty [dict get $track $net]
+        via via3 metal3 metal4 $px $ty
+        rect metal3 [expr {$px - 0.1}] [expr {$ty - 0.15}] [expr {$px + 0.1}] $cell_top
+        rect metal3 [expr {$px - 0.1}] [expr {$cell_top - 0.3}] [expr {$px + 0.1}] $cell_top
+        label $net c metal3
+        port make
+        dict lappend reach $net $px
+        dict set pins($name) $net [list $px $cell_top]
+        set px [expr {$px + $pitch(column)}]
+    }
+    dict for {net ty} $track {
+        set xs [dict get $reach $net]
+        rect metal4 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {$ty - 0.15}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] [expr {$ty + 0.15}]
+    }
+    set extent($name) [list $width $cell_top]
 }
 
 proc build {} {
@@ -360,7 +506,40 @@ foreach {name drain gate source} {
 } { lappend prow {*}[split_units startup $name p $drain $gate $source] }
 block startup $nrow $prow {vdd vss en pgp ngp pgc ngc}
 
-load startup
+set nrow {}
+foreach {name drain gate source} {
+    MNC vss tap vss  MNA tap out w  MNL w vdd vss  MNI out in b  MNS b ng c  MNE c en vss
+    MND vss tap vss
+} { lappend nrow {*}[split_units ring_stage $name n $drain $gate $source] }
+set prow {}
+foreach {name drain gate source} {
+    MPC vdd tap vdd  MPA tap out u  MPL u vss vdd  MPI out in a  MPS a pg vdd  MPE out en vdd
+    MPD vdd tap vdd
+} { lappend prow {*}[split_units ring_stage $name p $drain $gate $source] }
+block ring_stage $nrow $prow {vdd vss en in out tap pg ng} [list [list [mim ring_stage CL] out vss]]
+
+set nrow {}
+foreach {name drain gate source} {
+    MNB iin iin vss  MNM m iin vss  MNC pg nc m  MNX2 nc nc x  MNX1 x x vss
+} { lappend nrow {*}[split_units ring_bias $name n $drain $gate $source] }
+set prow {}
+foreach {name drain gate source} {
+    MPB pg pg vdd  MPX nc pg vdd  MPK nc vss vdd
+} { lappend prow {*}[split_units ring_bias $name p $drain $gate $source] }
+block ring_bias $nrow $prow {vdd vss iin pg} [list [list [mim ring_bias CN] iin vss] \
+    [list [mim ring_bias CP] pg vdd] [list [mim ring_bias CC] nc vss]]
+
+foreach {ring stages} {ring5 5 ring11 11} {
+    set children [list [list ring_bias {vdd vdd vss vss iin iin pg pg}]]
+    for {set stage 1} {$stage <= $stages} {incr stage} {
+        set in s[expr {$stage == 1 ? $stages : $stage - 1}]
+        lappend children [list ring_stage [list en [expr {$stage == 1 ? "en" : "vdd"}] \
+            in $in out s$stage tap [expr {$stage == $stages ? "out" : "-"}] pg pg ng iin]]
+    }
+    assemble $ring $children {vdd vss en iin out}
+}
+
+load ring11
 cellname delete scratch
 }
 
@@ -370,7 +549,7 @@ if {[catch build message]} {
     puts stderr $::errorInfo
     exit 1
 }
-load startup
+load ring11
 writeall force
 select top cell
 drc catchup
