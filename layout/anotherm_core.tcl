@@ -59,6 +59,43 @@ set size(ring_bias.CN)   {w 20 l 20}
 set size(ring_bias.CP)   {w 20 l 20}
 set size(ring_bias.CC)   {w 5 l 5}
 
+set size(ptat_bias.MP1)   {w 32 l 2 ng 4}
+set size(ptat_bias.MP2)   {w 256 l 2 ng 32}
+set size(ptat_bias.R1)    {w 0.5 l 94}
+set size(ptat_bias.MN1C)  {w 8 l 2 ng 1}
+set size(ptat_bias.MN1)   {w 8 l 8 ng 1}
+set size(ptat_bias.MN2C)  {w 8 l 2 ng 1}
+set size(ptat_bias.MN2)   {w 8 l 8 ng 1}
+set size(ptat_bias.MPB)   {w 4 l 2 ng 1}
+set size(ptat_bias.MNB)   {w 0.5 l 8 ng 1}
+set size(ptat_bias.MPO)   {w 64 l 2 ng 8}
+set size(ptat_bias.MPOC)  {w 64 l 1 ng 8}
+set size(ptat_bias.MNPB)  {w 0.5 l 8 ng 1}
+set size(ptat_bias.MPPB)  {w 0.15 l 4 ng 1}
+set size(ptat_bias.MS1)   {w 0.5 l 1 ng 1}
+set size(ptat_bias.MS2)   {w 0.5 l 1 ng 1}
+
+set size(const_bias.MP1)  {w 6 l 4 ng 1}
+set size(const_bias.MP2)  {w 24 l 4 ng 4}
+set size(const_bias.R1)   {w 0.5 l 2834}
+set size(const_bias.MN1C) {w 8 l 2 ng 1}
+set size(const_bias.MN1)  {w 8 l 4 ng 1}
+set size(const_bias.MN2C) {w 8 l 2 ng 1}
+set size(const_bias.MN2)  {w 8 l 4 ng 1}
+set size(const_bias.MPB)  {w 1.5 l 4 ng 1}
+set size(const_bias.MNB)  {w 0.5 l 4 ng 1}
+set size(const_bias.MPO)  {w 6 l 4 ng 1}
+set size(const_bias.MPOC) {w 12 l 1 ng 2}
+set size(const_bias.MNPB) {w 2 l 4 ng 1}
+set size(const_bias.MPPB) {w 0.5 l 16 ng 1}
+set size(const_bias.MS1)  {w 0.5 l 1 ng 1}
+set size(const_bias.MS2)  {w 0.5 l 1 ng 1}
+
+# resistor segments in series (a serpentine joined on Metal2), with one
+# dummy segment at each end
+set segments(ptat_bias.R1)  4
+set segments(const_bias.R1) 40
+
 # floor plan (um)
 set pitch(track)  0.6
 set pitch(column) 0.6
@@ -116,8 +153,16 @@ proc read_geometry {cell} {
     set file [open $layout_dir/$cell.mag]
     set scale 0.01
     set labels {}
+    set layer ""
+    set extent {}
+    set poly {}
     while {[gets $file line] >= 0} {
         if {[regexp {^magscale 1 2} $line]} { set scale 0.005 }
+        regexp {^<< (\S+) >>} $line -> layer
+        if {$layer ne "checkpaint" && [regexp {^rect (.*)} $line -> corners]} {
+            lappend extent $corners
+            if {$layer in {poly polycont ppolyres npolyres xpolyres}} { lappend poly $corners }
+        }
         if {[regexp {^rlabel \S+ (-?\d+) (-?\d+) \S+ \S+ \S+ (\S+)} $line -> x y name]} {
             dict set labels $name [list [expr {$x * $scale}] [expr {$y * $scale}]]
         }
@@ -126,7 +171,83 @@ proc read_geometry {cell} {
         }
     }
     close $file
-    return [dict create cell $cell labels $labels box $box]
+
+    # a cell without a guard ring has no fixed box: take its drawn extent
+    if {![info exists box]} {
+        set box [list [tcl::mathfunc::min {*}[lmap r $extent {lindex $r 0}]] \
+            [tcl::mathfunc::min {*}[lmap r $extent {lindex $r 1}]] \
+            [tcl::mathfunc::max {*}[lmap r $extent {lindex $r 2}]] \
+            [tcl::mathfunc::max {*}[lmap r $extent {lindex $r 3}]]]
+        set box [lmap value $box {expr {$value * $scale}}]
+    }
+    set result [dict create cell $cell labels $labels box $box]
+    if {$poly ne ""} {
+        dict set result poly [lmap value [list \
+            [tcl::mathfunc::min {*}[lmap r $poly {lindex $r 0}]] \
+            [tcl::mathfunc::min {*}[lmap r $poly {lindex $r 1}]] \
+            [tcl::mathfunc::max {*}[lmap r $poly {lindex $r 2}]] \
+            [tcl::mathfunc::max {*}[lmap r $poly {lindex $r 3}]]] {expr {$value * $scale}}]
+    }
+    return $result
+}
+
+# Magic writes an rppd without its EXTBlock (111/0), so the segment is
+# written to GDS, given an EXTBlock 0.18 um around its poly, and read back
+# read-only under a new name, which keeps that layer in every GDS written
+proc with_extblock {geometry} {
+    global layout_dir
+    set cell [dict get $geometry cell]
+    load $cell
+    gds write $layout_dir/$cell.gds
+    set file [open $layout_dir/$cell.gds rb]
+    set data [read $file]
+    close $file
+
+    set name ${cell}_extb
+    set padded [expr {[string length $name] % 2 ? "$name\0" : $name}]
+    set out ""
+    set position 0
+    while {$position < [string length $data]} {
+        binary scan $data @${position}Su length
+        binary scan $data @[expr {$position + 2}]cu type
+        set record [string range $data $position [expr {$position + $length - 1}]]
+        if {$type == 3} {
+            # UNITS: the second 8-byte real is the database unit in metres
+            binary scan $record @12cucu7 exponent bytes
+            set mantissa 0
+            foreach byte $bytes { set mantissa [expr {$mantissa * 256 + $byte}] }
+            set unit [expr {$mantissa / pow(2, 56) * pow(16, ($exponent & 0x7f) - 64)}]
+        }
+        if {$type == 6} {
+            set record [binary format Sucuc [expr {4 + [string length $padded]}] 6 6]$padded
+        }
+        if {$type == 7} {
+            lassign [dict get $geometry poly] x1 y1 x2 y2
+            set points {}
+            foreach {x y} [list $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1] {
+                set grow [expr {0.18e-6 / $unit}]
+                set sx [expr {$x == $x1 ? -1 : 1}]
+                set sy [expr {$y == $y1 ? -1 : 1}]
+                lappend points [expr {round($x * 1e-6 / $unit + $sx * $grow)}] \
+                    [expr {round($y * 1e-6 / $unit + $sy * $grow)}]
+            }
+            append out [binary format Sucuc 4 8 0] [binary format SucucS 6 13 2 111] \
+                [binary format SucucS 6 14 2 0] [binary format Sucuc 44 16 3] \
+                [binary format I10 $points] [binary format Sucuc 4 17 0]
+        }
+        append out $record
+        incr position $length
+    }
+    set file [open $layout_dir/$name.gds wb]
+    puts -nonewline $file $out
+    close $file
+
+    gds readonly true
+    gds read $layout_dir/$name.gds
+    gds readonly false
+    load $name
+    save
+    return [dict replace $geometry cell $name]
 }
 
 # below about 1.5 um the generator's top plate contact holds no via
@@ -158,14 +279,22 @@ proc mos {kind w l nf} {
     return [device sg13_lv_pmos w $w l $l nf $nf guard 1 {*}$extra]
 }
 
-# a device of the schematic as units of nf fingers each (all of it by default)
-proc split_units {block name kind drain gate source {nf 0}} {
+# a device of the schematic as a number of equal units (one by default);
+# a one-finger device is split in width, a multi-finger one by fingers
+proc split_units {block name kind drain gate source {count 1}} {
     global size
     set ng [dict get $size($block.$name) ng]
-    if {$nf == 0} { set nf $ng }
-    set finger [expr {[dict get $size($block.$name) w] / double($ng)}]
+    set fingers [expr {max($ng, $count)}]
+    set finger [expr {[dict get $size($block.$name) w] / double($fingers)}]
+    set nf [expr {$fingers / $count}]
     set unit [list [mos $kind $finger [dict get $size($block.$name) l] $nf] $nf $drain $gate $source $kind $finger]
-    return [lrepeat [expr {$ng / $nf}] $unit]
+    return [lrepeat $count $unit]
+}
+
+# a unit of the same size with every terminal on one rail
+proc dummy {block name kind rail {count 1}} {
+    set unit [lindex [split_units $block $name $kind $rail $rail $rail $count] 0]
+    return [lreplace $unit 2 4 $rail $rail $rail]
 }
 
 # pins of a placed unit: {net x y} for every stripe and every gate
@@ -203,7 +332,7 @@ proc unit_pins {unit x0 y0} {
 # above). Every pin is taken on Metal2 to a via row outside its device
 # and up on Metal3 (Metal5 for the PMOS stripes, which cross the NMOS ones).
 # Metal3 link columns on the left join a net's tracks and the rails.
-proc block {name nrow prow ports {caps {}}} {
+proc block {name nrow prow ports {caps {}} {resistor {}}} {
     global pitch via_gap pins extent
     load $name
 
@@ -227,6 +356,7 @@ proc block {name nrow prow ports {caps {}}} {
         }
     }
     foreach cap $caps { lappend channel(middle) {*}[lrange $cap 1 2] }
+    if {$resistor ne ""} { lappend channel(middle) {*}[lrange $resistor 2 4] }
     foreach side {bottom middle top} { set channel($side) [lsort -unique $channel($side)] }
 
     # link columns: nets in more than one channel, ports and rails
@@ -387,6 +517,55 @@ proc block {name nrow prow ports {caps {}}} {
         set row_end(n) [expr {max($row_end(n), $island_x + 1.0)}]
     }
 
+    # resistor segments standing right of everything, their lower
+    # contacts above the middle channel
+    if {$resistor ne ""} {
+        lassign $resistor geometry count first_net last_net dummy_net
+        set box [dict get $geometry box]
+        set labels [dict get $geometry labels]
+        set step [expr {[lindex $box 2] - [lindex $box 0] + 0.9}]
+        set base [expr {[tcl::mathfunc::max {*}[dict values $track(middle)]] + 0.8}]
+        set y0 [expr {$base - [lindex $box 1]}]
+        set upper [expr {$y0 + [lindex [dict get $labels R1] 1]}]
+        set lower [expr {$y0 + [lindex [dict get $labels R2] 1]}]
+        set x [expr {max($row_end(n), $row_end(p), $x) + 1.0}]
+        for {set segment -1} {$segment <= $count} {incr segment} {
+            set x0 [expr {$x - [lindex $box 0]}]
+            box values [grid $x0] [grid $y0] [grid $x0] [grid $y0]
+            getcell [dict get $geometry cell] child 0 0 parent [grid $x0] [grid $y0]
+            set ends {}
+            if {$segment == -1 || $segment == $count} {
+                # dummy: both ends down to its rail
+                set ty [dict get $track(middle) $dummy_net]
+                via via2 metal2 metal3 $x0 $upper
+                via via2 metal2 metal3 $x0 $lower
+                rect metal3 [expr {$x0 - 0.1}] [expr {$ty - 0.15}] [expr {$x0 + 0.1}] [expr {$upper + 0.15}]
+                via via3 metal3 metal4 $x0 $ty
+                dict lappend reach $dummy_net $x0
+            } else {
+                if {$segment == 0 || $segment == $count - 1} {
+                    set ty [dict get $track(middle) [expr {$segment == 0 ? $first_net : $last_net}]]
+                    set end_y [expr {$segment == 0 || $count % 2 == 0 ? $lower : $upper}]
+                    via via2 metal2 metal3 $x0 $end_y
+                    rect metal3 [expr {$x0 - 0.1}] [expr {$ty - 0.15}] [expr {$x0 + 0.1}] [expr {$end_y + 0.15}]
+                    via via3 metal3 metal4 $x0 $ty
+                    dict lappend reach [expr {$segment == 0 ? $first_net : $last_net}] $x0
+                }
+                if {$segment < $count - 1} {
+                    set join_y [expr {$segment % 2 ? $lower : $upper}]
+                    rect metal2 $x0 [expr {$join_y - 0.145}] [expr {$x0 + $step}] [expr {$join_y + 0.145}]
+                }
+            }
+            # the contact heads alone are under the Metal2 minimum area
+            foreach end_y [list $upper $lower] side {1 -1} {
+                rect metal2 [expr {$x0 - 0.18}] $end_y [expr {$x0 + 0.18}] [expr {$end_y + $side * 0.45}]
+            }
+            set x [expr {$x + $step}]
+        }
+        set block_top [expr {max($block_top, $y0 + [lindex $box 3] + 1.0)}]
+        set row_end(n) [expr {max($row_end(n), $x)}]
+    }
+
     # tracks, from the link column (if any) to the last pin
     foreach side {bottom middle top} {
         dict for {net ty} $track($side) {
@@ -489,7 +668,7 @@ proc assemble {name children ports} {
 }
 
 proc build {} {
-global layout_dir
+global layout_dir size segments
 file mkdir $layout_dir
 cd $layout_dir
 
@@ -505,6 +684,39 @@ foreach {name drain gate source} {
     MSC sc pgc vdd  MTC1 tc sc vdd  MJC1 jc sc pgc  MKC1 kc enb vdd
 } { lappend prow {*}[split_units startup $name p $drain $gate $source] }
 block startup $nrow $prow {vdd vss en pgp ngp pgc ngc}
+
+foreach {core pair_pattern resistor_type} {
+    ptat_bias {B B B B A B B B B B B B B A B B B B} rppd
+    const_bias {B A B B A B} rsil
+} {
+    # PMOS pair in common centroid (A the diode device, B the K side)
+    set prow [list [dummy $core MP2 p vdd]]
+    set a_count [llength [lsearch -all $pair_pattern A]]
+    set b_count [llength [lsearch -all $pair_pattern B]]
+    set a_unit [lindex [split_units $core MP1 p pg pg vdd $a_count] 0]
+    set b_unit [lindex [split_units $core MP2 p ng pg ns $b_count] 0]
+    foreach letter $pair_pattern {
+        lappend prow [expr {$letter eq "A" ? $a_unit : $b_unit}]
+    }
+    lappend prow [dummy $core MP2 p vdd]
+    foreach {name drain gate source} {
+        MPO od pg vdd  MPOC iout pc od  MPB nc pg vdd  MPPB pc pc vdd  MS1 sh en vdd  MS2 pg en sh
+    } { lappend prow {*}[split_units $core $name p $drain $gate $source] }
+
+    # NMOS mirror interdigitated, halves in ABBA order between dummies
+    set n1 [lindex [split_units $core MN1 n x ng vss 2] 0]
+    set n2 [lindex [split_units $core MN2 n x2 ng vss 2] 0]
+    set nrow [list [dummy $core MN1 n vss 2] $n1 $n2 $n2 $n1 [dummy $core MN1 n vss 2]]
+    foreach {name drain gate source} {
+        MN1C pg nc x  MN2C ng nc x2  MNB nc nc vss  MNPB pc ng vss
+    } { lappend nrow {*}[split_units $core $name n $drain $gate $source] }
+
+    set length [expr {double([dict get $size($core.R1) l]) / $segments($core.R1)}]
+    set segment [device $resistor_type w [dict get $size($core.R1) w] l $length guard 0 bar 0]
+    if {$resistor_type eq "rppd"} { set segment [with_extblock $segment] }
+    block $core $nrow $prow {vdd vss en iout pg ng} {} \
+        [list $segment $segments($core.R1) vdd ns vss]
+}
 
 set nrow {}
 foreach {name drain gate source} {
