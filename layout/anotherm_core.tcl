@@ -603,8 +603,8 @@ proc block {name nrow prow ports {caps {}} {resistor {}}} {
             rect metal3 [expr {$x - 0.1}] [expr {$block_top - 0.3}] [expr {$x + 0.1}] $block_top
             label $net c metal3
             port make
+            dict set pins($name) $net [list $x $block_top]
         }
-        dict set pins($name) $net [list $x $block_top]
     }
     set extent($name) [list $rail_end $block_top]
 }
@@ -751,7 +751,15 @@ foreach {ring stages} {ring5 5 ring11 11} {
     assemble $ring $children {vdd vss en iin out}
 }
 
-load ring11
+assemble anotherm_core {
+    {ptat_bias {iout iptat pg pgp ng ngp}}
+    {startup {}}
+    {const_bias {iout iconst pg pgc ng ngc}}
+    {ring5 {iin iptat out ring_ptat}}
+    {ring11 {iin iconst out ring_ref}}
+} {vdd vss en ring_ptat ring_ref}
+
+load anotherm_core
 cellname delete scratch
 }
 
@@ -761,7 +769,7 @@ if {[catch build message]} {
     puts stderr $::errorInfo
     exit 1
 }
-load ring11
+load anotherm_core
 writeall force
 select top cell
 drc catchup
