@@ -273,10 +273,25 @@ proc mim {block name} {
 proc mos {kind w l nf} {
     set extra {}
     if {$w < 1.0} { set extra {gate_to_polycont 0.42} }
-    if {$kind eq "n"} {
-        return [device sg13_lv_nmos w $w l $l nf $nf guard 1 {*}$extra]
+    set type [expr {$kind eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
+    set geometry [device $type w $w l $l nf $nf guard 1 {*}$extra]
+
+    # the generator centres the channel and so rounds a width such as
+    # 0.375 um up to 0.38 um; the upper 5 nm are cut off again
+    global trimmed
+    set cell [dict get $geometry cell]
+    set drawn [expr {round($w * 100) / 100.0}]
+    if {abs($drawn - $w) > 1e-6 && ![info exists trimmed($cell)]} {
+        set trimmed($cell) 1
+        load $cell
+        set half [expr {$drawn / 2}]
+        box values -50 [grid [expr {$half - ($drawn - $w)}]] 50 [grid $half]
+        erase ${kind}mos
+        erase ${kind}diff
+        if {$nf == 1} { rect poly [expr {-$l / 2}] [grid [expr {$half - ($drawn - $w)}]] [expr {$l / 2}] [grid $half] }
+        save
     }
-    return [device sg13_lv_pmos w $w l $l nf $nf guard 1 {*}$extra]
+    return $geometry
 }
 
 # a device of the schematic as a number of equal units (one by default);
