@@ -101,6 +101,15 @@ set pitch(track)  0.6
 set pitch(column) 0.6
 set pitch(device) 0.6
 set via_gap       0.6
+set plan(margin)        0.5
+set plan(columns_gap)   1.0
+set plan(rail_gap)      0.8
+set plan(part_gap)      2.0
+set plan(island_gap)    1.1
+set plan(resistor_gap)  1.0
+set plan(segment_space) 0.9
+set plan(cell_gap)      2.0
+set plan(channel_gap)   1.0
 set layout_dir    [file normalize build/layout]
 
 # drawing primitives
@@ -348,7 +357,7 @@ proc unit_pins {unit x0 y0} {
 # and up on Metal3 (Metal5 for the PMOS stripes, which cross the NMOS ones).
 # Metal3 link columns on the left join a net's tracks and the rails.
 proc block {name nrow prow ports {caps {}} {resistor {}}} {
-    global pitch via_gap pins extent
+    global pitch via_gap plan pins extent
     load $name
 
     # nets of each channel
@@ -383,22 +392,22 @@ proc block {name nrow prow ports {caps {}} {resistor {}}} {
     }
     set linked [lsort -unique $linked]
     set column_x {}
-    set x 0.5
+    set x $plan(margin)
     foreach net $linked {
         dict set column_x $net $x
         set x [expr {$x + $pitch(column)}]
     }
-    set row_x [expr {$x + 1.0}]
+    set row_x [expr {$x + $plan(columns_gap)}]
 
     # heights
-    set y 0.5
+    set y $plan(margin)
     foreach side {bottom middle top} { set track($side) {} }
     foreach net $channel(bottom) {
         dict set track(bottom) $net $y
         set y [expr {$y + $pitch(track)}]
     }
     set gate_via(n) [expr {$y + $via_gap}]
-    set rail(n) [expr {$gate_via(n) + 0.8}]
+    set rail(n) [expr {$gate_via(n) + $plan(rail_gap)}]
     set top 0
     foreach entry $kit(n) {
         set box [dict get [lindex [lindex $entry 0] 0] box]
@@ -416,7 +425,7 @@ proc block {name nrow prow ports {caps {}} {resistor {}}} {
         set height [expr {max($height, [lindex $box 3] - [lindex $box 1])}]
     }
     set rail(p) [expr {$pmos_bottom + 0.2 + $height}]
-    set gate_via(p) [expr {$rail(p) + 0.8}]
+    set gate_via(p) [expr {$rail(p) + $plan(rail_gap)}]
     set y [expr {$gate_via(p) + 0.2 + $via_gap}]
     foreach net $channel(top) {
         dict set track(top) $net $y
@@ -507,7 +516,7 @@ proc block {name nrow prow ports {caps {}} {resistor {}}} {
 
     # capacitors right of the rows: the bottom plate lands on its track,
     # the top plate goes over on TopMetal1 to a Metal5 island beside it
-    set x [expr {max($row_end(n), $row_end(p)) + 2.0}]
+    set x [expr {max($row_end(n), $row_end(p)) + $plan(part_gap)}]
     foreach cap $caps {
         lassign $cap geometry top_net bottom_net
         set box [dict get $geometry box]
@@ -520,7 +529,7 @@ proc block {name nrow prow ports {caps {}} {resistor {}}} {
         set plate_x [expr {$x + 0.4}]
         via via4 metal4 metal5 $plate_x $bottom_y 0
         dict lappend reach $bottom_net $plate_x
-        set island_x [expr {$x0 + [lindex $box 2] + 1.1}]
+        set island_x [expr {$x0 + [lindex $box 2] + $plan(island_gap)}]
         rect metal5 [expr {$island_x - 0.5}] [expr {$top_y - 0.5}] [expr {$island_x + 0.5}] [expr {$top_y + 1.3}]
         via via4 metal4 metal5 $island_x $top_y 0
         rect via5 [expr {$island_x - 0.31}] [expr {$top_y + 0.49}] [expr {$island_x + 0.31}] [expr {$top_y + 1.11}]
@@ -528,7 +537,7 @@ proc block {name nrow prow ports {caps {}} {resistor {}}} {
             [expr {$island_x + 0.82}] [expr {max($y0, $top_y + 0.8) + 0.82}]
         dict lappend reach $top_net $island_x
         set block_top [expr {max($block_top, $y0 + [lindex $box 3] + 1.0)}]
-        set x [expr {$island_x + 2.6}]
+        set x [expr {$island_x + $plan(part_gap) + 0.6}]
         set row_end(n) [expr {max($row_end(n), $island_x + 1.0)}]
     }
 
@@ -538,12 +547,12 @@ proc block {name nrow prow ports {caps {}} {resistor {}}} {
         lassign $resistor geometry count first_net last_net dummy_net
         set box [dict get $geometry box]
         set labels [dict get $geometry labels]
-        set step [expr {[lindex $box 2] - [lindex $box 0] + 0.9}]
+        set step [expr {[lindex $box 2] - [lindex $box 0] + $plan(segment_space)}]
         set base [expr {[tcl::mathfunc::max {*}[dict values $track(middle)]] + 0.8}]
         set y0 [expr {$base - [lindex $box 1]}]
         set upper [expr {$y0 + [lindex [dict get $labels R1] 1]}]
         set lower [expr {$y0 + [lindex [dict get $labels R2] 1]}]
-        set x [expr {max($row_end(n), $row_end(p), $x) + 1.0}]
+        set x [expr {max($row_end(n), $row_end(p), $x) + $plan(resistor_gap)}]
         for {set segment -1} {$segment <= $count} {incr segment} {
             set x0 [expr {$x - [lindex $box 0]}]
             box values [grid $x0] [grid $y0] [grid $x0] [grid $y0]
@@ -628,9 +637,9 @@ proc block {name nrow prow ports {caps {}} {resistor {}}} {
 # them; each child pin comes up on Metal3 from the child's top edge, and
 # ports go on up to this cell's top edge at its left
 proc assemble {name children ports} {
-    global pitch pins extent
+    global pitch plan pins extent
     load $name
-    set x [expr {[llength $ports] * $pitch(column) + 1.5}]
+    set x [expr {[llength $ports] * $pitch(column) + $plan(columns_gap) + $plan(margin)}]
     set top 0
     set points {}
     foreach child $children {
@@ -643,16 +652,16 @@ proc assemble {name children ports} {
             lappend points [list $outer [expr {$x + [lindex $point 0]}] [lindex $point 1]]
         }
         set top [expr {max($top, [lindex $extent($cell) 1])}]
-        set x [expr {$x + [lindex $extent($cell) 0] + 2.0}]
+        set x [expr {$x + [lindex $extent($cell) 0] + $plan(cell_gap)}]
     }
     set width $x
     set nets [lsort -unique [concat [lmap point $points {lindex $point 0}] $ports]]
-    set y [expr {$top + 1.0}]
+    set y [expr {$top + $plan(channel_gap)}]
     foreach net $nets {
         dict set track $net $y
         set y [expr {$y + $pitch(track)}]
     }
-    set cell_top [expr {$y + 0.5}]
+    set cell_top [expr {$y + $plan(margin)}]
     set reach {}
     foreach point $points {
         lassign $point net px py
@@ -662,7 +671,7 @@ proc assemble {name children ports} {
         dict lappend reach $net $px
     }
     set pins($name) {}
-    set px 0.8
+    set px [expr {$plan(margin) + 0.3}]
     foreach net $ports {
         set ty [dict get $track $net]
         via via3 metal3 metal4 $px $ty
@@ -705,15 +714,15 @@ foreach {core pair_pattern resistor_type} {
     const_bias {B A B B A B} rsil
 } {
     # PMOS pair in common centroid (A the diode device, B the K side)
-    set prow [list [dummy $core MP2 p vdd]]
     set a_count [llength [lsearch -all $pair_pattern A]]
     set b_count [llength [lsearch -all $pair_pattern B]]
+    set prow [list [dummy $core MP2 p vdd $b_count]]
     set a_unit [lindex [split_units $core MP1 p pg pg vdd $a_count] 0]
     set b_unit [lindex [split_units $core MP2 p ng pg ns $b_count] 0]
     foreach letter $pair_pattern {
         lappend prow [expr {$letter eq "A" ? $a_unit : $b_unit}]
     }
-    lappend prow [dummy $core MP2 p vdd]
+    lappend prow [dummy $core MP2 p vdd $b_count]
     foreach {name drain gate source} {
         MPO od pg vdd  MPOC iout pc od  MPB nc pg vdd  MPPB pc pc vdd  MS1 sh en vdd  MS2 pg en sh
     } { lappend prow {*}[split_units $core $name p $drain $gate $source] }
