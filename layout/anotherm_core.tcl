@@ -633,60 +633,104 @@ proc block {name nrow prow ports {caps {}} {resistor {}}} {
     set extent($name) [list $rail_end $block_top]
 }
 
-# a level of cells placed side by side, joined by Metal4 tracks above
-# them; each child pin comes up on Metal3 from the child's top edge, and
-# ports go on up to this cell's top edge at its left
-proc assemble {name children ports} {
+# a level of cells in rows, each row joined by Metal4 tracks above it;
+# each child pin comes up on Metal3 from the child's top edge, and Metal3
+# link columns on the left join a net's tracks in several rows and take
+# the ports up to this cell's top edge
+proc assemble {name rows ports} {
     global pitch plan pins extent
     load $name
-    set x [expr {[llength $ports] * $pitch(column) + $plan(columns_gap) + $plan(margin)}]
-    set top 0
+
     set points {}
-    foreach child $children {
-        lassign $child cell netmap
-        box values [grid $x] 0 [grid $x] 0
-        getcell $cell child 0 0 parent [grid $x] 0
-        dict for {net point} $pins($cell) {
-            set outer [expr {[dict exists $netmap $net] ? [dict get $netmap $net] : $net}]
-            if {$outer eq "-"} continue
-            lappend points [list $outer [expr {$x + [lindex $point 0]}] [lindex $point 1]]
+    set row_nets {}
+    foreach row $rows {
+        set nets {}
+        foreach child $row {
+            lassign $child cell netmap
+            dict for {net point} $pins($cell) {
+                set outer [expr {[dict exists $netmap $net] ? [dict get $netmap $net] : $net}]
+                if {$outer ne "-"} { lappend nets $outer }
+            }
         }
-        set top [expr {max($top, [lindex $extent($cell) 1])}]
-        set x [expr {$x + [lindex $extent($cell) 0] + $plan(cell_gap)}]
+        lappend row_nets [lsort -unique $nets]
     }
-    set width $x
-    set nets [lsort -unique [concat [lmap point $points {lindex $point 0}] $ports]]
-    set y [expr {$top + $plan(channel_gap)}]
-    foreach net $nets {
-        dict set track $net $y
-        set y [expr {$y + $pitch(track)}]
+    set linked $ports
+    foreach net [lsort -unique [concat {*}$row_nets]] {
+        if {[llength [lsearch -all [concat {*}$row_nets] $net]] > 1} { lappend linked $net }
     }
-    set cell_top [expr {$y + $plan(margin)}]
+    set linked [lsort -unique $linked]
+    set column_x {}
+    set x [expr {$plan(margin) + 0.3}]
+    foreach net $linked {
+        dict set column_x $net $x
+        set x [expr {$x + $pitch(column)}]
+    }
+    set left [expr {$x + $plan(columns_gap)}]
+
+    set width 0
+    set y 0
     set reach {}
-    foreach point $points {
-        lassign $point net px py
-        set ty [dict get $track $net]
-        rect metal3 [expr {$px - 0.1}] [expr {$py - 0.3}] [expr {$px + 0.1}] [expr {$ty + 0.15}]
-        via via3 metal3 metal4 $px $ty
-        dict lappend reach $net $px
+    set tracks {}
+    foreach row $rows nets $row_nets {
+        set x $left
+        set top $y
+        foreach child $row {
+            lassign $child cell netmap
+            box values [grid $x] [grid $y] [grid $x] [grid $y]
+            getcell $cell child 0 0 parent [grid $x] [grid $y]
+            dict for {net point} $pins($cell) {
+                set outer [expr {[dict exists $netmap $net] ? [dict get $netmap $net] : $net}]
+                if {$outer eq "-"} continue
+                lappend points [list $outer [expr {$x + [lindex $point 0]}] [expr {$y + [lindex $point 1]}]]
+            }
+            set top [expr {max($top, $y + [lindex $extent($cell) 1])}]
+            set x [expr {$x + [lindex $extent($cell) 0] + $plan(cell_gap)}]
+        }
+        set width [expr {max($width, $x)}]
+        set track {}
+        set y [expr {$top + $plan(channel_gap)}]
+        foreach net $nets {
+            dict set track $net $y
+            set y [expr {$y + $pitch(track)}]
+        }
+        foreach point $points {
+            lassign $point net px py
+            set ty [dict get $track $net]
+            rect metal3 [expr {$px - 0.1}] [expr {$py - 0.3}] [expr {$px + 0.1}] [expr {$ty + 0.15}]
+            via via3 metal3 metal4 $px $ty
+            dict lappend reach $net.$ty $px
+        }
+        set points {}
+        lappend tracks $track
+        set y [expr {$y + $plan(channel_gap)}]
     }
+    set cell_top $y
+
+    # tracks, and the link columns that join them
     set pins($name) {}
-    set px [expr {$plan(margin) + 0.3}]
-    foreach net $ports {
-        set ty [dict get $track $net]
-        via via3 metal3 metal4 $px $ty
-        rect metal3 [expr {$px - 0.1}] [expr {$ty - 0.15}] [expr {$px + 0.1}] $cell_top
-        rect metal3 [expr {$px - 0.1}] [expr {$cell_top - 0.3}] [expr {$px + 0.1}] $cell_top
-        label $net c metal3
-        port make
-        dict lappend reach $net $px
-        dict set pins($name) $net [list $px $cell_top]
-        set px [expr {$px + $pitch(column)}]
+    foreach track $tracks {
+        dict for {net ty} $track {
+            set xs [dict get $reach $net.$ty]
+            if {[dict exists $column_x $net]} {
+                set cx [dict get $column_x $net]
+                lappend xs $cx
+                via via3 metal3 metal4 $cx $ty
+                dict lappend column_y $net $ty
+            }
+            rect metal4 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {$ty - 0.15}] \
+                [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] [expr {$ty + 0.15}]
+        }
     }
-    dict for {net ty} $track {
-        set xs [dict get $reach $net]
-        rect metal4 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {$ty - 0.15}] \
-            [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] [expr {$ty + 0.15}]
+    dict for {net cx} $column_x {
+        set ys [dict get $column_y $net]
+        set upper [expr {$net in $ports ? $cell_top : [tcl::mathfunc::max {*}$ys] + 0.15}]
+        rect metal3 [expr {$cx - 0.1}] [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] [expr {$cx + 0.1}] $upper
+        if {$net in $ports} {
+            rect metal3 [expr {$cx - 0.1}] [expr {$cell_top - 0.3}] [expr {$cx + 0.1}] $cell_top
+            label $net c metal3
+            port make
+            dict set pins($name) $net [list $cx $cell_top]
+        }
     }
     set extent($name) [list $width $cell_top]
 }
@@ -772,15 +816,19 @@ foreach {ring stages} {ring5 5 ring11 11} {
         lappend children [list ring_stage [list en [expr {$stage == 1 ? "en" : "vdd"}] \
             in $in out s$stage tap [expr {$stage == $stages ? "out" : "-"}] pg pg ng iin]]
     }
-    assemble $ring $children {vdd vss en iin out}
+    assemble $ring [list $children] {vdd vss en iin out}
 }
 
+# the rings in rows of their own above the cores, so every stage sees
+# the same neighbours and channel
 assemble anotherm_core {
-    {ptat_bias {iout iptat pg pgp ng ngp}}
-    {startup {}}
-    {const_bias {iout iconst pg pgc ng ngc}}
-    {ring5 {iin iptat out ring_ptat}}
-    {ring11 {iin iconst out ring_ref}}
+    {
+        {ptat_bias {iout iptat pg pgp ng ngp}}
+        {startup {}}
+        {const_bias {iout iconst pg pgc ng ngc}}
+    }
+    {{ring5 {iin iptat out ring_ptat}}}
+    {{ring11 {iin iconst out ring_ref}}}
 } {vdd vss en ring_ptat ring_ref}
 
 load anotherm_core
