@@ -181,7 +181,7 @@ proc read_geometry {cell} {
     }
     close $file
 
-    # a cell without a guard ring has no fixed box: take its drawn extent
+    # a cell without a guard ring has no fixed box, so its drawn extent is used
     if {![info exists box]} {
         set box [list [tcl::mathfunc::min {*}[lmap r $extent {lindex $r 0}]] \
             [tcl::mathfunc::min {*}[lmap r $extent {lindex $r 1}]] \
@@ -353,9 +353,10 @@ proc unit_pins {unit x0 y0} {
 
 # a block: NMOS row at the bottom, PMOS row above, and three channels of
 # Metal4 tracks (NMOS gates below, drains and sources between, PMOS gates
-# above). Every pin is taken on Metal2 to a via row outside its device
-# and up on Metal3 (Metal5 for the PMOS stripes, which cross the NMOS ones).
-# Metal3 link columns on the left join a net's tracks and the rails.
+# above). Gates go on Metal2 to a via row beyond the rail, drains and
+# sources leave their stripe on Metal3 (Metal5 for the PMOS stripes, which
+# cross the NMOS ones). Metal3 link columns on the left join a net's tracks
+# and the rails.
 proc block {name nrow prow ports {caps {}} {resistor {}}} {
     global pitch via_gap plan pins extent
     load $name
