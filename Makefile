@@ -10,7 +10,7 @@ XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 
 
 .PHONY: all netlists logic package test signoff convert review blocks clean
 
-all: netlists logic package
+all: netlists layout logic package
 
 include mk/logic.mk
 include mk/layout.mk
@@ -38,13 +38,15 @@ test: all
 convert: all
 	signoff sim $(CONFIG) conversion --corner typical
 
+REVIEW := benches/schematic.toml
+
 review: all
 	@mkdir -p doc/results
-	signoff sim $(CONFIG) review_core_supply --corner typical | tee doc/results/core_supply_typical.txt
+	signoff sim $(REVIEW) review_core_supply --corner typical | tee doc/results/core_supply_typical.txt
 	for corner in typical slow fast; do \
-	  signoff sim $(CONFIG) review_ptat_temp --corner $$corner | tee doc/results/ptat_temp_$$corner.txt; done
-	signoff sim $(CONFIG) review_off_leakage --corner fast | tee doc/results/off_leakage_fast.txt
-	signoff sim $(CONFIG) review_ptat_op --corner typical | tee doc/results/ptat_op_typical.txt
+	  signoff sim $(REVIEW) review_ptat_temp --corner $$corner | tee doc/results/ptat_temp_$$corner.txt; done
+	signoff sim $(REVIEW) review_off_leakage --corner fast | tee doc/results/off_leakage_fast.txt
+	signoff sim $(REVIEW) review_ptat_op --corner typical | tee doc/results/ptat_op_typical.txt
 
 # block benches of the rings and buffer, used while sizing and by no row
 BLOCKS := $(wildcard benches/block/*.sp)

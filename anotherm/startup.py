@@ -9,6 +9,8 @@ CORES = ("ptat", "const")
 BAND = 0.01
 FINAL_SPAN = 200e-9
 LEAST_CURRENT = 1e-7
+# junction and gate leakage under reverse bias moves by picoamperes
+LEAKAGE_FLOOR = 1e-10
 
 
 @dataclass
@@ -23,8 +25,8 @@ class Replica:
             raise MeasureError("replica sweep needs matching voltage and current vectors of at least 2 points")
         if np.any(np.diff(self.voltage) <= 0):
             raise MeasureError("replica sweep voltage does not rise at every point")
-        if np.any(np.diff(self.current) < 0):
-            at = self.voltage[np.flatnonzero(np.diff(self.current) < 0)[0]]
+        if np.any(np.diff(self.current) < -LEAKAGE_FLOOR):
+            at = self.voltage[np.flatnonzero(np.diff(self.current) < -LEAKAGE_FLOOR)[0]]
             raise MeasureError(f"replica current falls above {at:.6g} V, so it is no diode")
 
     def convert(self, voltage):

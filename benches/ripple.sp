@@ -21,7 +21,9 @@ xoff vdda_off 0 en_off clk_ptat_off clk_ref_off anotherm_analog
 cclk_ptat_off clk_ptat_off 0 20f
 cclk_ref_off clk_ref_off 0 20f
 
-.option method=gear reltol=1e-4
+* a fresh operating point with both cores off fails at -40 C, where nodes between off devices
+* see only femtoamperes; 1e12 ohm to ground on every node (1.2 pA) defines them
+.option method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
 save clk_ptat_on clk_ref_on clk_ptat_off clk_ref_off
@@ -35,15 +37,17 @@ let clk_ptat = clk_ptat_off
 let clk_ref = clk_ref_off
 write ripple_off.raw clk_ptat clk_ref
 
-* trim points, quiet supply; the slope alone is taken from them
+* trim points, quiet supply; the slope alone is taken from them. The rippled copy is held
+* off, since only the quiet one is read. A 200 ps step limit ends in 'timestep too small'.
 alter vripple pulse = [ 0 0 0 100p 100p 3.1n 6.4n ]
+alter ren_on = 1e15
 option temp=0
-tran 200p 2.5u
+tran 100p 2.2u
 let clk_ptat = clk_ptat_off
 let clk_ref = clk_ref_off
 write trim0.raw clk_ptat clk_ref
 option temp=100
-tran 200p 2.5u
+tran 100p 2.2u
 let clk_ptat = clk_ptat_off
 let clk_ref = clk_ref_off
 write trim100.raw clk_ptat clk_ref

@@ -32,7 +32,9 @@ xreplica_const replica_supply 0 replica_const replica_pg_const ring_bias
 rtemp rtemp 0 1
 .csparam supply_level = {vdd}
 
-.option method=gear reltol=1e-3
+* a fresh operating point with both cores off fails at slow, -40 C, where nodes between off
+* devices see only femtoamperes; 1e12 ohm to ground on every node (1.2 pA) defines them
+.option method=gear reltol=1e-3 rshunt=1e12
 .control
 set num_threads=1
 save v(vdda) v(xcore.iptat) v(xcore.iconst) v(xcore.xstart.sp) v(xcore.xstart.sc) i(vmeter_ptat) i(vmeter_const)

@@ -382,7 +382,7 @@ proc block {name nrow prow ports {caps {}} {resistor {}}} {
     }
     foreach cap $caps { lappend channel(middle) {*}[lrange $cap 1 2] }
     if {$resistor ne ""} { lappend channel(middle) {*}[lrange $resistor 2 4] }
-    foreach side {bottom middle top} { set channel($side) [lsort -unique $channel($side)] }
+    foreach side {bottom middle top} { set channel($side) [order [lsort -unique $channel($side)]] }
 
     # link columns: nets in more than one channel, ports and rails
     set linked [concat $ports {vdd vss}]
@@ -391,7 +391,7 @@ proc block {name nrow prow ports {caps {}} {resistor {}}} {
         foreach side {bottom middle top} { if {$net in $channel($side)} { incr count } }
         if {$count > 1} { lappend linked $net }
     }
-    set linked [lsort -unique $linked]
+    set linked [order [lsort -unique $linked]]
     set column_x {}
     set x $plan(margin)
     foreach net $linked {
@@ -638,6 +638,26 @@ proc block {name nrow prow ports {caps {}} {resistor {}}} {
 # each child pin comes up on Metal3 from the child's top edge, and Metal3
 # link columns on the left join a net's tracks in several rows and take
 # the ports up to this cell's top edge
+# bias tracks and columns first, switching ones last, with the static nets
+# between them: a ring output beside a ring input over a 450 um row coupled
+# 72 fF into it and bounced the ring current by 10%
+proc order {nets} {
+    set bias {}
+    set static {}
+    set switching {}
+    foreach net $nets {
+        if {$net in {vss en vdd}} {
+            continue
+        } elseif {[regexp {^(in|out|a|b|c|u|w|ring_ptat|ring_ref|tap|s[0-9]+|t[0-9]+)$} $net]} {
+            lappend switching $net
+        } else {
+            lappend bias $net
+        }
+    }
+    foreach net {vss en vdd} { if {$net in $nets} { lappend static $net } }
+    return [concat $bias $static $switching]
+}
+
 proc assemble {name rows ports} {
     global pitch plan pins extent
     load $name
@@ -653,13 +673,13 @@ proc assemble {name rows ports} {
                 if {$outer ne "-"} { lappend nets $outer }
             }
         }
-        lappend row_nets [lsort -unique $nets]
+        lappend row_nets [order [lsort -unique $nets]]
     }
     set linked $ports
     foreach net [lsort -unique [concat {*}$row_nets]] {
         if {[llength [lsearch -all [concat {*}$row_nets] $net]] > 1} { lappend linked $net }
     }
-    set linked [lsort -unique $linked]
+    set linked [order [lsort -unique $linked]]
     set column_x {}
     set x [expr {$plan(margin) + 0.3}]
     foreach net $linked {
@@ -756,7 +776,7 @@ block startup $nrow $prow {vdd vss en pgp ngp pgc ngc}
 
 foreach {core pair_pattern resistor_type} {
     ptat_bias {B B B B A B B B B B B B B A B B B B} rppd
-    const_bias {B A B B A B} rsil
+    const_bias {B B A B B} rsil
 } {
     # PMOS pair in common centroid (A the diode device, B the K side)
     set a_count [llength [lsearch -all $pair_pattern A]]

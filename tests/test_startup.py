@@ -146,6 +146,12 @@ def test_replica_refuses_bad_sweeps():
         Replica(SWEEP[::-1], diode_current(SWEEP))
     with pytest.raises(MeasureError, match="no diode"):
         Replica(SWEEP, -diode_current(SWEEP))
+    leaky = diode_current(SWEEP)
+    leaky[0] += 5e-12
+    Replica(SWEEP, leaky)
+    leaky[0] += 1e-9
+    with pytest.raises(MeasureError, match="no diode"):
+        Replica(SWEEP, leaky)
     with pytest.raises(MeasureError, match="outside the replica sweep"):
         Replica(SWEEP, diode_current(SWEEP)).convert([0.2, 1.5])
 
