@@ -46,7 +46,7 @@ Fixed stop time of the conversion bench
    The bench first stopped at 6.3 us, shortly after done at typical. At slow the reference ring is slower, its guard of 64 cycles ends later, and the window opened at 5.95 us and never closed within the run (first full signoff run). The bench now stops 50 ns after done rises, and a conversion that never ends runs to 12 us, where the measurement reports the missing edge.
 
 Supply shift at fast
-   Open. The supply bench reads 3.13 C at fast against at most 2 C, with 0.42 C at typical and 1.65 C at slow (signoff run of 2026-12-25). At fast, 27 C the ratio falls 1.64% from 1.08 to 1.32 V. The core output currents alone change their ratio by -0.21% (vmeters in the running circuit: PTAT 3.037 to 3.075 uA, constant 3.362 to 3.411 uA), so most of the shift is in the rings. Both rings alone at fast, 27 C, fed from ideal currents and loaded by their level buffers (diagnostic decks, not kept):
+   Closed by the ring rework under Rings (0.52 C at fast). On the first rings the supply bench read 3.13 C at fast against at most 2 C, with 0.42 C at typical and 1.65 C at slow (signoff run of 2026-12-25). At fast, 27 C the ratio falls 1.64% from 1.08 to 1.32 V. The core output currents alone change their ratio by -0.21% (vmeters in the running circuit: PTAT 3.037 to 3.075 uA, constant 3.362 to 3.411 uA), so most of the shift is in the rings. Both rings alone at fast, 27 C, fed from ideal currents and loaded by their level buffers (diagnostic decks, not kept):
 
    .. list-table::
       :header-rows: 1
@@ -67,33 +67,36 @@ Supply shift at fast
         - load capacitor doubled
         - -0.07%
 
-   The supply term cancels in the ratio only while both rings run at one current. At fast the two cores differ by 10% at 27 C, and the part of the shift that follows from that difference does not shrink with a larger stage load, so it does not come from the part of the stage delay that the current does not set; the starve devices are the likely seat, which no run here has shown yet. A larger load removes the rest. The fix belongs with the corner work: starve devices whose current does not follow their drain voltage (longer or cascoded), or core currents that stay equal at 27 C over the corners. The row stands in signoff/pending with its figure.
+   The supply term cancels in the ratio only while both rings run at one current. At fast the two cores differ by 10% at 27 C, and the part of the shift that follows from that difference does not shrink with a larger stage load, so it does not come from the part of the stage delay that the current does not set; the starve devices are the likely seat, which no run here has shown yet. A larger load removes the rest. The fix belongs with the corner work: starve devices whose current does not follow their drain voltage (longer or cascoded), or core currents that stay equal at 27 C over the corners.
 
 Start-up bench on the ring currents
-   The start-up bench timed the voltage across each core's resistor, which is the branch current and not the current that reaches the ring, so a core that settled to a wrong value passed. It now reads the input node of each ring and turns it into current through a replica of the ring input diode (1/2 um, as xmnb in ring5 and ring11) outside the circuit, swept at the bench temperature; the replica must follow that device when the ring is resized. A fresh operating point with en high failed at slow, -40 C, so the bench sweeps temperature down from 130 C to the bench temperature in one DC run and compares the final transient current with that point. On the first circuit the worst figures are 1.31 us (PTAT, slow, -40 C) and 1.01 us (constant, slow, 125 C), against 1.08 and 0.84 us by the old measure (signoff sim of 2026-12-25, schematic).
+   The start-up bench timed the voltage across each core's resistor, which is the branch current and not the current that reaches the ring, so a core that settled to a wrong value passed. It now reads the input node of each ring and turns it into current through a replica of the ring input (first the 1/2 um diode, now an instance of the ring_bias cell) outside the circuit, swept at the bench temperature. A fresh operating point with en high failed at slow, -40 C, so the bench sweeps temperature down from 130 C to the bench temperature in one DC run and compares the final transient current with that point. On the first circuit the worst figures are 1.31 us (PTAT, slow, -40 C) and 1.01 us (constant, slow, 125 C), against 1.08 and 0.84 us by the old measure (signoff sim of 2026-12-25, schematic).
 
-Rework of the rings and cores
------------------------------
+Rings
+-----
 
-Open. A rework of the rings, the bias cores and the benches for the review of the first circuit (C1 to C8) was committed as 6bd120d and 028b4fe and taken back in the next commit, because its ripple bench did not run. The circuit of this tree is the first circuit; of the rework only the start-up bench (above), the ring_frequency bench and the measurement code they use were kept. What the rework contained and what it measured (schematic, ``signoff sim`` of 2026-12-25 on its own tree):
+Starve devices and the ring bias (C1, C5)
+   The stage is one xschem cell (ring_stage) and the ring bias another (ring_bias), placed by spice/ring5.sp and spice/ring11.sp. The starve devices went from 1/2 um to L = 0.5 um with a lower saturation voltage (PMOS 4/0.5 um, NMOS 1.5/0.5 um), and the NMOS device that mirrors the ring input into the PMOS bias diode is cascoded from two stacked diodes on a quarter copy of the ring current. With the first circuit's cores the supply row reads 0.51, 0.94 and 0.52 C at typical, slow and fast (schematic, ``signoff sim supply`` of 2026-12-25), against 0.42, 1.65 and 3.13 C with the first rings. The stretch row (0.5 C) is missed by 0.01 to 0.44 C. The core output currents now set what remains: at typical, 27 C their ratio falls 0.29% from 1.08 to 1.32 V (review_core_supply). A first attempt (kept in the history as 6bd120d and 028b4fe) reworked the cores as well and read 0.02, 0.27 and 0.12 C, but with its cores the ripple row read 2.07 C at 27 C and 2.70 C at -40 C against 0.25 C at most on the first circuit, so the cores were taken back to the first circuit's. The PTAT ring runs 71.5 MHz at most (fast, 1.08 V, schematic, ``signoff sim ring_frequency``).
 
-.. list-table::
-   :header-rows: 1
+'timestep too small' in the ripple bench
+   With the reworked rings the ripple bench stopped in two places. The 0 C trim run stopped at 0.677 us with 'timestep too small' at node vdda_on, at 27 and 125 C alike, because both ran the same 0 C trim. A copy of the trim run alone stopped there too, and stopped at 0.63 to 0.79 us with the cascode bias of the ring held by an ideal source, with no ripple, or with the leaker device changed; at reltol 1e-3 it stopped at 0.38 us. At a 100 ps step limit it ran through, so the trims now run at 100 ps, as the rippled run always did. The named node is only the first of many: the rippled and the quiet copy are the same circuit. At -40 C the first operating point failed (gmin and source stepping, then the transient fallback), where nodes between off devices see only femtoamperes with both cores disabled. ``rshunt=1e12`` (1.2 pA at 1.2 V) lets gmin stepping converge at once, so the ripple and start-up decks carry it. To pay for the finer trims, the rippled copy is held disabled during the trims (its enable resistor set to 1e15 ohm) and the trims run 2.2 us. The bench takes about 35 minutes a temperature on a loaded machine, so its entry allows 60.
 
-   * - Part
-     - Change
-     - Figure
-   * - rings (C1, C5)
-     - one stage cell and one bias cell placed by SPICE levels; starve devices at L = 0.5 um (PMOS 4/0.5 um, NMOS 1.5/0.5 um); the NMOS device that mirrors the input into the PMOS bias diode cascoded
-     - supply shift 0.02, 0.27 and 0.12 C at typical, slow and fast (limit 2 C, stretch 0.5 C)
-   * - PTAT ring frequency (C4)
-     - bench ring_frequency for the row ptat_frequency
-     - 77.2 MHz at fast, 1.08 V, the highest of both supply ends at every corner (limit 100 MHz)
-   * - start-up bench (C3)
-     - ring input node read through a replica of the ring bias cell, 1% of the current into each ring, DC operating point of the same corner, sense nodes checked
-     - worst 0.75 us (PTAT) and 0.85 us (constant), slow, 125 C; the planted fault read 2.6 us at typical, -40 and 27 C
-   * - cores (C2, C3, C6)
-     - PTAT pair at L = 0.5 um with a cascode, rhigh share in the PTAT resistor, output cascode gate from its own diode chain; the constant core with the PTAT core's sizes and an rsil serpentine
-     - analog power 44.0 uW at typical, 27 C; core currents 2.68 and 2.69 uA at typical, 27 C
+Start-up replica under reverse bias
+   The start-up bench at typical, -40 C refused its replica sweep because the replica current fell by 4 pA between -0.1 and -0.0995 V, junction leakage under reverse bias. A fall of up to 100 pA is now taken as leakage; anything larger still fails.
 
-The ripple bench on the rework stopped with 'timestep too small' at node vdda_on after 0.29 us at typical, 27 C and at -40 C (two runs), and two earlier states of the rework read 2.07 C at 27 C and 2.70 C at -40 C against at most 0.5 C, where the first circuit reads 0.25 C at most. The ratio fell 0.7% under ripple, and short runs with a quiet and a rippled copy showed the reference ring running 0.4 to 0.9% faster under ripple. The 2.07 and 2.70 C figures were measured with the reworked cores and the first circuit's rings, so the miss comes with the core rework and not with the ring rework. The 'timestep too small' stop came later, with the reworked rings, in the 0 C trim run of the ripple bench. The cause of either has not been found. The rework also put the constant core in weak inversion, which departs from the specification's strong-inversion core, and the first ripple-crossing record on it showed lock ranges of 0.6 to 5.0 C at the crossings, above the 0.5 C that the review set. The rework is to be taken up again from 028b4fe with the ripple row held at every step.
+Layout
+------
+
+The core is drawn by layout/anotherm_core.tcl (``make layout``) in three rows: the cores and the start-up circuit, then ring5, then ring11, each under Metal4 tracks and joined by Metal3 link columns on the left. Each failure below was met on the way to DRC zero and LVS match.
+
+Generator and rule traps
+   Abutted guard rings merged their tie contacts into contact bars (CntB rules) and broke the pSD rules, so devices sit 0.6 um apart. A device with one gate contact put pSD too close to the gate, so both contacts are kept and the unused one gets a Metal2 pad (M2.d). Narrow devices broke M1.d, M2.d, M1.b and V1.b, so their outer stripes are widened outwards and their gate contacts moved out below 1 um of width. The 1.14 um ring stage capacitor is under the MIM area minimum (MIM.f), so it is drawn 1.15 by 1.14 um. The generator centres a channel on the 5 nm grid, so the 0.375 um devices came out 0.38 um (LVS off by 1.3%); the top 5 nm of diffusion is cut off again. Magic writes rppd without EXTBlock, so each segment gets EXTBlock in its GDS and is read back with ``gds readonly true``.
+
+Script traps
+   Generated cells are named after their parameters and Magic read a stale file of the same name, so ``make layout`` deletes build/layout/*.mag first. Tcl integer division made the resistor segments 23 and 70 um long. A repeated gencell call with one instance name carried the previous device's parameters over. Inner nets of the two cores were joined at the level above until only port columns were exported.
+
+Ring input beside the ring output
+   On the first extraction the start-up row read 2.6 us at typical, 27 C against 0.93 us on the schematic of the same netlist, and the constant core's final current was 18% off its operating point. The ring input nodes swung 80 mV peak to peak at the ring frequency: the tracks and columns were ordered by name, so iconst ran beside ring_ref over the 450 um row (72 fF) and iptat beside ring_ptat (41 fF). Tracks and columns now take bias nets first, then vss, en and vdd, then the switching nets, in every cell. The swing fell to 5 mV, and to about 1 mV once the stage's own tracks were ordered the same way; the row then read 1.16 us.
+
+Constant pair in two finger widths
+   The constant pair was drawn as two 3 um units of MP1 among four 6 um units of MP2 for a centroid of two A units. LVS matched, but the extracted core's constant current was 12% below the schematic's, because the narrower fingers shift the threshold against the wider ones, which a strong-inversion pair with 0.1 V across its resistor feels directly. MP1 is now one 6 um unit in the centre (D B B A B B D), and the current is 3% below the schematic's, about what the 40 segment heads of the rsil add (each end adds 9 ohm in the kit's model).
