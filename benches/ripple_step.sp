@@ -1,0 +1,39 @@
+anotherm ring ratio under supply ripple, the rippled run of the ripple bench at a 50 ps step
+
+.include ../spice/anotherm_analog.sp
+
+* a rippled and a quiet copy in one run on a shared time grid, so its error cancels in the shift
+vsup vsup 0 {vdd}
+* ripple adds in series with the supply; 6.4 ns period, 100 ps edges
+vripple vsup vnoisy pulse(-15m 15m 0 100p 100p 3.1n 6.4n)
+rsup_on vnoisy vdda_on 5
+rsup_off vsup vdda_off 5
+ven en_drive 0 pwl(0 0 0.1u 0 0.1001u {vdd})
+ren_on en_drive en_on 1k
+cen_on en_on 0 20f
+ren_off en_drive en_off 1k
+cen_off en_off 0 20f
+
+xon vdda_on 0 en_on clk_ptat_on clk_ref_on anotherm_analog
+cclk_ptat_on clk_ptat_on 0 20f
+cclk_ref_on clk_ref_on 0 20f
+xoff vdda_off 0 en_off clk_ptat_off clk_ref_off anotherm_analog
+cclk_ptat_off clk_ptat_off 0 20f
+cclk_ref_off clk_ref_off 0 20f
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+save clk_ptat_on clk_ref_on clk_ptat_off clk_ref_off
+
+* the row temperature first: 1.5 us to settle, then the 2 us window
+tran 50p 3.5u
+let clk_ptat = clk_ptat_on
+let clk_ref = clk_ref_on
+write ripple_on.raw clk_ptat clk_ref
+let clk_ptat = clk_ptat_off
+let clk_ref = clk_ref_off
+write ripple_off.raw clk_ptat clk_ref
+
+.endc
+.end

@@ -1,0 +1,140 @@
+# design records outside CI: the whole-circuit temperature sweep, the ripple crossings and
+# the corner crossings; each writes its record in doc/results from scratch
+
+RESULTS   := doc/results
+SIM_OUT   := build/sim_records
+SIM_JOBS  ?= 2
+SIGNOFF   ?= signoff
+CROSSINGS_CONFIG := benches/crossings.toml
+TIME      := /usr/bin/time -f %U+%S -a -o
+
+# netlists of the run, named by a digest so that a record shows which circuit it holds
+circuit = schematic with estimated wire loads, netlists build/netlist/*.spice of digest \
+  $$(cat $(NETLIST)/*.spice | sha256sum | cut -c1-12), tree $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- xschem spice || echo ' with uncommitted changes')
+
+# cpu seconds of the ngspice runs below one signoff sim, as summed by /usr/bin/time
+cpu_seconds = $$(paste -sd+ $(1) | bc)
+
+.PHONY: sweep ripple-crossings crossings
+
+SWEEP_CORNERS ?= typical slow fast
+SWEEP_TEMPS   ?= $(shell seq -s, -40 5 125)
+SWEEP_VDD     ?= 1.08,1.32
+
+# every point must run; the record lists those that did not and the target fails after it
+sweep: all
+	@mkdir -p $(RESULTS) $(SIM_OUT)
+	failed=0; for corner in $(SWEEP_CORNERS); do \
+	  out=$(SIM_OUT)/sweep_$$corner; record=$(RESULTS)/sweep_$$corner.txt; rm -f $$out.cpu; \
+	  $(TIME) $$out.cpu $(SIGNOFF) sim $(CONFIG) sweep --corner $$corner --at temp=$(SWEEP_TEMPS) --at vdd=$(SWEEP_VDD) \
+	    -j $(SIM_JOBS) --out $$out > $$out.log 2>&1; \
+	  points=$$(find $$out/spec -name point.txt | sort); \
+	  expected=$$(( $$(echo $(SWEEP_TEMPS) | tr , '\n' | wc -l) * $$(echo $(SWEEP_VDD) | tr , '\n' | wc -l) )); \
+	  found=$$(echo $$points | wc -w); \
+	  { echo "Ring ratio of anotherm_analog from $$(echo $(SWEEP_TEMPS) | tr , '\n' | sort -g | head -1) to $$(echo $(SWEEP_TEMPS) | tr , '\n' | sort -g | tail -1) C at the $$corner corner,"; \
+	    echo "$(circuit)."; \
+	    echo "Written by make sweep (mk/sweeps.mk) on $$(date -u '+%Y-%m-%d %H:%M UTC') from the bench sweep (benches/sweep.sp),"; \
+	    echo "$$found of $$expected points, ngspice cpu time $(call cpu_seconds,$$out.cpu) s. Each supply is trimmed alone at 0 and 100 C."; \
+	    echo; \
+	    python3 -m anotherm sweep --bits 11 $$points 2>&1 || for point in $$points; do echo $$(paste -sd' ' $$point); done; \
+	    for run in $$(find $$out/spec -mindepth 2 -maxdepth 2 -type d | sort); do \
+	      [ -f $$run/point.txt ] || echo "did not run: $$(basename $$run), see $$run/run.log"; done; \
+	  } > $$record; \
+	  cat $$record; \
+	  if [ $$found -ne $$expected ] || ! python3 -m anotherm sweep $$points > /dev/null 2>&1; then failed=1; fi; \
+	done; exit $$failed
+
+# circuit and decks that each part below depends on, so that a changed circuit runs it again
+CIRCUIT_FILES := $(CELLS:%=$(NETLIST)/%.spice) $(wildcard spice/*.sp) $(CONFIG)
+
+RIPPLE_CORNERS ?= typical slow fast
+CROSSING_TEMPS ?= -40,0,40,80,125
+RIPPLE_PARTS   := $(RIPPLE_CORNERS:%=$(SIM_OUT)/ripple_pull_%.txt) $(SIM_OUT)/ripple_step.txt
+
+# a failed part leaves its text in PART.failed and no PART, so that the next make runs it again
+ripple-crossings: all
+	@mkdir -p $(RESULTS)
+	failed=0; for part in $(RIPPLE_PARTS); do $(MAKE) --no-print-directory $$part || failed=1; done; \
+	{ echo "Ring pull by supply ripple at the ripple crossings, $(circuit)."; \
+	  echo "Written by make ripple-crossings (mk/sweeps.mk) on $$(date -u '+%Y-%m-%d %H:%M UTC')."; \
+	  for part in $(RIPPLE_PARTS); do \
+	    echo; if [ -f $$part ]; then cat $$part; else cat $$part.failed; fi; done; \
+	} > $(RESULTS)/ripple_crossings.txt; \
+	cat $(RESULTS)/ripple_crossings.txt; exit $$failed
+
+# quiet frequencies at a few temperatures place each crossing, then one pull run at each
+$(SIM_OUT)/ripple_pull_%.txt: $(CIRCUIT_FILES) benches/sweep.sp benches/ripple_pull.sp
+	@mkdir -p $(@D)
+	rm -f $@ $@.failed $@.cpu
+	coarse=$(SIM_OUT)/crossing_coarse_$*; pull=$(SIM_OUT)/crossing_pull_$*; \
+	$(TIME) $@.cpu $(SIGNOFF) sim $(CONFIG) sweep --corner $* --at temp=$(CROSSING_TEMPS) -j $(SIM_JOBS) \
+	  --out $$coarse > $$coarse.log 2>&1; \
+	points=$$(find $$coarse/spec -name point.txt); \
+	temps=$$(python3 -m anotherm crossings --temps $$points 2>&1) || { echo "$* corner: $$temps" > $@.failed; exit 1; }; \
+	$(TIME) $@.cpu $(SIGNOFF) sim $(CONFIG) ripple_pull --corner $* --at temp=$$temps -j $(SIM_JOBS) \
+	  --out $$pull > $$pull.log 2>&1; \
+	{ python3 -m anotherm crossings --corner $* $$points --pulls $$(find $$pull/spec -name pull.txt) 2>&1 \
+	    || echo "pull runs at $$temps C, see $$pull.log"; \
+	  echo "ngspice cpu time $(call cpu_seconds,$@.cpu) s"; } > $@.failed; \
+	if python3 -m anotherm crossings --corner $* $$points --pulls $$(find $$pull/spec -name pull.txt) > /dev/null 2>&1; \
+	then mv $@.failed $@; else exit 1; fi
+
+# the ripple bench at typical, -40 C, against its rippled run at half the step
+STEP_RUN = $(SIM_OUT)/ripple_step/spec/$(1)/typical_temp_-40.0
+RATIO_OPTIONS = --ptat clk_ptat --ref clk_ref --skip 1.5e-6
+
+$(SIM_OUT)/ripple_step.txt: $(CIRCUIT_FILES) benches/ripple.sp benches/ripple_step.sp $(CROSSINGS_CONFIG)
+	@mkdir -p $(@D)
+	rm -f $@ $@.failed $@.cpu
+	$(TIME) $@.cpu $(SIGNOFF) sim $(CROSSINGS_CONFIG) ripple ripple_step --corner typical --at temp=-40 -j $(SIM_JOBS) \
+	  --out $(SIM_OUT)/ripple_step > $(SIM_OUT)/ripple_step.log 2>&1; \
+	trims="--trim0 $(call STEP_RUN,ripple)/trim0.raw --trim100 $(call STEP_RUN,ripple)/trim100.raw"; \
+	{ echo "Step limit of the rippled run of the ripple bench at typical, -40 C, both with the trims of the 100 ps run:"; \
+	  echo; \
+	  for step in 100 50; do \
+	    run=$$([ $$step = 100 ] && echo $(call STEP_RUN,ripple) || echo $(call STEP_RUN,ripple_step)); \
+	    figures=$$(python3 -m anotherm shift $$trims --a $$run/ripple_off.raw --b $$run/ripple_on.raw $(RATIO_OPTIONS) 2>&1) \
+	      || { echo "$$step ps: $$figures, see $(SIM_OUT)/ripple_step.log"; touch $@.bad; continue; }; \
+	    echo "$$step ps: $$(echo $$figures | sed 's/ = /=/g')"; \
+	  done; \
+	  echo; echo "ngspice cpu time $(call cpu_seconds,$@.cpu) s"; } > $@.failed; \
+	if [ -f $@.bad ]; then rm $@.bad; exit 1; else mv $@.failed $@; fi
+
+# the shortest bench of each block once at each corner that the locked limits leave out:
+# startup for the cores and the start-up circuit, ring_frequency for the rings and buffers
+CROSSING_CASES   ?= slow_cold_fast_rc:-40:1.08 fast_hot_low:125:1.08 fast_hot_slow_rc:125:1.32 \
+  typical_slow_rc:27:1.2 typical_fast_rc:27:1.2
+CROSSING_BENCHES ?= startup ring_frequency
+
+crossings: all
+	@mkdir -p $(RESULTS) $(SIM_OUT)
+	failed=0; rm -f $(SIM_OUT)/crossings.cpu; for case in $(CROSSING_CASES); do \
+	  IFS=: read corner temp vdd <<< "$$case"; \
+	  $(TIME) $(SIM_OUT)/crossings.cpu $(SIGNOFF) sim $(CROSSINGS_CONFIG) $(CROSSING_BENCHES) --corner $$corner \
+	    --at temp=$$temp --at vdd=$$vdd -j $(SIM_JOBS) --out $(SIM_OUT)/crossings_$$corner \
+	    > $(SIM_OUT)/crossings_$$corner.log 2>&1 || failed=1; \
+	done; \
+	{ echo "Corner crossings"; echo "================"; echo; \
+	  echo "Each block's shortest bench was run once at corners that the locked limits leave out (startup for"; \
+	  echo "the bias cores and the start-up circuit, ring_frequency for the rings and level buffers). The corners"; \
+	  echo "are those of benches/crossings.toml. The runs are on the $(circuit)."; \
+	  echo "They were written by make crossings (mk/sweeps.mk) on $$(date -u '+%Y-%m-%d %H:%M UTC'), with an ngspice"; \
+	  echo "cpu time of $(call cpu_seconds,$(SIM_OUT)/crossings.cpu) s."; \
+	  echo; echo ".. list-table::"; echo "   :header-rows: 1"; echo; \
+	  echo "   * - Case"; echo "     - Process, passives, supply, temperature"; echo "     - Rows"; echo "     - Outcome"; \
+	  for case in $(CROSSING_CASES); do \
+	    IFS=: read corner temp vdd <<< "$$case"; log=$(SIM_OUT)/crossings_$$corner.log; \
+	    corner_line=$$(grep -A6 "name = \"$$corner\"" $(CROSSINGS_CONFIG) | grep -E '^(process|res|cap)' | sed 's/process = //; s/ = / /; s/"//g' | paste -sd, | sed 's/,/, /g'); \
+	    rows=$$(grep -c '^row ' $$log); unmet=$$(grep '^row ' $$log | grep -vc ', met '); \
+	    figures=$$(grep -E "^($$(echo $(CROSSING_BENCHES) | tr ' ' '|')) " $$log | wc -l); \
+	    if [ $$figures -lt $(words $(CROSSING_BENCHES)) ]; then outcome="a bench gave no figures (a block stopped), see the log"; \
+	    elif [ $$unmet -gt 0 ]; then outcome="$$unmet of $$rows rows missed"; else outcome="every block works, $$rows rows met"; fi; \
+	    echo "   * - $$corner"; echo "     - $$corner_line, $$vdd V, $$temp C"; \
+	    echo "     - $$(grep '^row ' $$log | sed 's/^row \([a-z_]*\), \([a-z ]*\) on the schematic: \([^(]*\) (.*/\1 \3 (\2)/' | paste -sd, | sed 's/,/, /g')"; \
+	    echo "     - $$outcome"; \
+	  done; \
+	  for case in $(CROSSING_CASES); do \
+	    corner=$${case%%:*}; echo; echo "$$corner"; echo "$$corner" | tr '[:print:]' '-'; echo; echo "::"; echo; \
+	    grep -vE '^(Not a sign-off|\s*$$)' $(SIM_OUT)/crossings_$$corner.log | sed 's/^/   /'; \
+	  done; } > $(RESULTS)/crossings.rst; \
+	cat $(RESULTS)/crossings.rst; exit $$failed
