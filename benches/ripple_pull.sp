@@ -6,7 +6,9 @@ anotherm ring pull by supply ripple near a crossing, quiet copy and a copy under
 * that the phase of each ring against the ripple turns a few times in the window
 .param ripple_period = {6.4n / 1.02}
 
-vsup vsup 0 {vdd}
+* no operating point: the supply ramps up from zero before enable, because an operating point of
+* both copies fails at typical, -35 C, with or without the ramp (gmin and source stepping)
+vsup vsup 0 pwl(0 0 20n {vdd})
 vripple vsup vnoisy pulse(-15m 15m 0 100p 100p {ripple_period / 2 - 100p} {ripple_period})
 rsup_on vnoisy vdda_on 5
 rsup_off vsup vdda_off 5
@@ -29,7 +31,7 @@ set num_threads=1
 save clk_ptat_on clk_ref_on clk_ptat_off clk_ref_off
 
 * start-up ends before 1.5 us, then a window of 1.2 us
-tran 100p 2.7u
+tran 100p 2.7u uic
 write pull.raw clk_ptat_on clk_ref_on clk_ptat_off clk_ref_off
 .endc
 .end

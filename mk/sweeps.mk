@@ -58,47 +58,47 @@ ripple-crossings: all
 	{ echo "Ring pull by supply ripple at the ripple crossings, $(circuit)."; \
 	  echo "Written by make ripple-crossings (mk/sweeps.mk) on $$(date -u '+%Y-%m-%d %H:%M UTC')."; \
 	  for part in $(RIPPLE_PARTS); do \
-	    echo; if [ -f $$part ]; then cat $$part; else cat $$part.failed; fi; done; \
+	    echo; if [ -f $$part ]; then cat $$part; elif [ -f $$part.failed ]; then cat $$part.failed; \
+	    else echo "$$(basename $$part .txt): no figures, see its log in $(SIM_OUT)"; fi; done; \
 	} > $(RESULTS)/ripple_crossings.txt; \
 	cat $(RESULTS)/ripple_crossings.txt; exit $$failed
 
-# quiet frequencies at a few temperatures place each crossing, then one pull run at each
-$(SIM_OUT)/ripple_pull_%.txt: $(CIRCUIT_FILES) benches/sweep.sp benches/ripple_pull.sp
+# quiet frequencies at a few temperatures at the corner's supply place each crossing
+$(SIM_OUT)/crossing_coarse_%.txt: $(CIRCUIT_FILES) benches/sweep.sp
 	@mkdir -p $(@D)
-	rm -f $@ $@.failed $@.cpu
-	coarse=$(SIM_OUT)/crossing_coarse_$*; pull=$(SIM_OUT)/crossing_pull_$*; \
+	rm -f $@ $@.cpu
 	$(TIME) $@.cpu $(SIGNOFF) sim $(CONFIG) sweep --corner $* --at temp=$(CROSSING_TEMPS) -j $(SIM_JOBS) \
-	  --out $$coarse > $$coarse.log 2>&1; \
-	points=$$(find $$coarse/spec -name point.txt); \
-	temps=$$(python3 -m anotherm crossings --temps $$points 2>&1) || { echo "$* corner: $$temps" > $@.failed; exit 1; }; \
+	  --out $(SIM_OUT)/crossing_coarse_$* > $(SIM_OUT)/crossing_coarse_$*.log 2>&1; \
+	find $(SIM_OUT)/crossing_coarse_$*/spec -name point.txt | sort > $@.points; \
+	python3 -m anotherm crossings --temps $$(cat $@.points) > $@.temps 2>&1 \
+	  || { mv $@.temps $(SIM_OUT)/ripple_pull_$*.txt.failed; exit 1; }; \
+	mv $@.points $@
+
+# one pull run at each crossing, at its temperature rounded to 0.25 C
+$(SIM_OUT)/ripple_pull_%.txt: $(SIM_OUT)/crossing_coarse_%.txt benches/ripple_pull.sp
+	rm -f $@ $@.failed $@.cpu
+	pull=$(SIM_OUT)/crossing_pull_$*; points=$$(cat $<); temps=$$(cat $<.temps); \
 	$(TIME) $@.cpu $(SIGNOFF) sim $(CONFIG) ripple_pull --corner $* --at temp=$$temps -j $(SIM_JOBS) \
 	  --out $$pull > $$pull.log 2>&1; \
 	{ python3 -m anotherm crossings --corner $* $$points --pulls $$(find $$pull/spec -name pull.txt) 2>&1 \
-	    || echo "pull runs at $$temps C, see $$pull.log"; \
-	  echo "ngspice cpu time $(call cpu_seconds,$@.cpu) s"; } > $@.failed; \
+	    || { echo "pull runs at $$temps C:"; grep -E '^ripple_pull ' $$pull.log; }; \
+	  echo "ngspice cpu time $$(cat $<.cpu $@.cpu | paste -sd+ | bc) s (the coarse runs and the pull runs)"; } > $@.failed; \
 	if python3 -m anotherm crossings --corner $* $$points --pulls $$(find $$pull/spec -name pull.txt) > /dev/null 2>&1; \
 	then mv $@.failed $@; else exit 1; fi
 
-# the ripple bench at typical, -40 C, against its rippled run at half the step
-STEP_RUN = $(SIM_OUT)/ripple_step/spec/$(1)/typical_temp_-40.0
-RATIO_OPTIONS = --ptat clk_ptat --ref clk_ref --skip 1.5e-6
+# the ripple bench at typical, -40 C, at its own step limit and at half of it
+RIPPLE_STEPS ?= 100p,50p
 
-$(SIM_OUT)/ripple_step.txt: $(CIRCUIT_FILES) benches/ripple.sp benches/ripple_step.sp $(CROSSINGS_CONFIG)
+$(SIM_OUT)/ripple_step.txt: $(CIRCUIT_FILES) benches/ripple_step.sp $(CROSSINGS_CONFIG)
 	@mkdir -p $(@D)
 	rm -f $@ $@.failed $@.cpu
-	$(TIME) $@.cpu $(SIGNOFF) sim $(CROSSINGS_CONFIG) ripple ripple_step --corner typical --at temp=-40 -j $(SIM_JOBS) \
-	  --out $(SIM_OUT)/ripple_step > $(SIM_OUT)/ripple_step.log 2>&1; \
-	trims="--trim0 $(call STEP_RUN,ripple)/trim0.raw --trim100 $(call STEP_RUN,ripple)/trim100.raw"; \
-	{ echo "Step limit of the rippled run of the ripple bench at typical, -40 C, both with the trims of the 100 ps run:"; \
-	  echo; \
-	  for step in 100 50; do \
-	    run=$$([ $$step = 100 ] && echo $(call STEP_RUN,ripple) || echo $(call STEP_RUN,ripple_step)); \
-	    figures=$$(python3 -m anotherm shift $$trims --a $$run/ripple_off.raw --b $$run/ripple_on.raw $(RATIO_OPTIONS) 2>&1) \
-	      || { echo "$$step ps: $$figures, see $(SIM_OUT)/ripple_step.log"; touch $@.bad; continue; }; \
-	    echo "$$step ps: $$(echo $$figures | sed 's/ = /=/g')"; \
-	  done; \
+	$(TIME) $@.cpu $(SIGNOFF) sim $(CROSSINGS_CONFIG) ripple_step --corner typical --at temp=-40 \
+	  --at ripple_step=$(RIPPLE_STEPS) -j $(SIM_JOBS) --out $(SIM_OUT)/ripple_step > $(SIM_OUT)/ripple_step.log 2>&1; \
+	{ echo "Step limit of the rippled run of the ripple bench (benches/ripple_step.sp) at typical, -40 C:"; \
+	  echo; grep -E '^(ripple_step|row ripple_shift) ' $(SIM_OUT)/ripple_step.log; \
 	  echo; echo "ngspice cpu time $(call cpu_seconds,$@.cpu) s"; } > $@.failed; \
-	if [ -f $@.bad ]; then rm $@.bad; exit 1; else mv $@.failed $@; fi
+	found=$$(grep -c '^ripple_step .*shift_c=' $(SIM_OUT)/ripple_step.log); \
+	if [ $$found -eq $$(echo $(RIPPLE_STEPS) | tr , '\n' | wc -l) ]; then mv $@.failed $@; else exit 1; fi
 
 # the shortest bench of each block once at each corner that the locked limits leave out:
 # startup for the cores and the start-up circuit, ring_frequency for the rings and buffers
