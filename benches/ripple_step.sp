@@ -23,9 +23,10 @@ xoff vdda_off 0 en_off clk_ptat_off clk_ref_off anotherm_analog
 cclk_ptat_off clk_ptat_off 0 20f
 cclk_ref_off clk_ref_off 0 20f
 
-* step limit of the rippled run
-.param ripple_step = 100p
+* step limit of the rippled run; trims = 0 leaves the trim runs out
+.param ripple_step = 100p trims = 1
 .csparam ripple_step = {ripple_step}
+.csparam trims = {trims}
 
 .option method=gear reltol=1e-4
 .control
@@ -42,6 +43,7 @@ let clk_ref = clk_ref_off
 write ripple_off.raw clk_ptat clk_ref
 
 * trim points, quiet supply; the slope alone is taken from them
+if trims > 0
 alter vripple pulse = [ 0 0 0 100p 100p 3.1n 6.4n ]
 option temp=0
 tran 200p 2.5u uic
@@ -53,5 +55,6 @@ tran 200p 2.5u uic
 let clk_ptat = clk_ptat_off
 let clk_ref = clk_ref_off
 write trim100.raw clk_ptat clk_ref
+end
 .endc
 .end

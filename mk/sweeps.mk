@@ -86,19 +86,34 @@ $(SIM_OUT)/ripple_pull_%.txt: $(SIM_OUT)/crossing_coarse_%.txt benches/ripple_pu
 	if python3 -m anotherm crossings --corner $* $$points --pulls $$(find $$pull/spec -name pull.txt) > /dev/null 2>&1; \
 	then mv $@.failed $@; else exit 1; fi
 
-# the ripple bench at typical, -40 C, at its own step limit and at half of it
-RIPPLE_STEPS ?= 100p,50p
+RATIO_OPTIONS = --ptat clk_ptat --ref clk_ref --skip 1.5e-6
+
+# the ripple bench at typical, -40 C, at its own step limit and at half of it; the shorter
+# step runs without trims and takes those of the longer, because its shift is wanted and the
+# slope hardly depends on the step
+STEP_RUN = $(SIM_OUT)/ripple_step_$(1)
+step_sim = $(SIGNOFF) sim $(CROSSINGS_CONFIG) ripple_step --corner typical --at temp=-40 --at ripple_step=$(1) $(2) \
+  -j 1 --out $(call STEP_RUN,$(1)) > $(call STEP_RUN,$(1)).log 2>&1
 
 $(SIM_OUT)/ripple_step.txt: $(CIRCUIT_FILES) benches/ripple_step.sp $(CROSSINGS_CONFIG)
 	@mkdir -p $(@D)
 	rm -f $@ $@.failed $@.cpu
-	$(TIME) $@.cpu $(SIGNOFF) sim $(CROSSINGS_CONFIG) ripple_step --corner typical --at temp=-40 \
-	  --at ripple_step=$(RIPPLE_STEPS) -j $(SIM_JOBS) --out $(SIM_OUT)/ripple_step > $(SIM_OUT)/ripple_step.log 2>&1; \
-	{ echo "Step limit of the rippled run of the ripple bench (benches/ripple_step.sp) at typical, -40 C:"; \
-	  echo; grep -E '^(ripple_step|row ripple_shift) ' $(SIM_OUT)/ripple_step.log; \
+	$(TIME) $@.cpu $(call step_sim,100p) & \
+	if [ $(SIM_JOBS) -lt 2 ]; then wait; fi; \
+	$(TIME) $@.cpu $(call step_sim,50p,--at trims=0); wait; \
+	trims=$$(find $(call STEP_RUN,100p)/spec -name trim0.raw | head -1); trims=$${trims%/*}; \
+	failed=0; \
+	{ echo "Step limit of the rippled run of the ripple bench (benches/ripple_step.sp) at typical, -40 C,"; \
+	  echo "both scaled by the trims of the 100 ps run:"; echo; \
+	  for step in 100p 50p; do \
+	    run=$$(find $(call STEP_RUN,$$step)/spec -name ripple_on.raw | head -1); run=$${run%/*}; \
+	    figures=$$(python3 -m anotherm shift --trim0 $$trims/trim0.raw --trim100 $$trims/trim100.raw \
+	      --a $$run/ripple_off.raw --b $$run/ripple_on.raw $(RATIO_OPTIONS) 2>&1) \
+	      || { echo "$$step: no shift ($$figures), see $(call STEP_RUN,$$step).log"; continue; }; \
+	    echo "$$step: $$(echo $$figures | sed 's/ = /=/g')"; \
+	  done; \
 	  echo; echo "ngspice cpu time $(call cpu_seconds,$@.cpu) s"; } > $@.failed; \
-	found=$$(grep -c '^ripple_step .*shift_c=' $(SIM_OUT)/ripple_step.log); \
-	if [ $$found -eq $$(echo $(RIPPLE_STEPS) | tr , '\n' | wc -l) ]; then mv $@.failed $@; else exit 1; fi
+	if [ $$(grep -c ': shift_c=' $@.failed) -eq 2 ]; then mv $@.failed $@; else exit 1; fi
 
 # the shortest bench of each block once at each corner that the locked limits leave out:
 # startup for the cores and the start-up circuit, ring_frequency for the rings and buffers
