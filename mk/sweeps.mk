@@ -55,8 +55,15 @@ RIPPLE_PARTS   := $(RIPPLE_CORNERS:%=$(SIM_OUT)/ripple_pull_%.txt) $(SIM_OUT)/ri
 ripple-crossings: all
 	@mkdir -p $(RESULTS)
 	failed=0; for part in $(RIPPLE_PARTS); do $(MAKE) --no-print-directory $$part || failed=1; done; \
-	{ echo "Ring pull by supply ripple at the ripple crossings, $(circuit)."; \
+	{ echo "Ring pull by supply ripple at the ripple crossings, corners $(RIPPLE_CORNERS), $(circuit)."; \
 	  echo "Written by make ripple-crossings (mk/sweeps.mk) on $$(date -u '+%Y-%m-%d %H:%M UTC')."; \
+	  echo; \
+	  echo "Each crossing is placed from quiet runs of the sweep bench at the corner's supply ($(CROSSING_TEMPS) C)."; \
+	  echo "At each crossing, rounded to 0.25 C, benches/ripple_pull.sp runs a quiet copy of anotherm_analog and a copy"; \
+	  echo "under the ripple bench's ripple with its period 2% short, so that the ripple phase turns against the ring."; \
+	  echo "lock_c is the span of the ring's frequency change over the ripple phase, divided by the ring's relative"; \
+	  echo "slope: the ring locks to the subharmonic over that many C. reading_c is half of it at the ratio's slope,"; \
+	  echo "and temp_c the crossing placed by the quiet copy. A lock range above 0.5 C is a design failure."; \
 	  for part in $(RIPPLE_PARTS); do \
 	    echo; if [ -f $$part ]; then cat $$part; elif [ -f $$part.failed ]; then cat $$part.failed; \
 	    else echo "$$(basename $$part .txt): no figures, see its log in $(SIM_OUT)"; fi; done; \
