@@ -10,7 +10,7 @@ TIME      := /usr/bin/time -f %U+%S -a -o
 
 # netlists of the run, named by a digest so that a record shows which circuit it holds
 circuit = schematic with estimated wire loads, netlists build/netlist/*.spice of digest \
-  $$(cat $(NETLIST)/*.spice | sha256sum | cut -c1-12), tree $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- xschem spice || echo ' with uncommitted changes')
+  $$(cat $(NETLIST)/*.spice | sha256sum | cut -c1-12), circuit of commit $$(git log -1 --format=%h -- xschem spice)$$(git diff --quiet HEAD -- xschem spice || echo ' with uncommitted changes')
 
 # cpu seconds of the ngspice runs below one signoff sim, as summed by /usr/bin/time
 cpu_seconds = $$(paste -sd+ $(1) | bc)
