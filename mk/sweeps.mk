@@ -148,7 +148,7 @@ crossings: all
 	    IFS=: read corner temp vdd <<< "$$case"; log=$(SIM_OUT)/crossings_$$corner.log; \
 	    corner_line=$$(grep -A6 "name = \"$$corner\"" $(CROSSINGS_CONFIG) | grep -E '^(process|res|cap)' | sed 's/process = //; s/ = / /; s/"//g' | paste -sd, | sed 's/,/, /g'); \
 	    rows=$$(grep -c '^row ' $$log); unmet=$$(grep '^row ' $$log | grep -vc ', met '); \
-	    figures=$$(grep -E "^($$(echo $(CROSSING_BENCHES) | tr ' ' '|')) " $$log | wc -l); \
+	    figures=$$(grep -E "^($$(echo $(CROSSING_BENCHES) | tr ' ' '|')) [^:]*: [a-z_]+=[-0-9.]" $$log | wc -l); \
 	    if [ $$figures -lt $(words $(CROSSING_BENCHES)) ]; then outcome="a bench gave no figures (a block stopped), see the log"; \
 	    elif [ $$unmet -gt 0 ]; then outcome="$$unmet of $$rows rows missed"; else outcome="every block works, $$rows rows met"; fi; \
 	    echo "   * - $$corner"; echo "     - $$corner_line, $$vdd V, $$temp C"; \
