@@ -13,7 +13,7 @@ circuit = schematic with estimated wire loads, netlists build/netlist/*.spice of
   $$(cat $(NETLIST)/*.spice | sha256sum | cut -c1-12), circuit of commit $$(git log -1 --format=%h -- xschem spice)$$(git diff --quiet HEAD -- xschem spice || echo ' with uncommitted changes')
 
 # cpu seconds of the ngspice runs below one signoff sim, as summed by /usr/bin/time
-cpu_seconds = $$(paste -sd+ $(1) | bc)
+cpu_seconds = $$(cat $(1) | grep -v '^Command' | paste -sd+ | bc)
 
 .PHONY: sweep ripple-crossings crossings
 
@@ -89,38 +89,48 @@ $(SIM_OUT)/ripple_pull_%.txt: $(SIM_OUT)/crossing_coarse_%.txt benches/ripple_pu
 	  --out $$pull > $$pull.log 2>&1; \
 	{ python3 -m anotherm crossings --corner $* $$points --pulls $$(find $$pull/spec -name pull.txt) 2>&1 \
 	    || { echo "pull runs at $$temps C:"; grep -E '^ripple_pull ' $$pull.log; }; \
-	  echo "ngspice cpu time $$(cat $<.cpu $@.cpu | paste -sd+ | bc) s (the coarse runs and the pull runs)"; } > $@.failed; \
+	  echo "ngspice cpu time $(call cpu_seconds,$<.cpu $@.cpu) s (the coarse runs and the pull runs)"; } > $@.failed; \
 	if python3 -m anotherm crossings --corner $* $$points --pulls $$(find $$pull/spec -name pull.txt) > /dev/null 2>&1; \
 	then mv $@.failed $@; else exit 1; fi
 
 RATIO_OPTIONS = --ptat clk_ptat --ref clk_ref --skip 1.5e-6
 
-# the ripple bench at typical, -40 C, at its own step limit and at half of it; the shorter
-# step runs without trims and takes those of the longer, because its shift is wanted and the
-# slope hardly depends on the step
+# the ripple bench at typical, -40 C, at its own step limit and at half of it. Both shifts are
+# scaled by the trims of quiet sweep runs at 0 and 100 C, because the two-copy trim run at 100 C
+# of the ripple bench stops with 'timestep too small' at node vdda_on on this circuit.
 STEP_RUN = $(SIM_OUT)/ripple_step_$(1)
-step_sim = $(SIGNOFF) sim $(CROSSINGS_CONFIG) ripple_step --corner typical --at temp=-40 --at ripple_step=$(1) $(2) \
-  -j 1 --out $(call STEP_RUN,$(1)) > $(call STEP_RUN,$(1)).log 2>&1
 
-$(SIM_OUT)/ripple_step.txt: $(CIRCUIT_FILES) benches/ripple_step.sp $(CROSSINGS_CONFIG)
+$(SIM_OUT)/ripple_step_%.done: $(CIRCUIT_FILES) benches/ripple_step.sp $(CROSSINGS_CONFIG)
 	@mkdir -p $(@D)
-	rm -f $@ $@.failed $@.cpu
-	$(TIME) $@.cpu $(call step_sim,100p) & \
-	if [ $(SIM_JOBS) -lt 2 ]; then wait; fi; \
-	$(TIME) $@.cpu $(call step_sim,50p,--at trims=0); wait; \
-	trims=$$(find $(call STEP_RUN,100p)/spec -name trim0.raw | head -1); trims=$${trims%/*}; \
-	failed=0; \
+	rm -f $@ $@.cpu
+	$(TIME) $@.cpu $(SIGNOFF) sim $(CROSSINGS_CONFIG) ripple_step --corner typical --at temp=-40 --at ripple_step=$* \
+	  --at trims=0 -j 1 --out $(call STEP_RUN,$*) > $(call STEP_RUN,$*).log 2>&1; \
+	find $(call STEP_RUN,$*)/spec -name ripple_on.raw | grep -q . && touch $@
+
+$(SIM_OUT)/ripple_trims.done: $(CIRCUIT_FILES) benches/sweep.sp
+	@mkdir -p $(@D)
+	rm -f $@ $@.cpu
+	$(TIME) $@.cpu $(SIGNOFF) sim $(CONFIG) sweep --corner typical --at temp=0,100 -j $(SIM_JOBS) \
+	  --out $(SIM_OUT)/ripple_trims > $(SIM_OUT)/ripple_trims.log 2>&1; \
+	[ $$(find $(SIM_OUT)/ripple_trims/spec -name point.txt | wc -l) -eq 2 ] && touch $@
+
+STEP_PARTS := $(SIM_OUT)/ripple_step_100p.done $(SIM_OUT)/ripple_step_50p.done $(SIM_OUT)/ripple_trims.done
+
+$(SIM_OUT)/ripple_step.txt: $(CIRCUIT_FILES) benches/ripple_step.sp $(CROSSINGS_CONFIG) benches/sweep.sp
+	rm -f $@ $@.failed
+	failed=0; for part in $(STEP_PARTS); do $(MAKE) --no-print-directory $$part || failed=1; done; \
+	trims=$(SIM_OUT)/ripple_trims/spec/sweep/typical_temp; \
 	{ echo "Step limit of the rippled run of the ripple bench (benches/ripple_step.sp) at typical, -40 C,"; \
-	  echo "both scaled by the trims of the 100 ps run:"; echo; \
+	  echo "both scaled by the trims of quiet sweep runs at 0 and 100 C:"; echo; \
 	  for step in 100p 50p; do \
 	    run=$$(find $(call STEP_RUN,$$step)/spec -name ripple_on.raw | head -1); run=$${run%/*}; \
-	    figures=$$(python3 -m anotherm shift --trim0 $$trims/trim0.raw --trim100 $$trims/trim100.raw \
+	    figures=$$(python3 -m anotherm shift --trim0 $${trims}_0.0/sweep.raw --trim100 $${trims}_100.0/sweep.raw \
 	      --a $$run/ripple_off.raw --b $$run/ripple_on.raw $(RATIO_OPTIONS) 2>&1) \
-	      || { echo "$$step: no shift ($$figures), see $(call STEP_RUN,$$step).log"; continue; }; \
+	      || { echo "$$step: no shift ($$figures)"; grep -h '^ripple_step ' $(call STEP_RUN,$$step).log; continue; }; \
 	    echo "$$step: $$(echo $$figures | sed 's/ = /=/g')"; \
 	  done; \
-	  echo; echo "ngspice cpu time $(call cpu_seconds,$@.cpu) s"; } > $@.failed; \
-	if [ $$(grep -c ': shift_c=' $@.failed) -eq 2 ]; then mv $@.failed $@; else exit 1; fi
+	  echo; echo "ngspice cpu time $(call cpu_seconds,$(STEP_PARTS:%=%.cpu)) s"; } > $@.failed; \
+	if [ $$failed -eq 0 ] && [ $$(grep -c ': shift_c=' $@.failed) -eq 2 ]; then mv $@.failed $@; else exit 1; fi
 
 # the shortest bench of each block once at each corner that the locked limits leave out:
 # startup for the cores and the start-up circuit, ring_frequency for the rings and buffers
@@ -148,8 +158,9 @@ crossings: all
 	    IFS=: read corner temp vdd <<< "$$case"; log=$(SIM_OUT)/crossings_$$corner.log; \
 	    corner_line=$$(grep -A6 "name = \"$$corner\"" $(CROSSINGS_CONFIG) | grep -E '^(process|res|cap)' | sed 's/process = //; s/ = / /; s/"//g' | paste -sd, | sed 's/,/, /g'); \
 	    rows=$$(grep -c '^row ' $$log); unmet=$$(grep '^row ' $$log | grep -vc ', met '); \
-	    figures=$$(grep -E "^($$(echo $(CROSSING_BENCHES) | tr ' ' '|')) [^:]*: [a-z_]+=[-0-9.]" $$log | wc -l); \
-	    if [ $$figures -lt $(words $(CROSSING_BENCHES)) ]; then outcome="a bench gave no figures (a block stopped), see the log"; \
+	    stopped=$$(for bench in $(CROSSING_BENCHES); do \
+	      grep -qE "^$$bench [^:]*: [a-z_]+=[-0-9.]" $$log || echo "$$bench ($$(grep -m1 "^$$bench " $$log | sed 's/^[^:]*: ngspice: //; s/,.*//'))"; done | paste -sd, | sed 's/,/, /g'); \
+	    if [ -n "$$stopped" ]; then outcome="no figures from $$stopped"; \
 	    elif [ $$unmet -gt 0 ]; then outcome="$$unmet of $$rows rows missed"; else outcome="every block works, $$rows rows met"; fi; \
 	    echo "   * - $$corner"; echo "     - $$corner_line, $$vdd V, $$temp C"; \
 	    echo "     - $$(grep '^row ' $$log | sed 's/^row \([a-z_]*\), \([a-z ]*\) on the schematic: \([^(]*\) (.*/\1 \3 (\2)/' | paste -sd, | sed 's/,/, /g')"; \
