@@ -138,36 +138,41 @@ CROSSING_CASES   ?= slow_cold_fast_rc:-40:1.08 fast_hot_low:125:1.08 fast_hot_sl
   typical_slow_rc:27:1.2 typical_fast_rc:27:1.2
 CROSSING_BENCHES ?= startup ring_frequency
 
+CROSSING_PARTS := $(foreach case,$(CROSSING_CASES),$(SIM_OUT)/crossings_$(firstword $(subst :, ,$(case))).done)
+case_field = $(word $(2),$(subst :, ,$(filter $(1):%,$(CROSSING_CASES))))
+
+$(SIM_OUT)/crossings_%.done: $(CIRCUIT_FILES) $(CROSSINGS_CONFIG) benches/startup.sp benches/ring_frequency.sp
+	@mkdir -p $(@D)
+	rm -f $@ $@.cpu
+	$(TIME) $@.cpu $(SIGNOFF) sim $(CROSSINGS_CONFIG) $(CROSSING_BENCHES) --corner $* \
+	  --at temp=$(call case_field,$*,2) --at vdd=$(call case_field,$*,3) -j $(SIM_JOBS) --out $(SIM_OUT)/crossings_$* \
+	  > $(SIM_OUT)/crossings_$*.log 2>&1; touch $@
+
 crossings: all
 	@mkdir -p $(RESULTS) $(SIM_OUT)
-	failed=0; rm -f $(SIM_OUT)/crossings.cpu; for case in $(CROSSING_CASES); do \
-	  IFS=: read corner temp vdd <<< "$$case"; \
-	  $(TIME) $(SIM_OUT)/crossings.cpu $(SIGNOFF) sim $(CROSSINGS_CONFIG) $(CROSSING_BENCHES) --corner $$corner \
-	    --at temp=$$temp --at vdd=$$vdd -j $(SIM_JOBS) --out $(SIM_OUT)/crossings_$$corner \
-	    > $(SIM_OUT)/crossings_$$corner.log 2>&1 || failed=1; \
-	done; \
+	for part in $(CROSSING_PARTS); do $(MAKE) --no-print-directory $$part || exit 1; done; \
 	{ echo "Corner crossings"; echo "================"; echo; \
 	  echo "Each block's shortest bench was run once at corners that the locked limits leave out (startup for"; \
 	  echo "the bias cores and the start-up circuit, ring_frequency for the rings and level buffers). The corners"; \
 	  echo "are those of benches/crossings.toml. The runs are on the $(circuit)."; \
 	  echo "They were written by make crossings (mk/sweeps.mk) on $$(date -u '+%Y-%m-%d %H:%M UTC'), with an ngspice"; \
-	  echo "cpu time of $(call cpu_seconds,$(SIM_OUT)/crossings.cpu) s."; \
+	  echo "cpu time of $(call cpu_seconds,$(CROSSING_PARTS:%=%.cpu)) s."; \
 	  echo; echo ".. list-table::"; echo "   :header-rows: 1"; echo; \
 	  echo "   * - Case"; echo "     - Process, passives, supply, temperature"; echo "     - Rows"; echo "     - Outcome"; \
-	  for case in $(CROSSING_CASES); do \
+	  failed=0; for case in $(CROSSING_CASES); do \
 	    IFS=: read corner temp vdd <<< "$$case"; log=$(SIM_OUT)/crossings_$$corner.log; \
 	    corner_line=$$(grep -A6 "name = \"$$corner\"" $(CROSSINGS_CONFIG) | grep -E '^(process|res|cap)' | sed 's/process = //; s/ = / /; s/"//g' | paste -sd, | sed 's/,/, /g'); \
 	    rows=$$(grep -c '^row ' $$log); unmet=$$(grep '^row ' $$log | grep -vc ', met '); \
 	    stopped=$$(for bench in $(CROSSING_BENCHES); do \
 	      grep -qE "^$$bench [^:]*: [a-z_]+=[-0-9.]" $$log || echo "$$bench ($$(grep -m1 "^$$bench " $$log | sed 's/^[^:]*: ngspice: //; s/,.*//'))"; done | paste -sd, | sed 's/,/, /g'); \
-	    if [ -n "$$stopped" ]; then outcome="no figures from $$stopped"; \
-	    elif [ $$unmet -gt 0 ]; then outcome="$$unmet of $$rows rows missed"; else outcome="every block works, $$rows rows met"; fi; \
+	    if [ -n "$$stopped" ]; then outcome="no figures from $$stopped"; failed=1; \
+	    elif [ $$unmet -gt 0 ]; then outcome="$$unmet of $$rows rows missed"; failed=1; else outcome="every block works, $$rows rows met"; fi; \
 	    echo "   * - $$corner"; echo "     - $$corner_line, $$vdd V, $$temp C"; \
-	    echo "     - $$(grep '^row ' $$log | sed 's/^row \([a-z_]*\), \([a-z ]*\) on the schematic: \([^(]*\) (.*/\1 \3 (\2)/' | paste -sd, | sed 's/,/, /g')"; \
+	    echo "     - $$(grep '^row ' $$log | sed 's/^row \([a-z_]*\), not measured:.*/\1 not measured/; s/^row \([a-z_]*\), \([a-z ]*\) on the schematic: \([^(]*\) (.*/\1 \3 (\2)/' | paste -sd, | sed 's/,/, /g')"; \
 	    echo "     - $$outcome"; \
 	  done; \
 	  for case in $(CROSSING_CASES); do \
 	    corner=$${case%%:*}; echo; echo "$$corner"; echo "$$corner" | tr '[:print:]' '-'; echo; echo "::"; echo; \
 	    grep -vE '^(Not a sign-off|\s*$$)' $(SIM_OUT)/crossings_$$corner.log | sed 's/^/   /'; \
-	  done; } > $(RESULTS)/crossings.rst; \
-	cat $(RESULTS)/crossings.rst; exit $$failed
+	  done; exit $$failed; } > $(RESULTS)/crossings.rst; \
+	status=$$?; cat $(RESULTS)/crossings.rst; exit $$status
