@@ -14,6 +14,7 @@ all: netlists layout logic package
 
 include mk/logic.mk
 include mk/layout.mk
+include mk/sweeps.mk
 
 netlists: $(CELLS:%=$(NETLIST)/%.spice)
 
