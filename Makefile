@@ -15,6 +15,7 @@ all: netlists layout logic package
 include mk/logic.mk
 include mk/layout.mk
 include mk/sweeps.mk
+include mk/cores.mk
 
 netlists: $(CELLS:%=$(NETLIST)/%.spice)
 

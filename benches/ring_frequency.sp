@@ -13,7 +13,9 @@ xanalog vdda 0 en clk_ptat clk_ref anotherm_analog
 cclk_ptat clk_ptat 0 20f
 cclk_ref clk_ref 0 20f
 
-.option method=gear reltol=1e-3
+* nodes between off devices see only femtoamperes at -40 C with the cores off; 1e12 ohm
+* to ground on every node (1.2 pA) lets the first operating point converge
+.option method=gear reltol=1e-3 rshunt=1e12
 .control
 set num_threads=1
 save clk_ptat clk_ref vsup

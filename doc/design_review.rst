@@ -89,7 +89,7 @@ Findings
 Review of the first circuit
 ---------------------------
 
-The first circuit was read as a designer reads it at a design review: leaf netlists, benches, notes and recorded results, with one whole-circuit temperature sweep at six temperatures and three corners. Its findings are C1 to C8. The fixes of C3 and C4 are in this tree; the others are not yet, because a first rework of the rings and cores was taken back because its ripple bench did not run (doc/design_notes.rst, Rework of the rings and cores). The fix column gives the planned fix, and each case stands in ``signoff/pending``.
+The first circuit was read as a designer reads it at a design review: leaf netlists, benches, notes and recorded results, with one whole-circuit temperature sweep at six temperatures and three corners. Its findings are C1 to C8. C1, C3, C4 and C5 are mended in this tree; C2, C6, C7 and C8 are measured and open, each with its row in ``signoff/pending``. Figures are from the schematic unless marked extracted.
 
 .. list-table::
    :header-rows: 1
@@ -103,40 +103,40 @@ The first circuit was read as a designer reads it at a design review: leaf netli
    * - C1
      - high
      - Supply shift at fast, 27 C: 3.13 C against at most 2 C. The PMOS starve devices were not current sources near the switching point, and each ring's PMOS bias followed vdda through an uncascoded mirror device, which cancels only at equal ring currents.
-     - Starve devices at L = 0.5 um and a lower saturation voltage (PMOS 4/0.5 um, NMOS 1.5/0.5 um), the NMOS-to-PMOS bias mirror of each ring cascoded from a stacked-diode bias, stage load resized with the frequency row.
-     - Open: not in this tree.
+     - Starve devices at L = 0.5 um and a lower saturation voltage (PMOS 4/0.5 um, NMOS 1.5/0.5 um), the NMOS-to-PMOS bias mirror of each ring cascoded from two stacked diodes on a quarter copy of the ring current. The first circuit's cores are kept.
+     - Covered now: supply_shift at every corner, 0.51, 0.94 and 0.52 C at typical, slow and fast (``signoff sim supply``, 2026-12-25). The stretch row (0.5 C) is missed by 0.01 to 0.44 C. The ring-pair diagnostic is benches/block/ring_pair_supply.sp (``make blocks``).
    * - C2
      - high
      - Curvature after two-point trim: +1.47 C at -40 C (typical), -3.00 C at -40 C and +1.87 C at 60 C (slow), +1.32 C at -40 C (fast). The PTAT core bent 2.4 to 4.7% off a line.
-     - PTAT pair with an output-side cascode and an rhigh share in its resistor; the constant core's resistor as the drawn rsil serpentine. The residual at every corner and supply end is not recorded on the final sizes yet.
-     - Open: not in this tree.
+     - Open. A core rework (PTAT mirror with a stacked-diode cascode bias and a true diode, rhigh share in the PTAT resistor, wider constant pair) mended the PTAT mirror's headroom but read 1.5 to 2.8 C at typical and 4.1 to 5.8 C at slow and fast (composed), worse than the first cores, and was not landed. The seat left is the constant core's NMOS diode, which leaves saturation at fast, 125 C.
+     - ``make curvature`` (doc/results/curvature.rst, composed from core sweeps and ring tables); ``make sweep`` (doc/results/sweep_typical.txt: 2.53 C at 1.08 V and 2.02 C at 1.32 V at typical, 20 C steps).
    * - C3
      - high
      - The start-up bench timed the PTAT branch, so a core that settled to a wrong value passed.
-     - The bench reads each ring's input node and turns it into current through a replica of the ring input diode outside the circuit, swept at the bench temperature. It times that current to 1% of its final value, and reads the whole run when the final value is more than 1% off a DC operating point of the same corner or a start-up sense node has not released.
-     - Covered now: startup rows at every corner and temperature (worst 1.31 us, PTAT, slow, -40 C); the planted fault (PTAT injectors held off).
+     - The bench reads each ring's input node and turns it into current through a replica of the ring_bias cell outside the circuit, swept at the bench temperature. It times that current to 1% of its final value, and reads the whole run when the final value is more than 1% off a DC operating point of the same corner or a start-up sense node has not released.
+     - Covered now: startup rows at every corner and temperature on the schematic (worst 1.21 us, PTAT, slow, 27 C) and the startup row of signoff/anotherm_core.toml on the extracted core (worst 1.29 us); the planted fault (PTAT injectors held off, in the schematic and the layout script) read 2.6 us on the extraction.
    * - C4
      - medium
      - The PTAT ring's 100 MHz limit had no row, and stronger starve devices raise the frequency.
-     - Bench ring_frequency for the locked row ptat_frequency. The stage load is to be sized with C1.
-     - Covered now: ptat_frequency row at both supply ends of every corner (80.0 MHz at fast, 1.08 V, on the first circuit).
+     - Bench ring_frequency for the locked row ptat_frequency.
+     - Covered now: ptat_frequency at both supply ends of every corner, 71.5 MHz at most (fast, 1.08 V).
    * - C5
      - medium
      - The ring sheets wrote the stage out 5 and 11 times, so nothing kept the copies equal.
-     - One stage cell (``ring_stage``, with its tap, dummy load and enable devices) and one bias cell (``ring_bias``), placed by the SPICE levels ``spice/ring5.sp`` and ``spice/ring11.sp``. The first stage is the same cell with its enable active.
-     - Open: not in this tree.
+     - One stage cell (``ring_stage``, with its tap, dummy load and enable devices) and one bias cell (``ring_bias``), placed by the SPICE levels ``spice/ring5.sp`` and ``spice/ring11.sp``. The first stage is the same cell with its enable active. The layout draws the stage once and places it 16 times.
+     - Covered now: every row on the netlists from the cells; LVS of anotherm_core cell by cell.
    * - C6
      - medium
      - The constant core's 2834 um rsil was a straight bar, which cannot be drawn.
-     - Entered as a serpentine (w = 0.5 um, b = 39).
-     - Open: not in this tree.
+     - Open. The layout draws it as 40 straight segments of 70.85 um joined on Metal2, with end dummies, which LVS merges into the schematic's bar; the schematic does not enter the segments yet, and their 80 contact heads add about 1.8% in the extraction. The curvature null is not taken on the drawn value.
+     - LVS of signoff/anotherm_core.toml.
    * - C7
      - medium
      - No bench printed the saturation margins of either core.
-     - The cores' temperature bench prints vds minus vdsat in thermal voltages of every branch, mirror and output device of both cores at both temperature ends and both supply ends.
-     - Open: not in this tree.
+     - The cores' temperature bench prints vds minus vdsat in thermal voltages of every non-diode device of both cores at both temperature ends and both supply ends. Open: devices of the first cores stay below 4 (figures in doc/results/ptat_temp_*.txt); the rework that lifted every device to 4.3 or more was not landed (C2).
+     - ``make review`` (review_ptat_temp at every corner).
    * - C8
      - medium
      - Ripple crossings: the PTAT ring crosses 156.25/4 and 156.25/3 MHz and the reference ring 156.25/7 and 156.25/8 MHz inside the range, between the ripple row's temperatures.
-     - A make target finds each crossing at each corner and measures the pull there with a short core-and-ring bench swept finely.
-     - Open: not in this tree.
+     - Open, a design failure: at typical the rings lock to the ripple over 0.73 to 1.44 C at the four crossings, against at most 0.5 C. Slow and fast are not measured. The ripple bench's 100 ps step reads 0.188 C at -40 C against 0.142 C at 50 ps.
+     - ``make ripple-crossings`` (doc/results/ripple_crossings.txt).

@@ -12,4 +12,7 @@ xstart vdd vss en pgp ngp pgc ngc startup
 xring_ptat vdd vss en iptat ring_ptat ring5
 xring_ref vdd vss en iconst ring_ref ring11
 
+* core to ring routes, estimated
+cw_ptat iptat vss 15f
+cw_const iconst vss 15f
 .ends

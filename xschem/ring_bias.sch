@@ -51,6 +51,11 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 300 70 0 1 {name=l19 lab=pg}
 C {devices/lab_pin.sym} 300 130 0 1 {name=l20 lab=vdd}
 T {to vdd, holds vsg under supply ripple} 380 55 0 0 0.18 0.18 {}
+C {devices/capa.sym} 300 250 0 0 {name=CW1 value=10f
+format="@name @pinlist @value"}
+C {devices/lab_pin.sym} 300 220 0 1 {name=l21 lab=pg}
+C {devices/lab_pin.sym} 300 280 0 1 {name=l22 lab=vss}
+T {pg route along the stages, estimated} 380 205 0 0 0.18 0.18 {}
 T {cascode gate, two diodes at the mirror's density} -20 380 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=MPX l=0.5u w=1u ng=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps"

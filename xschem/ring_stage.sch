@@ -65,6 +65,11 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 300 -30 0 1 {name=l25 lab=out}
 C {devices/lab_pin.sym} 300 30 0 1 {name=l26 lab=vss}
 T {smallest mim, linear part of the load} 380 -45 0 0 0.18 0.18 {}
+C {devices/capa.sym} 300 150 0 0 {name=CW value=3f
+format="@name @pinlist @value"}
+C {devices/lab_pin.sym} 300 120 0 1 {name=l27 lab=out}
+C {devices/lab_pin.sym} 300 180 0 1 {name=l28 lab=vss}
+T {wire estimate, dropped once the cell is drawn} 380 105 0 0 0.18 0.18 {}
 T {copy of the level buffer input; out of the last stage is the tap} 0 320 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MPL l=0.5u w=0.15u ng=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps"

@@ -13,6 +13,7 @@ T {holds sense low while disabled} 180 -170 0 0 0.2 0.2 {}
 T {each injector is of the type opposite to its node, so it is held off with a reverse gate voltage, which keeps leakage at fast, 125 C far below 0.1%} 780 -470 0 0 0.2 0.2 {}
 T {const core sense, 1/2 unit} -120 230 0 0 0.2 0.2 {}
 T {1/8 of the const mirror} -120 530 0 0 0.2 0.2 {}
+T {estimated wire loads, dropped once drawn} 1400 -170 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -380 -400 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -380 -360 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -380 -320 0 0 {name=p3 lab=en}
@@ -160,3 +161,15 @@ C {devices/lab_pin.sym} 1120 420 0 0 {name=l77 lab=kc}
 C {devices/lab_pin.sym} 1080 450 0 0 {name=l78 lab=tc}
 C {devices/lab_pin.sym} 1120 480 0 0 {name=l79 lab=ngc}
 C {devices/lab_pin.sym} 1120 450 0 0 {name=l80 lab=vss}
+C {devices/capa.sym} 1400 -50 0 0 {name=C1 value=5f format="@name @pinlist @value"}
+C {devices/lab_pin.sym} 1400 -80 0 0 {name=l81 lab=sp}
+C {devices/lab_pin.sym} 1400 -20 0 0 {name=l82 lab=vss}
+C {devices/capa.sym} 1500 -50 0 0 {name=C2 value=5f format="@name @pinlist @value"}
+C {devices/lab_pin.sym} 1500 -80 0 0 {name=l83 lab=sc}
+C {devices/lab_pin.sym} 1500 -20 0 0 {name=l84 lab=vss}
+C {devices/capa.sym} 1600 -50 0 0 {name=C3 value=5f format="@name @pinlist @value"}
+C {devices/lab_pin.sym} 1600 -80 0 0 {name=l85 lab=tp}
+C {devices/lab_pin.sym} 1600 -20 0 0 {name=l86 lab=vss}
+C {devices/capa.sym} 1700 -50 0 0 {name=C4 value=5f format="@name @pinlist @value"}
+C {devices/lab_pin.sym} 1700 -80 0 0 {name=l87 lab=tc}
+C {devices/lab_pin.sym} 1700 -20 0 0 {name=l88 lab=vss}
