@@ -102,4 +102,4 @@ Constant pair in two finger widths
    The constant pair was drawn as two 3 um units of MP1 among four 6 um units of MP2 for a centroid of two A units. LVS matched, but the extracted core's constant current was 12% below the schematic's, because the narrower fingers shift the threshold against the wider ones, which a strong-inversion pair with 0.1 V across its resistor feels directly. MP1 is now one 6 um unit in the centre (D B B A B B D), and the current is 3% below the schematic's, about what the 40 segment heads of the rsil add (each end adds 9 ohm in the kit's model).
 
 Ring wiring load
-   Open, and the reason why signoff/anotherm.toml still simulates the schematic. On the extracted core the rings run about seven times slower than on the schematic: at typical, 1.08 V, 27 C the PTAT ring runs 6.6 MHz and the reference ring 2.9 MHz, against 48.4 and 21.7 MHz (signoff sim supply of 2026-12-25 on the extraction and on the schematic). The window of 2^11 reference cycles would then last about 700 us instead of about 100 us. Each stage output carries about 46 fF of wiring, against the 3 fF that the schematic estimated and about 11 fF of devices. Inside the stage cell the output couples 11.5 fF to the tap buffer's output and 6.4 fF to the stage input, both in opposite phase, and 8 fF to the rails; in the ring, 7.5 fF to each neighbouring stage and another 8.5 fF to vdd (Magic extraction of ring_stage and ring5 alone). The cause is the routing style of the script: every net of a cell goes up to a Metal4 track across the cell and every port to a Metal3 column over the cell's full height, and every stage output goes up to the ring's channel and down again. A starved stage at 2.7 uA has no drive to spare for that. The fix is a stage drawn for its nodes: input and output on opposite sides at one height so that stages abut, the tap buffer's output away from the stage output, and the load capacitor sized again from the extracted node. The supply row on the extraction reads 0.76 C at typical and 0.46 C at fast; at slow the 1 us window of the 100 C trim held too few reference edges to measure. The ripple bench on the extraction ran its rippled runs but stopped at the operating point of the first trim run at each of its three temperatures.
+   Open, and the reason why signoff/anotherm.toml still simulates the schematic. On the extracted core the rings run about seven times slower than on the schematic: at typical, 1.08 V, 27 C the PTAT ring runs 6.6 MHz and the reference ring 2.9 MHz, against 48.4 and 21.7 MHz (signoff sim supply of 2026-12-25 on the extraction and on the schematic). The window of 2^11 reference cycles would then last about 700 us instead of about 100 us. Each stage output carries about 46 fF of wiring, against the 3 fF that the schematic estimated and about 11 fF of devices. Inside the stage cell the output couples 11.5 fF to the tap buffer's output and 6.4 fF to the stage input, both in opposite phase, and 8 fF to the rails; in the ring, 7.5 fF to each neighbouring stage and another 8.5 fF to vdd (Magic extraction of ring_stage and ring5 alone). The cause is the routing style of the script: every net of a cell goes up to a Metal4 track across the cell and every port to a Metal3 column over the cell's full height, and every stage output goes up to the ring's channel and down again. A starved stage at 2.7 uA has no drive to spare for that. Two changes to the script took the stage output from 52 to 34 fF (Magic extraction of ring5): an empty slot beside every switching track and column, and the devices on the stage nodes placed first in their rows, next to the columns. The rings then ran 11.3 and 4.8 MHz at typical, 1.08 V, 27 C (``signoff sim`` of benches/sweep.sp on the extraction, 2026-12-25), still four times slower than the schematic. The fix is a stage drawn for its nodes: input and output on opposite sides at one height so that stages abut, the tap buffer's output away from the stage output, and the load capacitor sized again from the extracted node. The supply row on the extraction reads 0.76 C at typical and 0.46 C at fast; at slow the 1 us window of the 100 C trim held too few reference edges to measure. The ripple bench on the extraction ran its rippled runs but stopped at the operating point of the first trim run at each of its three temperatures.
