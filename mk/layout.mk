@@ -27,3 +27,9 @@ $(LAYOUT)/%.spice: $(NETLIST)/%.spice
 $(LAYOUT)/anotherm_core.spice: $(LAYOUT_LEAVES:%=$(NETLIST)/%.spice) $(LAYOUT_LEVELS)
 	@mkdir -p $(@D)
 	cat $^ | grep -v -i -E '^(c|\.include)' > $@
+
+# plot of the drawn core for the documents; signoff extract writes the GDS
+.PHONY: layout-png
+layout-png: layout
+	signoff extract signoff/anotherm_core.toml anotherm_core
+	$(PYTHON_EXE) doc/plots/layout_png.py build/extracted/anotherm_core.gds doc/layout.png
