@@ -76,7 +76,7 @@ Rings
 -----
 
 Starve devices and the ring bias (C1, C5)
-   The stage is one xschem cell (ring_stage) and the ring bias another (ring_bias), placed by spice/ring5.sp and spice/ring11.sp. The starve devices went from 1/2 um to L = 0.5 um with a lower saturation voltage (PMOS 4/0.5 um, NMOS 1.5/0.5 um), and the NMOS device that mirrors the ring input into the PMOS bias diode is cascoded from two stacked diodes on a quarter copy of the ring current. With the first circuit's cores the supply row reads 0.51, 0.94 and 0.52 C at typical, slow and fast (schematic, ``signoff sim supply`` of 2026-12-25), against 0.42, 1.65 and 3.13 C with the first rings. The stretch row (0.5 C) is missed by 0.01 to 0.44 C. The core output currents now set what remains: at typical, 27 C their ratio falls 0.29% from 1.08 to 1.32 V (review_core_supply). A first attempt (kept in the history as 6bd120d and 028b4fe) reworked the cores as well and read 0.02, 0.27 and 0.12 C, but with its cores the ripple row read 2.07 C at 27 C and 2.70 C at -40 C against 0.25 C at most on the first circuit, so the cores were taken back to the first circuit's. The PTAT ring runs 71.5 MHz at most (fast, 1.08 V, schematic, ``signoff sim ring_frequency``).
+   The stage is one xschem cell (ring_stage) and the ring bias another (ring_bias), placed by spice/ring5.sp and spice/ring11.sp. The starve devices went from 1/2 um to L = 0.5 um with a lower saturation voltage (PMOS 4/0.5 um, NMOS 1.5/0.5 um), and the NMOS device that mirrors the ring input into the PMOS bias diode is cascoded from two stacked diodes on a quarter copy of the ring current. With the first circuit's cores the supply row reads 0.51, 0.94 and 0.52 C at typical, slow and fast (schematic, ``signoff sim supply`` of 2026-12-25), against 0.42, 1.65 and 3.13 C with the first rings. The stretch row (0.5 C) is missed by 0.01 to 0.44 C. The ring-pair diagnostic of the first rings, now benches/block/ring_pair_supply.sp, reads a ratio change from 1.08 to 1.32 V of -0.034% at the unequal currents of fast, 27 C and -0.022% at equal currents, against -1.42% and -0.27% on the first rings (doc/results/ring_pair_supply_fast.txt). The core output currents now set what remains: at typical, 27 C their ratio falls 0.29% from 1.08 to 1.32 V (review_core_supply). A first attempt (kept in the history as 6bd120d and 028b4fe) reworked the cores as well and read 0.02, 0.27 and 0.12 C, but with its cores the ripple row read 2.07 C at 27 C and 2.70 C at -40 C against 0.25 C at most on the first circuit, so the cores were taken back to the first circuit's. The PTAT ring runs 71.5 MHz at most (fast, 1.08 V, schematic, ``signoff sim ring_frequency``).
 
 'timestep too small' in the ripple bench
    With the reworked rings the ripple bench stopped in two places. The 0 C trim run stopped at 0.677 us with 'timestep too small' at node vdda_on, at 27 and 125 C alike, because both ran the same 0 C trim. A copy of the trim run alone stopped there too, and stopped at 0.63 to 0.79 us with the cascode bias of the ring held by an ideal source, with no ripple, or with the leaker device changed; at reltol 1e-3 it stopped at 0.38 us. At a 100 ps step limit it ran through, so the trims now run at 100 ps, as the rippled run always did. The named node is only the first of many: the rippled and the quiet copy are the same circuit. At -40 C the first operating point failed (gmin and source stepping, then the transient fallback), where nodes between off devices see only femtoamperes with both cores disabled. ``rshunt=1e12`` (1.2 pA at 1.2 V) lets gmin stepping converge at once, so the ripple and start-up decks carry it. To pay for the finer trims, the rippled copy is held disabled during the trims (its enable resistor set to 1e15 ohm) and the trims run 2.2 us. The bench takes about 35 minutes a temperature on a loaded machine, so its entry allows 60.
