@@ -45,8 +45,12 @@ REVIEW := benches/schematic.toml
 review: all
 	@mkdir -p doc/results
 	signoff sim $(REVIEW) review_core_supply --corner typical | tee doc/results/core_supply_typical.txt
+	@# the summary line is cut after a few figures, so the record takes every figure from the log
 	for corner in typical slow fast; do \
-	  signoff sim $(REVIEW) review_ptat_temp --corner $$corner | tee doc/results/ptat_temp_$$corner.txt; done
+	  out=build/sim_review/ptat_temp_$$corner; \
+	  signoff sim $(REVIEW) review_ptat_temp --corner $$corner --schematic --out $$out || exit 1; \
+	  { echo "review_ptat_temp at $$corner, schematic, written by make review"; \
+	    grep -h -E '^[a-z_0-9]+ = ' $$out/spec/review_ptat_temp/*/run.log; } > doc/results/ptat_temp_$$corner.txt; done
 	signoff sim $(REVIEW) review_off_leakage --corner fast | tee doc/results/off_leakage_fast.txt
 	signoff sim $(REVIEW) review_ptat_op --corner typical | tee doc/results/ptat_op_typical.txt
 

@@ -133,7 +133,7 @@ The first circuit was read as a designer reads it at a design review: leaf netli
    * - C7
      - medium
      - No bench printed the saturation margins of either core.
-     - The cores' temperature bench prints vds minus vdsat in thermal voltages of every non-diode device of both cores at both temperature ends and both supply ends. Open: devices of the first cores stay below 4 (figures in doc/results/ptat_temp_*.txt); the rework that lifted every device to 4.3 or more was not landed (C2).
+     - The cores' temperature bench prints vds minus vdsat in thermal voltages of every non-diode device of both cores at both temperature ends and both supply ends. Open: on the first cores the NMOS mirrors and their cascodes read -4.0 to 0.4 thermal voltages and the PTAT output device 1.1 to 1.5 (doc/results/ptat_temp_*.txt); the rework that lifted every device to 4.3 or more was not landed (C2).
      - ``make review`` (review_ptat_temp at every corner).
    * - C8
      - medium

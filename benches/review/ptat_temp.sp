@@ -18,7 +18,7 @@ foreach core xptat xconst
   foreach device mp2 mpb mpo mpoc
     save @n.{$core}.x{$device}.nsg13_lv_pmos[vds] @n.{$core}.x{$device}.nsg13_lv_pmos[vdss]
   end
-  foreach device mn1 mn1c mnpb
+  foreach device mn1 mn1c mn2 mn2c mnpb
     save @n.{$core}.x{$device}.nsg13_lv_nmos[vds] @n.{$core}.x{$device}.nsg13_lv_nmos[vdss]
   end
 end

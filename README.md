@@ -49,12 +49,15 @@ The rows of the model (trim error, noise, monotonic code, agreement), the logic 
 | ptat_bias | xschem | weak-inversion beta multiplier, PMOS pair K = 8, rppd resistor, cascoded NMOS mirror and output |
 | const_bias | xschem | the same topology in strong inversion, PMOS pair K = 4, rsil resistor |
 | startup | xschem | one circuit for both cores, drives both gate nodes of a core until a current ratio of 4 is sensed |
-| ring5, ring11 | xschem | the same current-starved stage written out 5 and 11 times, with a starved NAND enable stage |
+| ring_stage | xschem | current-starved inverter with L = 0.5 um starve devices, enable devices, a tap buffer as the level buffer's input load and a MIM load |
+| ring_bias | xschem | the ring's input diode and the cascoded mirror into its PMOS bias diode, both gates decoupled |
+| ring5, ring11 | SPICE | one ring_bias and 5 or 11 ring_stage instances; the first stage's enable is active |
 | level_buffer | xschem | current-limited inverter with hysteresis, then a sized inverter |
 | anotherm_core, anotherm_analog | SPICE | the levels above the leaves, in `spice/` |
+| anotherm_core layout | Magic Tcl | `layout/anotherm_core.tcl` (`make layout`), drawn from the kit's device generators; judged by `signoff/anotherm_core.toml` |
 | anotherm_ctrl | SystemVerilog | start request held until acknowledged, guard of 64 reference cycles, window of 2^N reference cycles, 14-bit saturating count, watchdog of 2^16 clk cycles |
 
-The text of ring5.sch, ring11.sch and level_buffer.sch was first written out from one stage by a short script, which was not kept. The schematics are the source since and are edited as such.
+The text of level_buffer.sch was first written out by a short script, which was not kept. The schematic is the source since and is edited as such.
 
 ## Pins
 
@@ -71,7 +74,7 @@ The text of ring5.sch, ring11.sch and level_buffer.sch was first written out fro
 
 ## Use
 
-The project needs the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice with XSPICE and d_cosim, xschem, Icarus Verilog, Python 3.11 with pip, and `signoff`, the project's sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
+The project needs the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice with XSPICE and d_cosim, xschem, Magic, KLayout (its Python module, for the layout plot), Icarus Verilog, Python 3.11 with pip, and `signoff`, the project's sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
 One whole-circuit conversion at typical (N = 4, clk at 100 MHz), which prints the code, the expected code and the ring ratio:
 
