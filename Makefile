@@ -13,6 +13,7 @@ XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 
 all: netlists logic package
 
 include mk/logic.mk
+include mk/cores.mk
 
 netlists: $(CELLS:%=$(NETLIST)/%.spice)
 

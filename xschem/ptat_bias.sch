@@ -39,10 +39,10 @@ C {devices/lab_pin.sym} 220 -430 0 0 {name=l5 lab=ns}
 C {devices/lab_pin.sym} 180 -400 0 0 {name=l6 lab=pg}
 C {devices/lab_pin.sym} 220 -370 0 0 {name=l7 lab=ng}
 C {devices/lab_pin.sym} 220 -400 0 0 {name=l8 lab=vdd}
-C {sg13g2_pr/rppd.sym} 200 -560 0 0 {name=R1 w=0.5u l=94u model=rppd body=vss spiceprefix=X b=0
+C {sg13g2_pr/rppd.sym} 200 -560 0 0 {name=R1 w=0.5u l=65.8u model=rppd body=vss spiceprefix=X b=0
 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
 C {devices/lab_pin.sym} 200 -590 0 0 {name=l9 lab=vdd}
-C {devices/lab_pin.sym} 200 -530 0 0 {name=l10 lab=ns}
+C {devices/lab_pin.sym} 200 -530 0 0 {name=l10 lab=nr}
 C {sg13g2_pr/sg13_lv_nmos.sym} -100 -100 0 0 {name=MN1C l=2u w=8u ng=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps"
 ad=2.72p as=2.72p pd=16.7u ps=16.7u}
@@ -50,24 +50,17 @@ C {devices/lab_pin.sym} -80 -130 0 0 {name=l11 lab=pg}
 C {devices/lab_pin.sym} -120 -100 0 0 {name=l12 lab=nc}
 C {devices/lab_pin.sym} -80 -70 0 0 {name=l13 lab=x}
 C {devices/lab_pin.sym} -80 -100 0 0 {name=l14 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 100 0 0 {name=MN1 l=8u w=8u ng=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 100 0 0 {name=MN1 l=4u w=4u ng=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps"
-ad=2.72p as=2.72p pd=16.7u ps=16.7u}
+ad=1.36p as=1.36p pd=8.68u ps=8.68u}
 C {devices/lab_pin.sym} -80 70 0 0 {name=l15 lab=x}
 C {devices/lab_pin.sym} -120 100 0 0 {name=l16 lab=ng}
 C {devices/lab_pin.sym} -80 130 0 0 {name=l17 lab=vss}
 C {devices/lab_pin.sym} -80 100 0 0 {name=l18 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -100 0 0 {name=MN2C l=2u w=8u ng=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=MN2 l=4u w=4u ng=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps"
-ad=2.72p as=2.72p pd=16.7u ps=16.7u}
-C {devices/lab_pin.sym} 220 -130 0 0 {name=l19 lab=ng}
-C {devices/lab_pin.sym} 180 -100 0 0 {name=l20 lab=nc}
-C {devices/lab_pin.sym} 220 -70 0 0 {name=l21 lab=x2}
-C {devices/lab_pin.sym} 220 -100 0 0 {name=l22 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=MN2 l=8u w=8u ng=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps"
-ad=2.72p as=2.72p pd=16.7u ps=16.7u}
-C {devices/lab_pin.sym} 220 70 0 0 {name=l23 lab=x2}
+ad=1.36p as=1.36p pd=8.68u ps=8.68u}
+C {devices/lab_pin.sym} 220 70 0 0 {name=l23 lab=ng}
 C {devices/lab_pin.sym} 180 100 0 0 {name=l24 lab=ng}
 C {devices/lab_pin.sym} 220 130 0 0 {name=l25 lab=vss}
 C {devices/lab_pin.sym} 220 100 0 0 {name=l26 lab=vss}
@@ -78,12 +71,12 @@ C {devices/lab_pin.sym} 520 -430 0 0 {name=l27 lab=vdd}
 C {devices/lab_pin.sym} 480 -400 0 0 {name=l28 lab=pg}
 C {devices/lab_pin.sym} 520 -370 0 0 {name=l29 lab=nc}
 C {devices/lab_pin.sym} 520 -400 0 0 {name=l30 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -100 0 0 {name=MNB l=8u w=0.5u ng=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -100 0 0 {name=MNB l=6u w=0.5u ng=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps"
 ad=0.17p as=0.17p pd=1.68u ps=1.68u}
 C {devices/lab_pin.sym} 520 -130 0 0 {name=l31 lab=nc}
 C {devices/lab_pin.sym} 480 -100 0 0 {name=l32 lab=nc}
-C {devices/lab_pin.sym} 520 -70 0 0 {name=l33 lab=vss}
+C {devices/lab_pin.sym} 520 -70 0 0 {name=l33 lab=nb}
 C {devices/lab_pin.sym} 520 -100 0 0 {name=l34 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -400 0 0 {name=MPO l=2u w=64u ng=8 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps"
@@ -99,16 +92,16 @@ C {devices/lab_pin.sym} 820 -280 0 0 {name=l39 lab=od}
 C {devices/lab_pin.sym} 780 -250 0 0 {name=l40 lab=pc}
 C {devices/lab_pin.sym} 820 -220 0 0 {name=l41 lab=iout}
 C {devices/lab_pin.sym} 820 -250 0 0 {name=l42 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -100 0 0 {name=MNPB l=8u w=0.5u ng=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -100 0 0 {name=MNPB l=4u w=1u ng=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps"
-ad=0.17p as=0.17p pd=1.68u ps=1.68u}
+ad=0.34p as=0.34p pd=2.68u ps=2.68u}
 C {devices/lab_pin.sym} 1120 -130 0 0 {name=l43 lab=pc}
 C {devices/lab_pin.sym} 1080 -100 0 0 {name=l44 lab=ng}
 C {devices/lab_pin.sym} 1120 -70 0 0 {name=l45 lab=vss}
 C {devices/lab_pin.sym} 1120 -100 0 0 {name=l46 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -400 0 0 {name=MPPB l=4u w=0.15u ng=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -400 0 0 {name=MPPB l=2.4u w=0.15u ng=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps"
-ad=0.05p as=0.05p pd=0.98u ps=0.98u}
+ad=0.051p as=0.051p pd=0.98u ps=0.98u}
 C {devices/lab_pin.sym} 1120 -430 0 0 {name=l47 lab=vdd}
 C {devices/lab_pin.sym} 1080 -400 0 0 {name=l48 lab=pc}
 C {devices/lab_pin.sym} 1120 -370 0 0 {name=l49 lab=pc}
@@ -145,3 +138,14 @@ C {devices/lab_pin.sym} 1800 -20 0 0 {name=l68 lab=vss}
 C {devices/capa.sym} 1900 -50 0 0 {name=C6 value=10f format="@name @pinlist @value"}
 C {devices/lab_pin.sym} 1900 -80 0 0 {name=l69 lab=iout}
 C {devices/lab_pin.sym} 1900 -20 0 0 {name=l70 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 100 0 0 {name=MNB2 l=4u w=0.5u ng=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps"
+ad=0.17p as=0.17p pd=1.68u ps=1.68u}
+C {devices/lab_pin.sym} 520 70 0 0 {name=l71 lab=nb}
+C {devices/lab_pin.sym} 480 100 0 0 {name=l72 lab=nb}
+C {devices/lab_pin.sym} 520 130 0 0 {name=l73 lab=vss}
+C {devices/lab_pin.sym} 520 100 0 0 {name=l74 lab=vss}
+C {sg13g2_pr/rhigh.sym} 200 -680 0 0 {name=R2 w=0.5u l=5.39u model=rhigh body=vss spiceprefix=X b=0
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+C {devices/lab_pin.sym} 200 -710 0 0 {name=l75 lab=nr}
+C {devices/lab_pin.sym} 200 -650 0 0 {name=l76 lab=ns}
