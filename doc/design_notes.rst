@@ -18,6 +18,26 @@ Mirror drain voltage of the PTAT core
 Temperature sweep of the PTAT core
    After the injectors were changed, review_ptat_temp stopped with 'timestep too small' at node pgc or pgp: its fresh operating point at each temperature failed at typical, -40 C, and at slow from -40 to 5 C. A 1e12 ohm shunt on the gate nodes cured typical only, and a start-up transient at each temperature stopped the same way. The bench now sweeps temperature in one DC run from 125 C down in 5 C steps, so each point starts from the last (1.5 s a corner).
 
+Mirror below saturation in the PTAT core
+   The NMOS mirror device of the first PTAT core ran below its saturation voltage at every corner. At typical, 1.2 V, MN1 had 0.087 to 0.162 V of drain-source voltage against a saturation voltage of 0.107 to 0.192 V from -40 to 125 C, about one thermal voltage short, and the diode-side cascode MN2C went down to -2 thermal voltages. The mirror ratio then moved with temperature, which is the main seat of the bow that review case C2 found (3.37% off a line at typical in review_ptat_temp, 2.33% once the mirror was mended, exploratory DC sweeps). The diode-side cascode was removed, so MN2 is a plain diode, and the cascode gate nc comes from two stacked diodes on the 1/8 branch (0.5/6 um over 0.5/4 um). They hold the mirror drain x slightly above the diode voltage at every temperature, so both mirror devices see nearly the same drain voltage. The mirror went from 8/8 um to 4/4 um, which raises the diode voltage against its saturation voltage at 125 C.
+
+Headroom of both cores (C7)
+   review_ptat_temp prints vds minus vdsat, in thermal voltages, of every device of both cores that is not a diode or an enable shunt, at 1.08 and 1.32 V, the lower of -40 and 125 C. On the first circuit the PTAT mirror read -1.0, its output device 1.1 (slow, 1.08 V, -40 C) and the constant core's mirror 0.2 and its cascode bias device down to -1.3 (fast, 1.08 V, 125 C). The output cascode gate pc of each core is now set by a shorter diode on a stronger branch (PTAT 0.15/2.4 um on a 1/4 copy, constant 0.5/6 um on a 1/4 copy), so it sits deep enough for the output device and high enough for the device that feeds it. In the constant core the pair went from 6/4 to 12/4 um (inversion coefficient near 7 at 27 C), which lowers the diode voltage of the pair and leaves room for both the mirror and its cascode at slow, 1.08 V. The lowest figure is now 4.3 (constant core mirror, typical, 1.08 V); every device is listed in doc/results/ptat_temp_*.txt.
+
+Serpentine of the constant core's rsil (C6)
+   The rsil is entered as the serpentine that the layout will draw: w = 0.5 um, b = 29 bends, 30 segments of 72 um. The kit's model adds about 0.73 um of effective length a bend, so the resistor is 2181 um long (about 4360 squares, 1091 um2 of body). The curvature null below was taken on this value.
+
+Curvature after trim (C2)
+   Open. The residual is composed from the core temperature sweeps and the ring tables (make curvature, doc/results/curvature.rst). Both knobs were swept on exploratory DC runs: the constant core's rsil length and the rhigh share of the PTAT resistor (rppd and rhigh in series, 30% rhigh at 27 C). Typical can be nulled (0.33 C at 1.2 V with 80 um segments), but then fast reads -7.6 C and slow +3.9 C at 125 C; no pair of values brings all three corners within 1.5 C. The entered values (72 um segments, 30% rhigh) read at worst 2.2, 5.8 and 5.4 C at typical, slow and fast. The first circuit's cores composed with this tree's rings read 2.3, 3.8 and 1.5 C, so this cut is worse at slow and fast.
+
+   The seat of the remaining bow is the constant core's NMOS diode. Without a diode-side cascode its drain sits at its own gate voltage, which falls to 0.13 V at fast, 125 C (about 3.8 thermal voltages). It then leaves saturation and carries 12% less than the mirror device (2.89 against 3.27 uA, operating point at fast, 1.32 V, 125 C), and the output rises 9% from 40 to 125 C at fast and 2% at slow. A diode-side cascode put back into the constant core made it worse (10.6 C at fast), and a 4/4 um mirror brought the corners within 4 C of each other but off the null. The next step is a constant-core mirror whose diode stays saturated at fast, 125 C (stronger inversion or a higher threshold) with the mirror drain set by a stacked-diode bias as in the PTAT core, and the null taken again.
+
+Ripple and the output cascode gate
+   The output current of a core follows a 156.25 MHz supply ripple where a node that should move with vdd is held against vss. In both cores the PMOS output cascode gate pc is such a node: it is fed by a weak diode (85 nA in the first PTAT core) and carries its wire load to vss, so at 6.4 ns it stays put while vdd moves, and the ripple lands on the drain of the output device. With the first circuit's 1.1 to 3 thermal voltages of margin that device was near triode, where the ripple is rectified into a shift of the mean current. The output devices now have at least 4.5 thermal voltages and pc is fed four times harder. design_core_ripple measures the cores alone (each into its ring input cell) with a rippled and a quiet copy: the current ratio changed by -0.047% on the first circuit and -0.069% on a near-final cut (exploratory runs at typical, 27 C), against about 0.25% for 0.5 C.
+
+Ripple bench on this tree
+   Open. On this tree's rings the ripple bench stops with 'timestep too small' at node vdda_on at 1.617 us of the rippled run, at typical, 27 C and -40 C alike (signoff sim ripple --at temp=27 and --at temp=-40, 2026-12-25, with the cores of this section), so ripple_shift has no figure. The stop falls at the same time at both temperatures. It was not run on the first circuit's cores with this tree's rings, so which change brings it is not known; the run takes about 20 minutes to reach the stop.
+
 Start-up
 --------
 

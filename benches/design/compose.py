@@ -254,15 +254,16 @@ def write_curvature(readings, cores_only, circuit=None):
         "====================",
         "",
         "Written by benches/design/compose.py (make curvature) from the schematic. Each corner and supply end "
-        "is trimmed at 0 and 100 C on its own ring ratio, composed from the bias-core temperature sweeps "
-        "(design_core_temp, 1 C steps, each core loaded by its ring input) and the ring frequencies against input "
-        "current and temperature (design_ring_freq, each ring alone into its level buffer).",
+        "is trimmed at 0 and 100 C on its own ring ratio. The ratio is composed from the bias-core temperature "
+        "sweeps (design_core_temp, 1 C steps, each core loaded by its ring input) and the ring frequencies against "
+        "input current at -40, 0, 50, 100 and 125 C (design_ring_freq, each ring alone into its level buffer). "
+        "The ring tables are taken at each corner's own supply and serve both supply ends of that corner, so the "
+        "supply ends differ here by the cores alone.",
         "",
         rst_table(report(readings)),
         "",
-        "The same with both rings held at their 27 C tables, so that only the cores and the rings' "
-        "frequency against current enter. The rhigh share of the PTAT resistor is set on the full composition "
-        "above, so this view is not nulled; it shows how much of the null the rings' temperature drift takes.",
+        "The same with both rings held at their 27 C table, which leaves the cores and the rings' frequency "
+        "against current.",
         "",
         rst_table(report(cores_only)),
         "",
