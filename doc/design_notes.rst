@@ -38,6 +38,45 @@ Ripple and the output cascode gate
 Ripple bench on this tree
    Open. On this tree's rings the ripple bench stops with 'timestep too small' at node vdda_on at 1.617 us of the rippled run, at typical, 27 C and -40 C alike (signoff sim ripple --at temp=27 and --at temp=-40, 2026-12-25, with the cores of this section), so ripple_shift has no figure. The stop falls at the same time at both temperatures. It was not run on the first circuit's cores with this tree's rings, so which change brings it is not known; the run takes about 20 minutes to reach the stop.
 
+Supply shift with the new cores
+   The supply row is met at every corner but reads 1.82 C at typical, against 0.42 C on the first circuit (signoff sim supply, 2026-12-25: typical 1.82, slow 0.45, fast 1.83 C). From 1.08 to 1.32 V at typical, 27 C the PTAT output rises 0.7% and the constant output 1.5% (design_core_temp: 2.591 to 2.610 uA and 2.537 to 2.576 uA), so their ratio falls 0.8% where the first circuit's fell 0.29%. The two cores no longer move alike. The likely seat is the PMOS pair device MP2, whose source follows vdda while its drain sits at the NMOS diode voltage; its output conductance changes the effective K, which the strong-inversion core feels about twice as much as the weak-inversion one. A cascode on MP2 or a matched supply sensitivity of both cores is the next step. At fast the two cores also differ by 6% at 27 C (3.09 and 3.27 uA), which the ring-pair note under Whole circuit names as a cause of supply shift.
+
+Rows on this cut
+   Schematic, ``signoff sim`` of 2026-12-25 on the cores of this section with this tree's rings, one bench at a time (runs in build/sim_cores, not kept).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Row
+        - Figure
+        - Limit
+      * - conversion, typical, slow, fast
+        - 0.17, 0.67, 0.33 LSB
+        - 2 LSB
+      * - supply_shift, typical, slow, fast
+        - 1.82, 0.45, 1.83 C
+        - 2 C
+      * - ripple_shift, typical, 27 and -40 C
+        - no figure, the bench stops (see Ripple bench on this tree)
+        - 0.5 C
+      * - startup_ptat, worst
+        - 1.21 us (slow, -40 C)
+        - 2 us
+      * - startup_const, worst
+        - 1.18 us (slow, -40 C)
+        - 2 us
+      * - ptat_frequency, highest
+        - 76.6 MHz (fast, 1.08 V)
+        - 100 MHz
+      * - power, typical, 27 C
+        - 42.4 uW
+        - 100 uW
+
+   design_core_ripple on the final sizes changed the core current ratio by -0.036% at 27 C and -0.022% at -40 C.
+
+Mismatch of the cores
+   make mismatch wrote doc/results/mismatch.rst (20 samples a corner, seed 7, the rings without mismatch). The ratio of the core currents at 27 C spreads by 4.9 to 5.1% (one sigma), mostly from the PTAT core (4.6%). The worst error after each sample's own trim is 1.7 to 2.7 C at typical, 4.7 to 4.9 C at slow and 3.0 to 5.2 C at fast, so mismatch adds little to the systematic curvature above. The start-up bench was not run on mismatch samples.
+
 Start-up
 --------
 

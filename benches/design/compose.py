@@ -172,6 +172,8 @@ def circuit_report(readings):
         "|---|---|---|---|---|---|",
     ]
     for corner, vdd in NOMINAL.items():
+        if not (RUNS / f"circuit_temp_{corner}").is_dir():
+            continue
         ratios = circuit_ratios(corner)
         temps = np.array(sorted(ratios))
         measured = np.array([ratios[temp] for temp in temps])
@@ -302,21 +304,22 @@ def write_mismatch(readings):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("step", choices=["rings", "cores", "report", "circuit", "mismatch"])
+    parser.add_argument("step", choices=["rings", "cores", "report", "circuit", "circuit-report", "mismatch"])
     args = parser.parse_args()
     if args.step == "rings":
         run_rings()
     elif args.step == "cores":
         run_cores()
-    elif args.step in ("report", "circuit"):
+    elif args.step in ("report", "circuit", "circuit-report"):
         sweeps, tables = core_sweeps(), ring_tables()
         readings = compose_all(sweeps, tables)
         cores_only = compose_all(sweeps, tables, ring_temp=27.0)
         print(report(readings))
         print(report(cores_only))
         circuit = None
-        if args.step == "circuit":
-            run_circuit()
+        if args.step != "report":
+            if args.step == "circuit":
+                run_circuit()
             circuit = circuit_report(readings)
             print(circuit)
         write_curvature(readings, cores_only, circuit)
