@@ -72,6 +72,67 @@ Supply shift at fast
 Start-up bench on the ring currents
    The start-up bench timed the voltage across each core's resistor, which is the branch current and not the current that reaches the ring, so a core that settled to a wrong value passed. It now reads the input node of each ring and turns it into current through a replica of the ring input (first the 1/2 um diode, now an instance of the ring_bias cell) outside the circuit, swept at the bench temperature. A fresh operating point with en high failed at slow, -40 C, so the bench sweeps temperature down from 130 C to the bench temperature in one DC run and compares the final transient current with that point. On the first circuit the worst figures are 1.31 us (PTAT, slow, -40 C) and 1.01 us (constant, slow, 125 C), against 1.08 and 0.84 us by the old measure (signoff sim of 2026-12-25, schematic).
 
+Core rework, not landed
+-----------------------
+
+A rework of both cores for C2, C6 and C7 is kept in the history (merge of branch cores, its last commit 9f47b7d) and was not taken: it lifted every device of both cores to 4.3 thermal voltages of headroom, but its curvature after trim read worse at slow and fast than the first cores, its supply shift at typical rose from 0.51 to 1.82 C, and its ripple run did not finish. The circuit of this tree has the first cores. What the rework found and measured (schematic, on the new rings):
+
+Mirror below saturation in the PTAT core
+   The NMOS mirror device of the first PTAT core ran below its saturation voltage at every corner. At typical, 1.2 V, MN1 had 0.087 to 0.162 V of drain-source voltage against a saturation voltage of 0.107 to 0.192 V from -40 to 125 C, about one thermal voltage short, and the diode-side cascode MN2C went down to -2 thermal voltages. The mirror ratio then moved with temperature, which is the main seat of the bow that review case C2 found (3.37% off a line at typical in review_ptat_temp, 2.33% once the mirror was mended, exploratory DC sweeps). The diode-side cascode was removed, so MN2 is a plain diode, and the cascode gate nc comes from two stacked diodes on the 1/8 branch (0.5/6 um over 0.5/4 um). They hold the mirror drain x slightly above the diode voltage at every temperature, so both mirror devices see nearly the same drain voltage. The mirror went from 8/8 um to 4/4 um, which raises the diode voltage against its saturation voltage at 125 C.
+
+Headroom of both cores (C7)
+   review_ptat_temp prints vds minus vdsat, in thermal voltages, of every device of both cores that is not a diode or an enable shunt, at 1.08 and 1.32 V, the lower of -40 and 125 C. On the first circuit the PTAT mirror read -1.0, its output device 1.1 (slow, 1.08 V, -40 C) and the constant core's mirror 0.2 and its cascode bias device down to -1.3 (fast, 1.08 V, 125 C). The output cascode gate pc of each core is now set by a shorter diode on a stronger branch (PTAT 0.15/2.4 um on a 1/4 copy, constant 0.5/6 um on a 1/4 copy), so it sits deep enough for the output device and high enough for the device that feeds it. In the constant core the pair went from 6/4 to 12/4 um (inversion coefficient near 7 at 27 C), which lowers the diode voltage of the pair and leaves room for both the mirror and its cascode at slow, 1.08 V. The lowest figure is now 4.3 (constant core mirror, typical, 1.08 V); every device is listed in doc/results/ptat_temp_*.txt of commit 9f47b7d.
+
+Serpentine of the constant core's rsil (C6)
+   The rsil is entered as the serpentine that the layout will draw: w = 0.5 um, b = 29 bends, 30 segments of 72 um. The kit's model adds about 0.73 um of effective length a bend, so the resistor is 2181 um long (about 4360 squares, 1091 um2 of body). The curvature null below was taken on this value.
+
+Curvature after trim (C2)
+   Open. The residual is composed from the core temperature sweeps and the ring tables (make curvature, doc/results/curvature.rst of commit 9f47b7d). Both knobs were swept on exploratory DC runs: the constant core's rsil length and the rhigh share of the PTAT resistor (rppd and rhigh in series, 30% rhigh at 27 C). Typical can be nulled (0.33 C at 1.2 V with 80 um segments), but then fast reads -7.6 C and slow +3.9 C at 125 C; no pair of values brings all three corners within 1.5 C. The entered values (72 um segments, 30% rhigh) read at worst 2.2, 5.8 and 5.4 C at typical, slow and fast. The first circuit's cores composed with this tree's rings read 2.3, 3.8 and 1.5 C, so this cut is worse at slow and fast.
+
+   The seat of the remaining bow is the constant core's NMOS diode. Without a diode-side cascode its drain sits at its own gate voltage, which falls to 0.13 V at fast, 125 C (about 3.8 thermal voltages). It then leaves saturation and carries 12% less than the mirror device (2.89 against 3.27 uA, operating point at fast, 1.32 V, 125 C), and the output rises 9% from 40 to 125 C at fast and 2% at slow. A diode-side cascode put back into the constant core made it worse (10.6 C at fast), and a 4/4 um mirror brought the corners within 4 C of each other but off the null. The next step is a constant-core mirror whose diode stays saturated at fast, 125 C (stronger inversion or a higher threshold) with the mirror drain set by a stacked-diode bias as in the PTAT core, and the null taken again.
+
+Ripple and the output cascode gate
+   The output current of a core follows a 156.25 MHz supply ripple where a node that should move with vdd is held against vss. In both cores the PMOS output cascode gate pc is such a node: it is fed by a weak diode (85 nA in the first PTAT core) and carries its wire load to vss, so at 6.4 ns it stays put while vdd moves, and the ripple lands on the drain of the output device. With the first circuit's 1.1 to 3 thermal voltages of margin that device was near triode, where the ripple is rectified into a shift of the mean current. The output devices now have at least 4.5 thermal voltages and pc is fed four times harder. design_core_ripple measures the cores alone (each into its ring input cell) with a rippled and a quiet copy: the current ratio changed by -0.047% on the first circuit and -0.069% on a near-final cut (exploratory runs at typical, 27 C), against about 0.25% for 0.5 C.
+
+Ripple bench on the rework
+   Open. On the new rings the ripple bench of that time stops with 'timestep too small' at node vdda_on at 1.617 us of the rippled run, at typical, 27 C and -40 C alike (signoff sim ripple --at temp=27 and --at temp=-40, 2026-12-25, with the cores of this section), so ripple_shift has no figure. The stop falls at the same time at both temperatures. It was not run on the first circuit's cores with this tree's rings, so which change brings it is not known; the run takes about 20 minutes to reach the stop.
+
+Supply shift with the new cores
+   The supply row is met at every corner but reads 1.82 C at typical, against 0.42 C on the first circuit (signoff sim supply, 2026-12-25: typical 1.82, slow 0.45, fast 1.83 C). From 1.08 to 1.32 V at typical, 27 C the PTAT output rises 0.7% and the constant output 1.5% (design_core_temp: 2.591 to 2.610 uA and 2.537 to 2.576 uA), so their ratio falls 0.8% where the first circuit's fell 0.29%. The two cores no longer move alike. The likely seat is the PMOS pair device MP2, whose source follows vdda while its drain sits at the NMOS diode voltage; its output conductance changes the effective K, which the strong-inversion core feels about twice as much as the weak-inversion one. A cascode on MP2 or a matched supply sensitivity of both cores is the next step. At fast the two cores also differ by 6% at 27 C (3.09 and 3.27 uA), which the ring-pair note under Whole circuit names as a cause of supply shift.
+
+Rows of the rework
+   Schematic, ``signoff sim`` of 2026-12-25 on the cores of this section with this tree's rings, one bench at a time (runs in build/sim_cores, not kept).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Row
+        - Figure
+        - Limit
+      * - conversion, typical, slow, fast
+        - 0.17, 0.67, 0.33 LSB
+        - 2 LSB
+      * - supply_shift, typical, slow, fast
+        - 1.82, 0.45, 1.83 C
+        - 2 C
+      * - ripple_shift, typical, 27 and -40 C
+        - no figure, the bench stops (see Ripple bench on the rework)
+        - 0.5 C
+      * - startup_ptat, worst
+        - 1.21 us (slow, -40 C)
+        - 2 us
+      * - startup_const, worst
+        - 1.18 us (slow, -40 C)
+        - 2 us
+      * - ptat_frequency, highest
+        - 76.6 MHz (fast, 1.08 V)
+        - 100 MHz
+      * - power, typical, 27 C
+        - 42.4 uW
+        - 100 uW
+
+   design_core_ripple on the final sizes changed the core current ratio by -0.036% at 27 C and -0.022% at -40 C.
+
 Rings
 -----
 

@@ -34,6 +34,12 @@ def signoff(bench, out, corner, *extra):
     subprocess.run(command, cwd=ROOT, check=True)
 
 
+def circuit_commit():
+    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, check=True,
+                            capture_output=True, text=True)
+    return result.stdout.strip()
+
+
 def at_list(values):
     return ",".join(f"{value:g}" for value in values)
 
@@ -256,7 +262,7 @@ def write_curvature(readings, cores_only, circuit=None):
         "Curvature after trim",
         "====================",
         "",
-        "Written by benches/design/compose.py (make curvature) from the schematic. Each corner and supply end "
+        f"Written by benches/design/compose.py (make curvature) from the schematic of commit {circuit_commit()}. Each corner and supply end "
         "is trimmed at 0 and 100 C on its own ring ratio. The ratio is composed from the bias-core temperature "
         "sweeps (design_core_temp, 1 C steps, each core loaded by its ring input) and the ring frequencies against "
         "input current at -40, 0, 50, 100 and 125 C (design_ring_freq, each ring alone into its level buffer). "
@@ -288,7 +294,7 @@ def write_mismatch(readings):
         "Mismatch of the bias cores",
         "==========================",
         "",
-        f"Written by benches/design/compose.py (make mismatch) from the schematic: {SAMPLES} samples of the kit's "
+        f"Written by benches/design/compose.py (make mismatch) from the schematic of commit {circuit_commit()}: {SAMPLES} samples of the kit's "
         f"mismatch models at each corner's own supply (signoff sim design_core_temp --samples {SAMPLES} --seed {SEED}). "
         "Each sample's core sweeps are composed with the nominal ring tables of its corner and trimmed at 0 and 100 C "
         "on their own. The rings carry no mismatch here.",
