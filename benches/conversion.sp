@@ -34,7 +34,9 @@ xctrl vddd 0 clk rst_n en start clk_ptat clk_ref done window
 + anotherm_ctrl_cosim
 
 * the code is checked against the same edges the logic saw, so reltol 1e-3 serves
-.option method=gear reltol=1e-3
+* nodes between off devices see only femtoamperes at -40 C with the cores off; 1e12 ohm
+* to ground on every node (1.2 pA) lets the first operating point converge
+.option method=gear reltol=1e-3 rshunt=1e12
 .control
 set num_threads=1
 save clk_ptat clk_ref window done code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13

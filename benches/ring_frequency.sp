@@ -28,15 +28,15 @@ let ptat_last = -1
 let ref_first = -1
 let ref_last = -1
 meas tran ptat_first when v(clk_ptat)=$&half rise=1 td=1.5u
-meas tran ptat_last when v(clk_ptat)=$&half rise=31 td=1.5u
+meas tran ptat_last when v(clk_ptat)=$&half rise=16 td=1.5u
 meas tran ref_first when v(clk_ref)=$&half rise=1 td=1.5u
-meas tran ref_last when v(clk_ref)=$&half rise=16 td=1.5u
+meas tran ref_last when v(clk_ref)=$&half rise=9 td=1.5u
 if ptat_first < 0 or ptat_last <= ptat_first or ref_first < 0 or ref_last <= ref_first
   echo "error: ring edges not found after 1.5 us"
   quit 1
 end
-let f_ptat_mhz = 30 / (ptat_last - ptat_first) / 1e6
-let f_ref_mhz = 15 / (ref_last - ref_first) / 1e6
+let f_ptat_mhz = 15 / (ptat_last - ptat_first) / 1e6
+let f_ref_mhz = 8 / (ref_last - ref_first) / 1e6
 print f_ptat_mhz f_ref_mhz
 .endc
 .end

@@ -612,3 +612,24 @@ Each sample:
      - 20.74 LSB/C
      - 1.39 C
      - 62 C
+
+Start-up on mismatch samples
+----------------------------
+
+Five samples of the kit's mismatch models on the start-up bench, schematic (``signoff sim signoff/anotherm.toml startup --samples 5``, 2026-12-25). The slowest sample is given with the nominal run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature
+     - PTAT core, nominal and slowest sample
+     - Constant core, nominal and slowest sample
+   * - slow
+     - -40 C
+     - 1.320 us, 1.328 us
+     - 0.922 us, 0.908 us
+   * - fast
+     - 125 C
+     - 0.757 us, 0.763 us
+     - 0.757 us, 0.752 us

@@ -18,29 +18,37 @@ Anotherm is an on-die temperature sensor for IHP SG13G2 at 1.2 V. A ring oscilla
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (nothing is drawn yet). The run that made it is named beside it: "signoff run" is `signoff run signoff/anotherm.toml` of 2026-12-25 on the circuit of this tree, which CI repeats, and "make review" wrote the files in `doc/results/`. `make convert` and `make review` print them again, and `signoff run signoff/anotherm.toml` prints every row.
+The rows of `signoff/anotherm.toml` run on the schematic with estimated wire loads. The core is drawn (`layout/anotherm_core.tcl`, 478 by 215 um, 102,607 um2) and signed off by `signoff/anotherm_core.toml` with DRC, LVS and its start-up row on the extraction, but on the extraction its rings run about four times slower than on the schematic, so the other rows do not run on it yet (`doc/design_notes.rst`, Ring wiring load). "CI" is `.ci/run` on a fresh clone of 2026-12-25 with an empty HOME; "signoff sim" names a run of one bench; "make X" names the target that wrote a record in `doc/results/`.
 
 | Figure | Value | Limit | Run | View |
 |---|---|---|---|---|
-| conversion, typical: code, expected code, ring ratio | 36, 35.62, 2.2264 (0.38 LSB) | within 2 LSB | signoff run, conversion, typical | schematic |
-| conversion, slow: code, expected code, ring ratio | 27, 27.39, 1.7122 (0.39 LSB) | within 2 LSB | signoff run, conversion, slow | schematic |
-| conversion, fast: code, expected code, ring ratio | 48, 48.04, 3.0028 (0.04 LSB) | within 2 LSB | signoff run, conversion, fast | schematic |
-| supply shift, 1.08 to 1.32 V at 27 C: typical, slow, fast | 0.42, 1.65, 3.13 C | at most 2 C | signoff run, supply | schematic; fast unmet, in signoff/pending |
-| ripple shift at typical: -40, 27, 125 C | 0.25, 0.11, 0.09 C | at most 0.5 C | signoff run, ripple | schematic (the row asks for the extracted core, not drawn yet) |
-| start-up of the PTAT core, worst, current into its ring | 1.31 us (slow, -40 C) | at most 2 us | signoff sim, startup, every corner, 2026-12-25 | schematic |
-| start-up of the constant core, worst, current into its ring | 1.01 us (slow, 125 C) | at most 2 us | signoff sim, startup, every corner, 2026-12-25 | schematic |
-| PTAT ring frequency, highest of both supply ends | 80.0 MHz (fast, 1.08 V) | at most 100 MHz | signoff sim, ring_frequency, every corner, 2026-12-25 | schematic |
-| analog power, typical, 27 C | 40.3 uW | at most 100 uW | signoff run, power | schematic |
-| planted fault (PTAT injectors held off) | caught by startup_ptat | caught | signoff run, faults | schematic |
-| core output current change, 1.08 to 1.32 V, typical, 27 C: PTAT, constant, their ratio | 1.22%, 1.51%, -0.29% | (review R1) | make review, core_supply_typical | schematic |
-| PTAT diode device, lowest, -40 to 125 C: typical, slow, fast | 8.29, 9.48, 7.09 thermal voltages | (review R4) | make review, ptat_temp | schematic |
-| worst off-state current on a core node, fast, 1.32 V, 125 C | 0.011% of the node current | 0.1% (review R10) | make review, off_leakage_fast | schematic |
-| PTAT core at typical, 27 C: branch and output current | 1.368 uA, 2.690 uA | (review R11) | make review, ptat_op_typical | schematic |
-| CI wall time, fresh clone, 8 cores | 32.6 min (1958 s) before the ring_frequency bench and the new start-up bench, above the aim: the third ripple run waits for a free slot, then the fault reruns take 7 min. Not measured again with the six ring_frequency runs (about 2.5 min each) | aim 30 min | .ci/run on a fresh clone, 2026-12-25 | |
+| conversion, typical: code error | 0.62 LSB | within 2 LSB | CI | schematic |
+| supply shift, 1.08 to 1.32 V at 27 C: typical, slow, fast | 0.51, 0.94, 0.52 C | at most 2 C (stretch 0.5 C, missed) | CI | schematic |
+| ripple shift at typical: lowest and highest of -40, 27, 125 C | 0.16 to 0.22 C (highest at 125 C) | at most 0.5 C | CI | schematic (the row asks for the extracted core) |
+| start-up of the PTAT core, worst | 1.32 us (slow, -40 C) | at most 2 us | CI | schematic |
+| start-up of the constant core, worst | 0.99 us (slow, 125 C) | at most 2 us | CI | schematic |
+| start-up of both cores, worst | 1.29 us | at most 2 us | signoff run signoff/anotherm_core.toml, 2026-12-25 | extracted |
+| start-up over five mismatch samples, slowest | 1.33 us (slow, -40 C), 0.76 us (fast, 125 C) | at most 2 us | signoff sim startup --samples 5 (doc/results/mismatch.rst) | schematic |
+| PTAT ring frequency, highest of both supply ends | 71.5 MHz (fast, 1.08 V) | at most 100 MHz | CI | schematic |
+| ring frequencies at typical, 1.08 V, 27 C: PTAT, reference | 48.4 and 21.7 MHz; 11.3 and 4.8 MHz extracted | (window of 2^N reference cycles near 100 us) | signoff sim supply and sweep | schematic; extracted |
+| analog power, typical, 27 C | 43.4 uW | at most 100 uW | CI | schematic |
+| curvature after two-point trim at 0 and 100 C, worst over both supply ends: typical, slow, fast | 2.49, 4.97, 1.73 C | 1.5 C budget of the 3 C trim row (review C2) | make curvature (composed) | schematic |
+| the same on the whole circuit at typical, 20 C steps: 1.08 V, 1.32 V | 2.53, 2.02 C | as above | make sweep | schematic |
+| error after each mismatch sample's own trim, worst of 20: typical, slow, fast | 3.21, 4.16, 2.53 C | 3 C row, on the model (not built) | make mismatch (composed) | schematic |
+| ring lock to the ripple at its four crossings, typical | 0.73 to 1.44 C | at most 0.5 C (review C8), missed | make ripple-crossings | schematic |
+| ratio change of both rings alone from 1.08 to 1.32 V at fast: unequal, equal currents | -0.034%, -0.022% | (review C1) | make blocks, ring_pair_supply | schematic |
+| headroom of the core devices, lowest: typical, slow, fast | -3.5, -2.8, -4.0 thermal voltages | at least 4 (review C7), missed | make review, ptat_temp | schematic |
+| DRC, LVS of anotherm_core | 0 errors, match | 0, match | signoff run signoff/anotherm_core.toml | layout |
+| planted faults: PTAT injectors held off; ring stage drawn without its load | caught by startup_ptat; caught by LVS | caught | CI | schematic; layout |
+| CI wall time, fresh clone, 8 cores | 44 min (2653 s, with other simulations on the machine) | aim 30 min | CI | |
 
-Of the review of the first circuit (C1 to C8 in `doc/design_review.rst`) only C3 and C4 are mended in this tree. The start-up bench now times the current into each ring (C3) and the ring_frequency bench holds the PTAT ring's limit (C4). A first rework of the rings and cores met the supply row at every corner but stopped the ripple bench, so it was taken back; `doc/design_notes.rst` gives its figures under Rework of the rings and cores.
+The ripple bench is the longest: about 25 minutes for its rippled run and 5 minutes for each of its two trim runs a temperature on a loaded machine, and its three temperatures run side by side, so it sets CI's wall time with the fault reruns after it (about 6 minutes). The supply bench takes about 15 minutes a corner, the start-up and ring_frequency benches 2 to 3 minutes a run. `make sweep` needs about 200 s of CPU a point, so the full sweep of 204 points does not fit a CI run.
 
-The rows of the model (trim error, noise, monotonic code, agreement), the logic bench and the OpenROAD flow have no bench yet. They stand in `signoff/pending` with the parts not built yet, and CI prints that list.
+The layout of the core (`make layout-png`):
+
+![anotherm_core](doc/layout.png)
+
+Of the review of the first circuit, C1, C3, C4 and C5 are mended; C2, C6, C7 and C8 are measured and open (`doc/design_review.rst`). The rows of the model (trim error, noise, monotonic code, agreement), the logic bench and the OpenROAD flow have no bench yet. They stand in `signoff/pending` with the parts not built yet and the measured misses, and CI prints that list.
 
 ## Blocks
 
