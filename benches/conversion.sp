@@ -5,7 +5,8 @@ anotherm whole circuit, one conversion with N = 4 at clk 100 MHz
 .model ctrl_cosim_model d_cosim(simulation="ivlng" sim_args=["$ROOT/build/ctrl/anotherm_ctrl_n4.vvp"] delay=10p)
 
 * one supply net, the analog and logic pins separate so analog power can be read
-vsup vsup 0 {vdd}
+* the supply ramps up before enable, so the run starts from zero without an operating point
+vsup vsup 0 pwl(0 0 20n {vdd})
 rsup vsup vtop 5
 rvdda vtop vdda 0.5
 rvddd vtop vddd 0.5
@@ -34,15 +35,13 @@ xctrl vddd 0 clk rst_n en start clk_ptat clk_ref done window
 + anotherm_ctrl_cosim
 
 * the code is checked against the same edges the logic saw, so reltol 1e-3 serves
-* nodes between off devices see only femtoamperes at -40 C with the cores off; 1e12 ohm
-* to ground on every node (1.2 pA) lets the first operating point converge
-.option method=gear reltol=1e-3 rshunt=1e12
+.option method=gear reltol=1e-3
 .control
 set num_threads=1
 save clk_ptat clk_ref window done code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13
 * stop 50 ns after done rises; a conversion with no done runs the whole 12 us
 stop when time > 1.6u when v(done) > 0.9
-tran 0.1n 12u
+tran 0.1n 12u uic
 let tlast = time[length(time)-1]
 if tlast < 11.9u
   let tend = tlast + 50n

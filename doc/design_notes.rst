@@ -140,7 +140,10 @@ Starve devices and the ring bias (C1, C5)
    The stage is one xschem cell (ring_stage) and the ring bias another (ring_bias), placed by spice/ring5.sp and spice/ring11.sp. The starve devices went from 1/2 um to L = 0.5 um with a lower saturation voltage (PMOS 4/0.5 um, NMOS 1.5/0.5 um), and the NMOS device that mirrors the ring input into the PMOS bias diode is cascoded from two stacked diodes on a quarter copy of the ring current. With the first circuit's cores the supply row reads 0.51, 0.94 and 0.52 C at typical, slow and fast (schematic, ``signoff sim supply`` of 2026-12-25), against 0.42, 1.65 and 3.13 C with the first rings. The stretch row (0.5 C) is missed by 0.01 to 0.44 C. The ring-pair diagnostic of the first rings, now benches/block/ring_pair_supply.sp, reads a ratio change from 1.08 to 1.32 V of -0.034% at the unequal currents of fast, 27 C and -0.022% at equal currents, against -1.42% and -0.27% on the first rings (doc/results/ring_pair_supply_fast.txt). The core output currents now set what remains: at typical, 27 C their ratio falls 0.29% from 1.08 to 1.32 V (review_core_supply). A first attempt (kept in the history as 6bd120d and 028b4fe) reworked the cores as well and read 0.02, 0.27 and 0.12 C, but with its cores the ripple row read 2.07 C at 27 C and 2.70 C at -40 C against 0.25 C at most on the first circuit, so the cores were taken back to the first circuit's. The PTAT ring runs 71.5 MHz at most (fast, 1.08 V, schematic, ``signoff sim ring_frequency``).
 
 'timestep too small' in the ripple bench
-   With the reworked rings the ripple bench stopped in two places. The 0 C trim run stopped at 0.677 us with 'timestep too small' at node vdda_on, at 27 and 125 C alike, because both ran the same 0 C trim. A copy of the trim run alone stopped there too, and stopped at 0.63 to 0.79 us with the cascode bias of the ring held by an ideal source, with no ripple, or with the leaker device changed; at reltol 1e-3 it stopped at 0.38 us. At a 100 ps step limit it ran through, so the trims now run at 100 ps, as the rippled run always did. The named node is only the first of many: the rippled and the quiet copy are the same circuit. At -40 C the first operating point failed (gmin and source stepping, then the transient fallback), where nodes between off devices see only femtoamperes with both cores disabled. ``rshunt=1e12`` (1.2 pA at 1.2 V) lets gmin stepping converge at once, so the ripple and start-up decks carry it. To pay for the finer trims, the rippled copy is held disabled during the trims (its enable resistor set to 1e15 ohm) and the trims run 2.2 us. The bench takes about 35 minutes a temperature on a loaded machine, so its entry allows 60.
+   With the reworked rings the ripple bench stopped in two places. The 0 C trim run stopped at 0.677 us with 'timestep too small' at node vdda_on, at 27 and 125 C alike, because both ran the same 0 C trim. A copy of the trim run alone stopped there too, and stopped at 0.63 to 0.79 us with the cascode bias of the ring held by an ideal source, with no ripple, or with the leaker device changed; at reltol 1e-3 it stopped at 0.38 us. At a 100 ps step limit it ran through, so the trims now run at 100 ps, as the rippled run always did. The named node is only the first of many: the rippled and the quiet copy are the same circuit. At -40 C the first operating point failed (gmin and source stepping, then the transient fallback), where nodes between off devices see only femtoamperes with both cores disabled. ``rshunt=1e12`` (1.2 pA at 1.2 V) lets gmin stepping converge at once, so the ripple and start-up decks carry it. The ring_frequency and sweep decks carry it too. The conversion bench failed its first operating point at slow, -40 C in a fresh-clone CI run; with the shunt it ran at slow, but at typical the Icarus co-simulation then stopped with 'time reversal' at 5.006 us, in two runs. Its supply now ramps up over 20 ns and the run starts from zero (``uic``) without an operating point or shunt; it then read 0.06 and 0.38 LSB at slow and typical (``signoff sim conversion``, 2026-12-25). To pay for the finer trims, the rippled copy is held disabled during the trims (its enable resistor set to 1e15 ohm) and the trims run 2.2 us. The bench takes about 35 minutes a temperature on a loaded machine, so its entry allows 60.
+
+Window of the ring frequency bench
+   At slow and cold with fast passives (a corner crossing) the ring_frequency bench found too few edges: it timed 30 PTAT and 15 reference periods inside the 1.3 us after start-up. It now times 15 and 8, which needs at least 11.5 and 6.2 MHz; that crossing then read 35.6 to 38.1 MHz (``signoff sim benches/crossings.toml ring_frequency``).
 
 Start-up replica under reverse bias
    The start-up bench at typical, -40 C refused its replica sweep because the replica current fell by 4 pA between -0.1 and -0.0995 V, junction leakage under reverse bias. A fall of up to 100 pA is now taken as leakage; anything larger still fails.
@@ -163,4 +166,4 @@ Constant pair in two finger widths
    The constant pair was drawn as two 3 um units of MP1 among four 6 um units of MP2 for a centroid of two A units. LVS matched, but the extracted core's constant current was 12% below the schematic's, because the narrower fingers shift the threshold against the wider ones, which a strong-inversion pair with 0.1 V across its resistor feels directly. MP1 is now one 6 um unit in the centre (D B B A B B D), and the current is 3% below the schematic's, about what the 40 segment heads of the rsil add (each end adds 9 ohm in the kit's model).
 
 Ring wiring load
-   Open, and the reason why signoff/anotherm.toml still simulates the schematic. On the extracted core the rings run about seven times slower than on the schematic: at typical, 1.08 V, 27 C the PTAT ring runs 6.6 MHz and the reference ring 2.9 MHz, against 48.4 and 21.7 MHz (signoff sim supply of 2026-12-25 on the extraction and on the schematic). The window of 2^11 reference cycles would then last about 700 us instead of about 100 us. Each stage output carries about 46 fF of wiring, against the 3 fF that the schematic estimated and about 11 fF of devices. Inside the stage cell the output couples 11.5 fF to the tap buffer's output and 6.4 fF to the stage input, both in opposite phase, and 8 fF to the rails; in the ring, 7.5 fF to each neighbouring stage and another 8.5 fF to vdd (Magic extraction of ring_stage and ring5 alone). The cause is the routing style of the script: every net of a cell goes up to a Metal4 track across the cell and every port to a Metal3 column over the cell's full height, and every stage output goes up to the ring's channel and down again. A starved stage at 2.7 uA has no drive to spare for that. Two changes to the script took the stage output from 52 to 34 fF (Magic extraction of ring5): an empty slot beside every switching track and column, and the devices on the stage nodes placed first in their rows, next to the columns. The rings then ran 11.3 and 4.8 MHz at typical, 1.08 V, 27 C (``signoff sim`` of benches/sweep.sp on the extraction, 2026-12-25), still four times slower than the schematic. The fix is a stage drawn for its nodes: input and output on opposite sides at one height so that stages abut, the tap buffer's output away from the stage output, and the load capacitor sized again from the extracted node. The supply row on the extraction reads 0.76 C at typical and 0.46 C at fast; at slow the 1 us window of the 100 C trim held too few reference edges to measure. The ripple bench on the extraction ran its rippled runs but stopped at the operating point of the first trim run at each of its three temperatures.
+   Open, and the reason why signoff/anotherm.toml still simulates the schematic. On the extracted core the rings run about seven times slower than on the schematic: at typical, 1.08 V, 27 C the PTAT ring runs 6.6 MHz and the reference ring 2.9 MHz, against 48.4 and 21.7 MHz (signoff sim supply of 2026-12-25 on the extraction and on the schematic). The window of 2^11 reference cycles would then last about 700 us instead of about 100 us. Each stage output carries about 46 fF of wiring, against the 3 fF that the schematic estimated and about 11 fF of devices. Inside the stage cell the output couples 11.5 fF to the tap buffer's output and 6.4 fF to the stage input, both in opposite phase, and 8 fF to the rails; in the ring, 7.5 fF to each neighbouring stage and another 8.5 fF to vdd (Magic extraction of ring_stage and ring5 alone). The cause is the routing style of the script: every net of a cell goes up to a Metal4 track across the cell and every port to a Metal3 column over the cell's full height, and every stage output goes up to the ring's channel and down again. A starved stage at 2.7 uA has no drive to spare for that. Two changes to the script took the stage output from 52 to 34 fF (Magic extraction of ring5): an empty slot beside every switching track and column, and the devices on the stage nodes placed first in their rows, next to the columns. The rings then ran 11.3 and 4.8 MHz at typical, 1.08 V, 27 C (``signoff sim`` of benches/sweep.sp on the extraction, 2026-12-25), still four times slower than the schematic, and the start-up row of signoff/anotherm_core.toml read 2.6 us (the whole run) at 7 of its 9 points, so the changes were taken back before their cause was found (the attempt is commit a771060 in the history). The fix is a stage drawn for its nodes: input and output on opposite sides at one height so that stages abut, the tap buffer's output away from the stage output, and the load capacitor sized again from the extracted node. The supply row on the extraction reads 0.76 C at typical and 0.46 C at fast; at slow the 1 us window of the 100 C trim held too few reference edges to measure. The ripple bench on the extraction ran its rippled runs but stopped at the operating point of the first trim run at each of its three temperatures.

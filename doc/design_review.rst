@@ -114,7 +114,7 @@ The first circuit was read as a designer reads it at a design review: leaf netli
      - high
      - The start-up bench timed the PTAT branch, so a core that settled to a wrong value passed.
      - The bench reads each ring's input node and turns it into current through a replica of the ring_bias cell outside the circuit, swept at the bench temperature. It times that current to 1% of its final value, and reads the whole run when the final value is more than 1% off a DC operating point of the same corner or a start-up sense node has not released.
-     - Covered now: startup rows at every corner and temperature on the schematic (worst 1.21 us, PTAT, slow, 27 C) and the startup row of signoff/anotherm_core.toml on the extracted core (worst 1.29 us); the planted fault (PTAT injectors held off, in the schematic and the layout script) read 2.6 us on the extraction.
+     - Covered now: startup rows at every corner and temperature on the schematic (worst 1.32 us, PTAT, slow, -40 C, CI) and the startup row of signoff/anotherm_core.toml on the extracted core (worst 1.29 us); the planted fault (PTAT injectors held off, in the schematic and the layout script) read 2.6 us on the extraction.
    * - C4
      - medium
      - The PTAT ring's 100 MHz limit had no row, and stronger starve devices raise the frequency.

@@ -396,7 +396,7 @@ proc block {name nrow prow ports {caps {}} {resistor {}}} {
     set x $plan(margin)
     foreach net $linked {
         dict set column_x $net $x
-        set x [expr {$x + $pitch(column) * [slots $net]}]
+        set x [expr {$x + $pitch(column)}]
     }
     set row_x [expr {$x + $plan(columns_gap)}]
 
@@ -405,7 +405,7 @@ proc block {name nrow prow ports {caps {}} {resistor {}}} {
     foreach side {bottom middle top} { set track($side) {} }
     foreach net $channel(bottom) {
         dict set track(bottom) $net $y
-        set y [expr {$y + $pitch(track) * [slots $net]}]
+        set y [expr {$y + $pitch(track)}]
     }
     set gate_via(n) [expr {$y + $via_gap}]
     set rail(n) [expr {$gate_via(n) + $plan(rail_gap)}]
@@ -417,7 +417,7 @@ proc block {name nrow prow ports {caps {}} {resistor {}}} {
     set y [expr {$rail(n) + $top + 0.2 + $via_gap}]
     foreach net $channel(middle) {
         dict set track(middle) $net $y
-        set y [expr {$y + $pitch(track) * [slots $net]}]
+        set y [expr {$y + $pitch(track)}]
     }
     set pmos_bottom [expr {$y - $pitch(track) + 0.9}]
     set height 0
@@ -430,7 +430,7 @@ proc block {name nrow prow ports {caps {}} {resistor {}}} {
     set y [expr {$gate_via(p) + 0.2 + $via_gap}]
     foreach net $channel(top) {
         dict set track(top) $net $y
-        set y [expr {$y + $pitch(track) * [slots $net]}]
+        set y [expr {$y + $pitch(track)}]
     }
     set block_top $y
 
@@ -641,16 +641,6 @@ proc block {name nrow prow ports {caps {}} {resistor {}}} {
 # bias tracks and columns first, switching ones last, with the static nets
 # between them: a ring output beside a ring input over a 450 um row coupled
 # 72 fF into it and bounced the ring current by 10%
-proc switching {net} {
-    return [regexp {^(in|out|a|b|c|u|w|ring_ptat|ring_ref|tap|s[0-9]+|t[0-9]+)$} $net]
-}
-
-# a switching net leaves the next slot empty, which halves its coupling to
-# the next net
-proc slots {net} {
-    return [expr {[switching $net] ? 2 : 1}]
-}
-
 proc order {nets} {
     set bias {}
     set static {}
@@ -658,7 +648,7 @@ proc order {nets} {
     foreach net $nets {
         if {$net in {vss en vdd}} {
             continue
-        } elseif {[switching $net]} {
+        } elseif {[regexp {^(in|out|a|b|c|u|w|ring_ptat|ring_ref|tap|s[0-9]+|t[0-9]+)$} $net]} {
             lappend switching $net
         } else {
             lappend bias $net
@@ -694,7 +684,7 @@ proc assemble {name rows ports} {
     set x [expr {$plan(margin) + 0.3}]
     foreach net $linked {
         dict set column_x $net $x
-        set x [expr {$x + $pitch(column) * [slots $net]}]
+        set x [expr {$x + $pitch(column)}]
     }
     set left [expr {$x + $plan(columns_gap)}]
 
@@ -722,7 +712,7 @@ proc assemble {name rows ports} {
         set y [expr {$top + $plan(channel_gap)}]
         foreach net $nets {
             dict set track $net $y
-            set y [expr {$y + $pitch(track) * [slots $net]}]
+            set y [expr {$y + $pitch(track)}]
         }
         foreach point $points {
             lassign $point net px py
@@ -819,12 +809,12 @@ foreach {core pair_pattern resistor_type} {
 
 set nrow {}
 foreach {name drain gate source} {
-    MNI out in b  MNA tap out w  MNS b ng c  MNE c en vss  MNL w vdd vss  MNC vss tap vss
+    MNC vss tap vss  MNA tap out w  MNL w vdd vss  MNI out in b  MNS b ng c  MNE c en vss
     MND vss tap vss
 } { lappend nrow {*}[split_units ring_stage $name n $drain $gate $source] }
 set prow {}
 foreach {name drain gate source} {
-    MPI out in a  MPE out en vdd  MPA tap out u  MPS a pg vdd  MPL u vss vdd  MPC vdd tap vdd
+    MPC vdd tap vdd  MPA tap out u  MPL u vss vdd  MPI out in a  MPS a pg vdd  MPE out en vdd
     MPD vdd tap vdd
 } { lappend prow {*}[split_units ring_stage $name p $drain $gate $source] }
 block ring_stage $nrow $prow {vdd vss en in out tap pg ng} [list [list [mim ring_stage CL] out vss]]
