@@ -351,6 +351,15 @@ proc unit_pins {unit x0 y0} {
     return [list $stripes $gates $spares]
 }
 
+# a port: the top of its column, labelled on Metal3 at the cell's top edge
+proc port_pin {cell net x top} {
+    global pins
+    rect metal3 [expr {$x - 0.1}] [expr {$top - 0.3}] [expr {$x + 0.1}] $top
+    label $net c metal3
+    port make
+    dict set pins($cell) $net [list $x $top]
+}
+
 # a block: NMOS row at the bottom, PMOS row above, and three channels of
 # Metal4 tracks (NMOS gates below, drains and sources between, PMOS gates
 # above). Gates go on Metal2 to a via row beyond the rail, drains and
@@ -624,12 +633,7 @@ proc block {name nrow prow ports {caps {}} {resistor {}}} {
             via via2 metal2 metal3 $x $rail_y
         }
         rect metal3 [expr {$x - 0.1}] [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] [expr {$x + 0.1}] $block_top
-        if {$net in $ports} {
-            rect metal3 [expr {$x - 0.1}] [expr {$block_top - 0.3}] [expr {$x + 0.1}] $block_top
-            label $net c metal3
-            port make
-            dict set pins($name) $net [list $x $block_top]
-        }
+        if {$net in $ports} { port_pin $name $net $x $block_top }
     }
     set extent($name) [list $rail_end $block_top]
 }
@@ -746,12 +750,7 @@ proc assemble {name rows ports} {
         set ys [dict get $column_y $net]
         set upper [expr {$net in $ports ? $cell_top : [tcl::mathfunc::max {*}$ys] + 0.15}]
         rect metal3 [expr {$cx - 0.1}] [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] [expr {$cx + 0.1}] $upper
-        if {$net in $ports} {
-            rect metal3 [expr {$cx - 0.1}] [expr {$cell_top - 0.3}] [expr {$cx + 0.1}] $cell_top
-            label $net c metal3
-            port make
-            dict set pins($name) $net [list $cx $cell_top]
-        }
+        if {$net in $ports} { port_pin $name $net $cx $cell_top }
     }
     set extent($name) [list $width $cell_top]
 }
