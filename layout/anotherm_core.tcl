@@ -755,6 +755,401 @@ proc assemble {name rows ports} {
     set extent($name) [list $width $cell_top]
 }
 
+# the ring stage, drawn for its nodes: NMOS row below and PMOS row above a
+# channel, each row aligned on its channel side so that the inverter's
+# drains and gates meet across a short channel, vss and vdd on the tie rows
+# at the channel edges, ng and pg on Metal3 at the outer edges. in enters
+# on the left and out leaves on the right at the same height (Metal4), and
+# the tap buffer sits right of the inverter with its output on Metal3.
+# Every device lines up with the one across the channel when both take a
+# gate from it, so that these gates join by a straight Metal2 line.
+proc stage_device {name kind cx left right gate side} {
+    global size stage
+    set w [dict get $size(ring_stage.$name) w]
+    set l [dict get $size(ring_stage.$name) l]
+    set geometry [mos $kind $w $l 1]
+    load ring_stage
+    lassign [dict get $geometry box] x1 y1 x2 y2
+    set labels [dict get $geometry labels]
+    set x0 [expr {$cx - ($x1 + $x2) / 2.0}]
+    set y0 [expr {$kind eq "n" ? $stage(nmos) - $y2 : $stage(pmos) - $y1}]
+    box values [grid $x0] [grid $y0] [grid $x0] [grid $y0]
+    getcell [dict get $geometry cell] child 0 0 parent [grid $x0] [grid $y0]
+
+    set stripe_y [expr {$y0 + [lindex [dict get $labels D] 1]}]
+    set top [expr {$y0 + [lindex [dict get $labels G] 1]}]
+    set bottom [expr {2 * $stripe_y - $top}]
+    set inner [expr {$kind eq "n" ? $top : $bottom}]
+    set outer [expr {$kind eq "n" ? $bottom : $top}]
+    set used [expr {$side eq "inner" ? $inner : $outer}]
+    set spare [expr {$side eq "inner" ? $outer : $inner}]
+    set pin(left) [list [expr {$x0 + [lindex [dict get $labels D] 0]}] $stripe_y]
+    set pin(right) [list [expr {$x0 + [lindex [dict get $labels S] 0]}] $stripe_y]
+
+    # narrow devices: outer stripes widened outwards to the Metal2 minimum
+    # area, contacts widened on Metal1 (as in block)
+    set stripe_height [expr {max($w - 0.06, 0.29)}]
+    if {$stripe_height * 0.2 < 0.15} {
+        set extra [expr {0.15 / $stripe_height - 0.2}]
+        foreach end {left right} sign {-1 1} {
+            lassign $pin($end) x y
+            rect metal2 [expr {$x - $sign * 0.1}] [expr {$y - $stripe_height / 2}] \
+                [expr {$x + $sign * (0.1 + $extra)}] [expr {$y + $stripe_height / 2}]
+        }
+    }
+    if {$w < 0.45} {
+        foreach end {left right} {
+            lassign $pin($end) x y
+            rect metal1 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.2}]
+        }
+    }
+
+    # the gate contact left unused gets a Metal2 stub away from the device
+    set away [expr {$spare > $stripe_y ? 0.76 : -0.76}]
+    rect metal2 [expr {$cx - 0.1}] $spare [expr {$cx + 0.1}] [expr {$spare + $away}]
+
+    set stage(device.$name) [dict create cx $cx left $pin(left) right $pin(right) \
+        gate [list $cx $used] stripe_y $stripe_y box [list [expr {$x0 + $x1}] [expr {$y0 + $y1}] \
+        [expr {$x0 + $x2}] [expr {$y0 + $y2}]] nets [list $left $right $gate]]
+}
+
+proc stage_pin {name end} {
+    global stage
+    return [dict get $stage(device.$name) $end]
+}
+
+# Metal2 from a gate contact to a height
+proc stage_gate {name y} {
+    lassign [stage_pin $name gate] x gy
+    rect metal2 [expr {$x - 0.1}] [expr {min($gy, $y) - 0.15}] [expr {$x + 0.1}] [expr {max($gy, $y) + 0.15}]
+}
+
+# Metal2 along a stripe to a height, then across to another stripe
+proc stage_join {from to y} {
+    lassign [stage_pin {*}$from] x1 y1
+    lassign [stage_pin {*}$to] x2 y2
+    rect metal2 [expr {$x1 - 0.1}] [expr {min($y1, $y) - 0.1}] [expr {$x1 + 0.1}] [expr {max($y1, $y) + 0.1}]
+    rect metal2 [expr {$x2 - 0.1}] [expr {min($y2, $y) - 0.1}] [expr {$x2 + 0.1}] [expr {max($y2, $y) + 0.1}]
+    rect metal2 [expr {min($x1, $x2) - 0.1}] [expr {$y - 0.1}] [expr {max($x1, $x2) + 0.1}] [expr {$y + 0.1}]
+}
+
+# a stripe on the rail: up on Metal3 to the tie row, across to a gap
+# between devices and down to the Metal1 rail there
+proc stage_tie {name end gap} {
+    global stage
+    lassign [stage_pin $name $end] x y
+    set rail [expr {$y < $stage(nmos) ? $stage(nmos) + 0.06 : $stage(pmos) - 0.06}]
+    via via2 metal2 metal3 $x $y 0
+    rect metal3 [expr {$x - 0.1}] [expr {min($y, $rail) - 0.15}] [expr {$x + 0.1}] [expr {max($y, $rail) + 0.15}]
+    rect metal3 [expr {min($x, $gap) - 0.1}] [expr {$rail - 0.15}] [expr {max($x, $gap) + 0.1}] [expr {$rail + 0.15}]
+    stage_rail_via $gap $rail
+}
+
+# a via stack with its landing pads laid along x
+proc stage_stack {x y layers} {
+    foreach below [lrange $layers 0 end-1] above [lrange $layers 1 end] {
+        via via$below metal$below metal$above $x $y
+    }
+    foreach layer [lrange $layers 1 end-1] {
+        rect metal$layer [expr {$x - 0.38}] [expr {$y - 0.1}] [expr {$x + 0.38}] [expr {$y + 0.1}]
+    }
+}
+
+proc stage_rail_via {x rail} {
+    via via1 metal1 metal2 $x $rail 0
+    pad metal2 $x $rail
+    via via2 metal2 metal3 $x $rail 0
+}
+
+proc stage_cell {{load ""}} {
+    global stage extent
+    load ring_stage
+    set margin 0.3
+    set gap 0.6
+
+    # heights: ng rail, NMOS row below its channel edge, channel, PMOS row,
+    # pg rail; the tallest devices are 5.18 um (MNE and MPS, 4 um wide)
+    set stage(ng) 0.4
+    set stage(nmos) 6.1
+    set stage(pmos) [expr {$stage(nmos) + 2.6}]
+    set stage(io) [expr {$stage(nmos) + 1.3}]
+    set stage(tap_y) [expr {$stage(nmos) + 2.0}]
+    set stage(pg) [expr {$stage(pmos) + 5.18 + 0.45}]
+    set height [expr {$stage(pg) + 0.45}]
+    set stage(lane_n) [expr {$stage(nmos) - 0.6}]
+    set stage(lane_p) [expr {$stage(pmos) + 0.6}]
+
+    # PMOS row packed from the left, NMOS devices under the PMOS device
+    # whose gate net they share (MNI under MPI for in, MNE under MPE for en,
+    # MNA under MPA for out, MNC and MND under MPC and MPD for tap)
+    set x $margin
+    foreach {name left right gate side width} {
+        MPS vdd a pg outer 1.9  MPI a out in inner 1.53  MPE out vdd en inner 1.59
+        MPA tap u out inner 1.53  MPL u vdd vss inner 1.96
+    } {
+        stage_device $name p [expr {$x + $width / 2}] $left $right $gate $side
+        set x [expr {$x + $width + $gap}]
+    }
+    stage_device MNS n [dict get $stage(device.MPS) cx] c b ng outer
+    stage_device MNI n [dict get $stage(device.MPI) cx] b out in inner
+    stage_device MNE n [dict get $stage(device.MPE) cx] c vss en inner
+    stage_device MNA n [dict get $stage(device.MPA) cx] tap w out inner
+
+    # MNL takes vdd and MPL vss on gates that would face each other, so
+    # MNL is pushed right until the MPL gate line clears the wide gate
+    # contact of MNL (0.78 um at L = 1 um)
+    set mnl [expr {max([dict get $stage(device.MPA) cx] + 0.795 + $gap + 1.23, \
+        [dict get $stage(device.MPL) cx] + 0.75)}]
+    stage_device MNL n $mnl w vss vdd inner
+    set mnc [expr {$mnl + 1.23 + $gap + 0.765}]
+    stage_device MPC p $mnc vdd vdd tap inner
+    stage_device MNC n $mnc vss vss tap inner
+    set mnd [expr {$mnc + 1.53 + $gap}]
+    stage_device MPD p $mnd vdd vdd tap inner
+    stage_device MND n $mnd vss vss tap inner
+    set width [expr {$mnd + 0.765 + $margin}]
+    set stage(width) $width
+    set stage(height) $height
+
+    # rails
+    # the Metal1 rails reach 0.3 um into the neighbours, because the tie
+    # vias on the cell edges need their enclosure there
+    rect metal1 -0.3 [expr {$stage(nmos) - 0.08}] [expr {$width + 0.3}] [expr {$stage(nmos) + 0.2}]
+    rect metal1 -0.3 [expr {$stage(pmos) - 0.2}] [expr {$width + 0.3}] [expr {$stage(pmos) + 0.08}]
+    rect metal3 0 [expr {$stage(ng) - 0.15}] $width [expr {$stage(ng) + 0.15}]
+    rect metal3 0 [expr {$stage(pg) - 0.15}] $width [expr {$stage(pg) + 0.15}]
+
+    # one NWell over the wide gap between MPL and MPC (NW.b)
+    lassign [dict get $stage(device.MPL) box] x1 y1 x2 y2
+    lassign [dict get $stage(device.MPC) box] x3
+    rect nwell $x2 [expr {$y1 - 0.46}] $x3 [expr {$y2 + 0.46}]
+
+    # gaps between devices, for the rail vias
+    set gap_ne [expr {([lindex [dict get $stage(device.MNE) box] 2] + [lindex [dict get $stage(device.MNA) box] 0]) / 2}]
+    set gap_pe [expr {([lindex [dict get $stage(device.MPE) box] 2] + [lindex [dict get $stage(device.MPA) box] 0]) / 2}]
+    set gap_nl [expr {([lindex [dict get $stage(device.MNL) box] 2] + [lindex [dict get $stage(device.MNC) box] 0]) / 2}]
+    set gap_pl [expr {([lindex [dict get $stage(device.MPL) box] 2] + [lindex [dict get $stage(device.MPC) box] 0]) / 2}]
+    set gap_nc [expr {([lindex [dict get $stage(device.MNC) box] 2] + [lindex [dict get $stage(device.MND) box] 0]) / 2}]
+
+    # supply and substrate ties of the sources and dummies
+    stage_tie MPS left 0
+    stage_tie MPE right $gap_pe
+    stage_tie MPL right $gap_pl
+    stage_tie MPC left $gap_pl
+    stage_tie MPC right $gap_nc
+    stage_tie MPD left $gap_nc
+    stage_tie MPD right $width
+    stage_tie MNE right $gap_ne
+    stage_tie MNL right $gap_nl
+    stage_tie MNC left $gap_nl
+    stage_tie MNC right $gap_nc
+    stage_tie MND left $gap_nc
+    stage_tie MND right $width
+
+    # joins of neighbouring stripes within a row
+    stage_join {MNS right} {MNI left} [lindex [stage_pin MNI left] 1]
+    stage_join {MPS right} {MPI left} [lindex [stage_pin MPI left] 1]
+    stage_join {MPI right} {MPE left} [lindex [stage_pin MPE left] 1]
+    stage_join {MNA right} {MNL left} [lindex [stage_pin MNA right] 1]
+    stage_join {MPA right} {MPL left} [lindex [stage_pin MPA right] 1]
+
+    # c runs on Metal3 under MNI, from the MNS stripe to the MNE stripe
+    set c_y [expr {$stage(nmos) - 1.9}]
+    lassign [stage_pin MNS left] x1 y1
+    lassign [stage_pin MNE left] x2 y2
+    via via2 metal2 metal3 $x1 $c_y 0
+    via via2 metal2 metal3 $x2 $c_y 0
+    rect metal3 [expr {$x1 - 0.1}] [expr {$c_y - 0.15}] [expr {$x2 + 0.1}] [expr {$c_y + 0.15}]
+
+    # gates across the channel
+    lassign [stage_pin MPI gate] x_in
+    rect metal2 [expr {$x_in - 0.1}] [lindex [stage_pin MNI gate] 1] [expr {$x_in + 0.1}] [lindex [stage_pin MPI gate] 1]
+    lassign [stage_pin MPE gate] x_en
+    rect metal2 [expr {$x_en - 0.1}] [lindex [stage_pin MNE gate] 1] [expr {$x_en + 0.1}] [lindex [stage_pin MPE gate] 1]
+    lassign [stage_pin MPA gate] x_a
+    rect metal2 [expr {$x_a - 0.1}] [lindex [stage_pin MNA gate] 1] [expr {$x_a + 0.1}] [lindex [stage_pin MPA gate] 1]
+    foreach {p n} {MPC MNC MPD MND} {
+        lassign [stage_pin $p gate] x
+        rect metal2 [expr {$x - 0.1}] [lindex [stage_pin $n gate] 1] [expr {$x + 0.1}] [lindex [stage_pin $p gate] 1]
+    }
+    stage_gate MNL [expr {$stage(pmos) - 0.06}]
+    via via1 metal1 metal2 [dict get $stage(device.MNL) cx] [expr {$stage(pmos) - 0.06}] 0
+    stage_gate MPL [expr {$stage(nmos) + 0.06}]
+    via via1 metal1 metal2 [dict get $stage(device.MPL) cx] [expr {$stage(nmos) + 0.06}] 0
+    stage_gate MNS $stage(ng)
+    via via2 metal2 metal3 [dict get $stage(device.MNS) cx] $stage(ng)
+    stage_gate MPS $stage(pg)
+    via via2 metal2 metal3 [dict get $stage(device.MPS) cx] $stage(pg)
+
+    # out: Metal3 from drain to drain, Metal4 along the channel to the right
+    # edge, down to the tap buffer gates beside its tap column
+    lassign [stage_pin MNI right] x_out y1
+    lassign [stage_pin MPI right] x_out y2
+    via via2 metal2 metal3 $x_out $y1 0
+    via via2 metal2 metal3 $x_out $y2 0
+    rect metal3 [expr {$x_out - 0.1}] [expr {$y1 - 0.15}] [expr {$x_out + 0.1}] [expr {$y2 + 0.15}]
+    via via3 metal3 metal4 $x_out $stage(io)
+    set out_end [expr {$width - 0.45}]
+    rect metal4 [expr {$x_out - 0.1}] [expr {$stage(io) - 0.15}] [expr {$out_end + 0.1}] [expr {$stage(io) + 0.15}]
+    rect metal2 $x_a [expr {$stage(io) - 0.1}] [expr {$x_a + 0.5}] [expr {$stage(io) + 0.1}]
+    stage_stack [expr {$x_a + 0.5}] $stage(io) {2 3 4}
+
+    # in: Metal4 from the left edge to beside the gate line
+    rect metal2 [expr {$x_in - 0.5}] [expr {$stage(io) - 0.1}] $x_in [expr {$stage(io) + 0.1}]
+    stage_stack [expr {$x_in - 0.5}] $stage(io) {2 3 4}
+    rect metal4 0.35 [expr {$stage(io) - 0.15}] [expr {$x_in - 0.4}] [expr {$stage(io) + 0.15}]
+
+    # tap: Metal3 from drain to drain, and across to the dummy gates
+    lassign [stage_pin MNA left] x1 y1
+    lassign [stage_pin MPA left] x_tap y2
+    via via2 metal2 metal3 $x1 $y1 0
+    via via2 metal2 metal3 $x_tap $y2 0
+    rect metal3 [expr {$x1 - 0.1}] [expr {$y1 - 0.15}] [expr {$x1 + 0.1}] [expr {$stage(tap_y) + 0.1}]
+    rect metal3 [expr {$x_tap - 0.1}] [expr {$stage(tap_y) - 0.1}] [expr {$x_tap + 0.1}] [expr {$y2 + 0.15}]
+    set x_last [lindex [stage_pin MPD gate] 0]
+    rect metal3 [expr {min($x1, $x_tap) - 0.1}] [expr {$stage(tap_y) - 0.1}] [expr {$x_last + 0.1}] [expr {$stage(tap_y) + 0.1}]
+    foreach device {MPC MPD} {
+        via via2 metal2 metal3 [lindex [stage_pin $device gate] 0] $stage(tap_y)
+    }
+
+    # load capacitor in the channel over the dummies: bottom plate down to
+    # vss in the gap between MNC and MND, top plate over TopMetal1 to a
+    # Metal5 island on out
+    if {$load ne ""} {
+        set cap_box [dict get $load box]
+        set plate_x $gap_nc
+        set cx [expr {$plate_x + 0.4 - [lindex $cap_box 2]}]
+        set cy [expr {$stage(io) - ([lindex $cap_box 1] + [lindex $cap_box 3]) / 2}]
+        box values [grid $cx] [grid $cy] [grid $cx] [grid $cy]
+        getcell [dict get $load cell] child 0 0 parent [grid $cx] [grid $cy]
+        set plate_y [expr {$cy + [lindex $cap_box 1] + 0.6}]
+        via via4 metal4 metal5 $plate_x $plate_y 0
+        via via3 metal3 metal4 $plate_x $plate_y
+        rect metal4 [expr {$plate_x - 0.38}] [expr {$plate_y - 0.1}] [expr {$plate_x + 0.38}] [expr {$plate_y + 0.1}]
+        rect metal3 [expr {$plate_x - 0.1}] [expr {$stage(nmos) + 0.06 - 0.15}] [expr {$plate_x + 0.1}] [expr {$plate_y + 0.15}]
+        set island_x [expr {$cx + [lindex $cap_box 0] - 0.81}]
+        rect metal5 [expr {$island_x - 0.5}] [expr {$stage(io) - 0.5}] [expr {$island_x + 0.5}] [expr {$stage(io) + 1.3}]
+        via via4 metal4 metal5 $island_x $stage(io) 0
+        rect via5 [expr {$island_x - 0.31}] [expr {$stage(io) + 0.49}] [expr {$island_x + 0.31}] [expr {$stage(io) + 1.11}]
+        rect metal6 [expr {$island_x - 0.82}] [expr {$stage(io) - 0.82}] [expr {$cx + 0.82}] [expr {$stage(io) + 1.62}]
+    }
+
+    # pins for the ring: points in this cell's own frame
+    set stage(in) [list 0.45 $stage(io)]
+    set stage(out) [list $out_end $stage(io)]
+    set stage(en) $x_en
+    set stage(tap) [list $x_tap $stage(tap_y)]
+    set extent(ring_stage) [list $width $height]
+}
+
+# a ring: ring_stage placed in one row in the order 1, N, 2, N-1, ... with
+# every second stage mirrored, so that each link runs over exactly one
+# stage on a Metal4 lane (links to the right over the NMOS row, links to
+# the left, the turn and the closing link over the PMOS row). The ring
+# bias stands right of the row, joined to the rails by Metal3 columns that
+# go on up to the ports.
+proc ring_cell {name stages} {
+    global stage pins extent
+    load $name
+    set width $stage(width)
+    set x_row 1.5
+    set half [expr {($stages + 1) / 2}]
+
+    for {set k 1} {$k <= $stages} {incr k} {
+        if {$k <= $half} {
+            set position [expr {2 * ($k - 1)}]
+            set x0 [expr {$x_row + $position * $width}]
+            set sign 1
+            box values [grid $x0] 0 [grid $x0] 0
+            getcell ring_stage child 0 0 parent [grid $x0] 0
+        } else {
+            set position [expr {2 * ($stages - $k) + 1}]
+            set x0 [expr {$x_row + ($position + 1) * $width}]
+            set sign -1
+            box values [grid $x0] 0 [grid $x0] 0
+            getcell ring_stage h child 0 0 parent [grid $x0] 0
+        }
+        foreach pin {in out tap} {
+            lassign $stage($pin) x y
+            set at($k.$pin) [list [expr {$x0 + $sign * $x}] $y]
+        }
+        set at($k.en) [expr {$x0 + $sign * $stage(en)}]
+    }
+
+    # links
+    for {set k 1} {$k <= $stages} {incr k} {
+        set next [expr {$k % $stages + 1}]
+        lassign $at($k.out) x1 y
+        lassign $at($next.in) x2
+        set lane [expr {$k < $half ? $stage(lane_n) : $stage(lane_p)}]
+        foreach x [list $x1 $x2] {
+            rect metal4 [expr {$x - 0.1}] [expr {min($y, $lane) - 0.15}] [expr {$x + 0.1}] [expr {max($y, $lane) + 0.15}]
+        }
+        rect metal4 [expr {min($x1, $x2) - 0.1}] [expr {$lane - 0.1}] [expr {max($x1, $x2) + 0.1}] [expr {$lane + 0.1}]
+    }
+
+    # enable: the first stage's out to the port column on the left, the
+    # others' on vdd
+    set en_y [expr {$stage(nmos) + 0.6}]
+    stage_stack $at(1.en) $en_y {2 3 4}
+    rect metal4 0.5 [expr {$en_y - 0.15}] $at(1.en) [expr {$en_y + 0.15}]
+    via via3 metal3 metal4 0.6 $en_y
+    for {set k 2} {$k <= $stages} {incr k} {
+        via via1 metal1 metal2 $at($k.en) [expr {$stage(pmos) - 0.06}] 0
+    }
+
+    # ring bias beside the row, tracks above both
+    set x_end [expr {$x_row + $stages * $width}]
+    set x_bias [expr {$x_end + 3.2}]
+    box values [grid $x_bias] 0 [grid $x_bias] 0
+    getcell ring_bias child 0 0 parent [grid $x_bias] 0
+    set bias_top [lindex $extent(ring_bias) 1]
+    set track [expr {max($stage(height), $bias_top) + 1.0}]
+    set top [expr {$track + 5 * 0.6 + 0.5}]
+
+    set column(pg) [expr {$x_end + 0.6}]
+    set column(vdd) [expr {$x_end + 1.2}]
+    set column(vss) [expr {$x_end + 1.8}]
+    set column(iin) [expr {$x_end + 2.4}]
+    rect metal3 $x_end [expr {$stage(pg) - 0.15}] [expr {$column(pg) + 0.1}] [expr {$stage(pg) + 0.15}]
+    rect metal1 $x_end [expr {$stage(pmos) - 0.2}] [expr {$column(vdd) + 0.3}] [expr {$stage(pmos) + 0.08}]
+    stage_rail_via $column(vdd) [expr {$stage(pmos) - 0.06}]
+    rect metal1 $x_end [expr {$stage(nmos) - 0.08}] [expr {$column(vss) + 0.3}] [expr {$stage(nmos) + 0.2}]
+    stage_rail_via $column(vss) [expr {$stage(nmos) + 0.06}]
+    rect metal3 $x_end [expr {$stage(ng) - 0.15}] [expr {$column(iin) + 0.1}] [expr {$stage(ng) + 0.15}]
+    set bottom(pg) $stage(pg)
+    set bottom(vdd) [expr {$stage(pmos) - 0.06}]
+    set bottom(vss) [expr {$stage(nmos) + 0.06}]
+    set bottom(iin) $stage(ng)
+
+    set pins($name) {}
+    foreach net {pg vdd vss iin} {
+        set x $column($net)
+        lassign [dict get $pins(ring_bias) $net] px py
+        set px [expr {$x_bias + $px}]
+        rect metal3 [expr {$px - 0.1}] [expr {$py - 0.3}] [expr {$px + 0.1}] [expr {$track + 0.15}]
+        via via3 metal3 metal4 $px $track
+        via via3 metal3 metal4 $x $track
+        rect metal4 [expr {$x - 0.1}] [expr {$track - 0.15}] [expr {$px + 0.1}] [expr {$track + 0.15}]
+        set upper [expr {$net eq "pg" ? $track + 0.15 : $top}]
+        rect metal3 [expr {$x - 0.1}] [expr {$bottom($net) - 0.15}] [expr {$x + 0.1}] $upper
+        if {$net ne "pg"} { port_pin $name $net $x $top }
+        set track [expr {$track + 0.6}]
+    }
+
+    # the last stage's tap leaves on Metal5 straight up to its port
+    lassign $at($stages.tap) x y
+    stage_stack $x $y {3 4 5}
+    rect metal5 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$top - 0.45}]
+    stage_stack $x [expr {$top - 0.6}] {3 4 5}
+    port_pin $name out $x $top
+    rect metal3 [expr {$x - 0.1}] [expr {$top - 0.75}] [expr {$x + 0.1}] $top
+    rect metal3 0.5 [expr {$en_y - 0.15}] 0.7 $top
+    port_pin $name en 0.6 $top
+
+    set extent($name) [list [expr {$x_bias + [lindex $extent(ring_bias) 0]}] $top]
+}
+
 proc build {} {
 global layout_dir size segments
 file mkdir $layout_dir
@@ -806,17 +1201,7 @@ foreach {core pair_pattern resistor_type} {
         [list $segment $segments($core.R1) vdd ns vss]
 }
 
-set nrow {}
-foreach {name drain gate source} {
-    MNC vss tap vss  MNA tap out w  MNL w vdd vss  MNI out in b  MNS b ng c  MNE c en vss
-    MND vss tap vss
-} { lappend nrow {*}[split_units ring_stage $name n $drain $gate $source] }
-set prow {}
-foreach {name drain gate source} {
-    MPC vdd tap vdd  MPA tap out u  MPL u vss vdd  MPI out in a  MPS a pg vdd  MPE out en vdd
-    MPD vdd tap vdd
-} { lappend prow {*}[split_units ring_stage $name p $drain $gate $source] }
-block ring_stage $nrow $prow {vdd vss en in out tap pg ng} [list [list [mim ring_stage CL] out vss]]
+stage_cell [mim ring_stage CL]
 
 set nrow {}
 foreach {name drain gate source} {
@@ -829,15 +1214,8 @@ foreach {name drain gate source} {
 block ring_bias $nrow $prow {vdd vss iin pg} [list [list [mim ring_bias CN] iin vss] \
     [list [mim ring_bias CP] pg vdd] [list [mim ring_bias CC] nc vss]]
 
-foreach {ring stages} {ring5 5 ring11 11} {
-    set children [list [list ring_bias {vdd vdd vss vss iin iin pg pg}]]
-    for {set stage 1} {$stage <= $stages} {incr stage} {
-        set in s[expr {$stage == 1 ? $stages : $stage - 1}]
-        lappend children [list ring_stage [list en [expr {$stage == 1 ? "en" : "vdd"}] \
-            in $in out s$stage tap [expr {$stage == $stages ? "out" : "-"}] pg pg ng iin]]
-    }
-    assemble $ring [list $children] {vdd vss en iin out}
-}
+ring_cell ring5 5
+ring_cell ring11 11
 
 # the rings in rows of their own above the cores, so every stage sees
 # the same neighbours and channel
