@@ -755,34 +755,40 @@ proc assemble {name rows ports} {
     set extent($name) [list $width $cell_top]
 }
 
-# the ring stage, drawn for its nodes: NMOS row below and PMOS row above a
-# channel, each row aligned on its channel side so that the inverter's
-# drains and gates meet across a short channel, vss and vdd on the tie rows
-# at the channel edges, ng and pg on Metal3 at the outer edges. in enters
-# on the left and out leaves on the right at the same height (Metal4), and
-# the tap buffer sits right of the inverter with its output on Metal3.
-# Every device lines up with the one across the channel when both take a
-# gate from it, so that these gates join by a straight Metal2 line.
-proc stage_device {name kind cx left right gate side} {
+# the ring stage, drawn for its nodes. The inverter is an NMOS row below
+# and a PMOS row above a channel, each row aligned on its channel side so
+# that drains and gates meet across a short channel; in enters on the left
+# and out leaves on the right at the same height (Metal4). The tap buffer
+# is a second pair of rows below, around a channel of its own, so that the
+# stage stays as narrow as the inverter and its output stays away from out.
+# vss and vdd run on the tie rows at the channel edges, ng and pg on Metal3
+# at the bottom and top. A device lines up with the one across its channel
+# when both take a gate from it, so that the gates join by a straight line.
+proc stage_device {name kind cx facing edge left right gate side} {
     global size stage
-    set w [dict get $size(ring_stage.$name) w]
-    set l [dict get $size(ring_stage.$name) l]
+    if {[info exists size(ring_stage.$name)]} {
+        set w [dict get $size(ring_stage.$name) w]
+        set l [dict get $size(ring_stage.$name) l]
+    } else {
+        # the two dummies of a pair as one device of their joint width
+        set first [string range $name 0 1]
+        set w [expr {[dict get $size(ring_stage.${first}C) w] + [dict get $size(ring_stage.${first}D) w]}]
+        set l [dict get $size(ring_stage.${first}C) l]
+    }
     set geometry [mos $kind $w $l 1]
     load ring_stage
     lassign [dict get $geometry box] x1 y1 x2 y2
     set labels [dict get $geometry labels]
     set x0 [expr {$cx - ($x1 + $x2) / 2.0}]
-    set y0 [expr {$kind eq "n" ? $stage(nmos) - $y2 : $stage(pmos) - $y1}]
+    set y0 [expr {$facing eq "up" ? $edge - $y2 : $edge - $y1}]
     box values [grid $x0] [grid $y0] [grid $x0] [grid $y0]
     getcell [dict get $geometry cell] child 0 0 parent [grid $x0] [grid $y0]
 
     set stripe_y [expr {$y0 + [lindex [dict get $labels D] 1]}]
     set top [expr {$y0 + [lindex [dict get $labels G] 1]}]
     set bottom [expr {2 * $stripe_y - $top}]
-    set inner [expr {$kind eq "n" ? $top : $bottom}]
-    set outer [expr {$kind eq "n" ? $bottom : $top}]
-    set used [expr {$side eq "inner" ? $inner : $outer}]
-    set spare [expr {$side eq "inner" ? $outer : $inner}]
+    set inner [expr {$facing eq "up" ? $top : $bottom}]
+    set outer [expr {$facing eq "up" ? $bottom : $top}]
     set pin(left) [list [expr {$x0 + [lindex [dict get $labels D] 0]}] $stripe_y]
     set pin(right) [list [expr {$x0 + [lindex [dict get $labels S] 0]}] $stripe_y]
 
@@ -804,13 +810,17 @@ proc stage_device {name kind cx left right gate side} {
         }
     }
 
-    # the gate contact left unused gets a Metal2 stub away from the device
-    set away [expr {$spare > $stripe_y ? 0.76 : -0.76}]
-    rect metal2 [expr {$cx - 0.1}] $spare [expr {$cx + 0.1}] [expr {$spare + $away}]
+    # a gate contact left unused gets a Metal2 stub away from the device
+    if {$side ne "both"} {
+        set spare [expr {$side eq "inner" ? $outer : $inner}]
+        set away [expr {$spare > $stripe_y ? 0.76 : -0.76}]
+        rect metal2 [expr {$cx - 0.1}] $spare [expr {$cx + 0.1}] [expr {$spare + $away}]
+    }
 
+    set rail [expr {$facing eq "up" ? $edge + 0.06 : $edge - 0.06}]
     set stage(device.$name) [dict create cx $cx left $pin(left) right $pin(right) \
-        gate [list $cx $used] stripe_y $stripe_y box [list [expr {$x0 + $x1}] [expr {$y0 + $y1}] \
-        [expr {$x0 + $x2}] [expr {$y0 + $y2}]] nets [list $left $right $gate]]
+        inner [list $cx $inner] outer [list $cx $outer] gate [list $cx [expr {$side eq "outer" ? $outer : $inner}]] \
+        rail $rail box [list [expr {$x0 + $x1}] [expr {$y0 + $y1}] [expr {$x0 + $x2}] [expr {$y0 + $y2}]]]
 }
 
 proc stage_pin {name end} {
@@ -818,10 +828,22 @@ proc stage_pin {name end} {
     return [dict get $stage(device.$name) $end]
 }
 
+proc stage_box {name side} {
+    global stage
+    return [lindex [dict get $stage(device.$name) box] [lsearch {left bottom right top} $side]]
+}
+
 # Metal2 from a gate contact to a height
 proc stage_gate {name y} {
     lassign [stage_pin $name gate] x gy
     rect metal2 [expr {$x - 0.1}] [expr {min($gy, $y) - 0.15}] [expr {$x + 0.1}] [expr {max($gy, $y) + 0.15}]
+}
+
+# Metal2 straight across a channel, between two gate contacts
+proc stage_gates {from to} {
+    lassign [stage_pin {*}$from] x y1
+    lassign [stage_pin {*}$to] x y2
+    rect metal2 [expr {$x - 0.1}] [expr {min($y1, $y2)}] [expr {$x + 0.1}] [expr {max($y1, $y2)}]
 }
 
 # Metal2 along a stripe to a height, then across to another stripe
@@ -833,12 +855,11 @@ proc stage_join {from to y} {
     rect metal2 [expr {min($x1, $x2) - 0.1}] [expr {$y - 0.1}] [expr {max($x1, $x2) + 0.1}] [expr {$y + 0.1}]
 }
 
-# a stripe on the rail: up on Metal3 to the tie row, across to a gap
-# between devices and down to the Metal1 rail there
+# a stripe on the rail: on Metal3 to the tie row, across to a gap between
+# devices and down to the Metal1 rail there
 proc stage_tie {name end gap} {
-    global stage
     lassign [stage_pin $name $end] x y
-    set rail [expr {$y < $stage(nmos) ? $stage(nmos) + 0.06 : $stage(pmos) - 0.06}]
+    set rail [stage_pin $name rail]
     via via2 metal2 metal3 $x $y 0
     rect metal3 [expr {$x - 0.1}] [expr {min($y, $rail) - 0.15}] [expr {$x + 0.1}] [expr {max($y, $rail) + 0.15}]
     rect metal3 [expr {min($x, $gap) - 0.1}] [expr {$rail - 0.15}] [expr {max($x, $gap) + 0.1}] [expr {$rail + 0.15}]
@@ -867,122 +888,105 @@ proc stage_cell {{load ""}} {
     set margin 0.3
     set gap 0.6
 
-    # heights: ng rail, NMOS row below its channel edge, channel, PMOS row,
-    # pg rail; the tallest devices are 5.18 um (MNE and MPS, 4 um wide)
-    set stage(ng) 0.4
-    set stage(nmos) 6.1
+    # heights (um): tap buffer PMOS and NMOS rows around their channel, ng
+    # rail, inverter NMOS row (MNE is 5.18 um tall), channel, PMOS row (MPS
+    # as tall), pg rail
+    set stage(tap_pmos) 2.8
+    set stage(tap_nmos) [expr {$stage(tap_pmos) + 1.6}]
+    set stage(tap_y) [expr {$stage(tap_pmos) + 0.8}]
+    set stage(ng) [expr {$stage(tap_nmos) + 2.18 + 0.32}]
+    set stage(nmos) [expr {$stage(tap_nmos) + 2.18 + 0.64 + 5.18}]
     set stage(pmos) [expr {$stage(nmos) + 2.6}]
     set stage(io) [expr {$stage(nmos) + 1.3}]
-    set stage(tap_y) [expr {$stage(nmos) + 2.0}]
     set stage(pg) [expr {$stage(pmos) + 5.18 + 0.45}]
     set height [expr {$stage(pg) + 0.45}]
     set stage(lane_n) [expr {$stage(nmos) - 0.6}]
     set stage(lane_p) [expr {$stage(pmos) + 0.6}]
 
-    # PMOS row packed from the left, NMOS devices under the PMOS device
-    # whose gate net they share (MNI under MPI for in, MNE under MPE for en,
-    # MNA under MPA for out, MNC and MND under MPC and MPD for tap)
+    # inverter: PMOS packed from the left, each NMOS under the PMOS whose
+    # gate net it shares (MNI under MPI for in, MNE under MPE for en)
     set x $margin
     foreach {name left right gate side width} {
         MPS vdd a pg outer 1.9  MPI a out in inner 1.53  MPE out vdd en inner 1.59
-        MPA tap u out inner 1.53  MPL u vdd vss inner 1.96
     } {
-        stage_device $name p [expr {$x + $width / 2}] $left $right $gate $side
+        stage_device $name p [expr {$x + $width / 2}] down $stage(pmos) $left $right $gate $side
         set x [expr {$x + $width + $gap}]
     }
-    stage_device MNS n [dict get $stage(device.MPS) cx] c b ng outer
-    stage_device MNI n [dict get $stage(device.MPI) cx] b out in inner
-    stage_device MNE n [dict get $stage(device.MPE) cx] c vss en inner
-    stage_device MNA n [dict get $stage(device.MPA) cx] tap w out inner
+    stage_device MNS n [stage_pin MPS cx] up $stage(nmos) c b ng outer
+    stage_device MNI n [stage_pin MPI cx] up $stage(nmos) b out in inner
+    stage_device MNE n [stage_pin MPE cx] up $stage(nmos) c vss en inner
 
-    # MNL takes vdd and MPL vss on gates that would face each other, so
-    # MNL is pushed right until the MPL gate line clears the wide gate
-    # contact of MNL (0.78 um at L = 1 um)
-    set mnl [expr {max([dict get $stage(device.MPA) cx] + 0.795 + $gap + 1.23, \
-        [dict get $stage(device.MPL) cx] + 0.75)}]
-    stage_device MNL n $mnl w vss vdd inner
-    set mnc [expr {$mnl + 1.23 + $gap + 0.765}]
-    stage_device MPC p $mnc vdd vdd tap inner
-    stage_device MNC n $mnc vss vss tap inner
-    set mnd [expr {$mnc + 1.53 + $gap}]
-    stage_device MPD p $mnd vdd vdd tap inner
-    stage_device MND n $mnd vss vss tap inner
-    set width [expr {$mnd + 0.765 + $margin}]
+    # tap buffer: MNA and MPA under the gap between MNI and MNE, where out
+    # comes down on Metal2 to the upper gate contact of MNA; MNL and MPL
+    # on the left, offset so that the MPL gate line clears the 0.78 um
+    # gate contact of MNL; the dummy pairs as one device each on the right
+    set x_a [expr {([stage_box MNI right] + [stage_box MNE left]) / 2}]
+    stage_device MNA n $x_a down $stage(tap_nmos) w tap out both
+    stage_device MPA p $x_a up $stage(tap_pmos) u tap out inner
+    stage_device MNL n [expr {$margin + 1.23}] down $stage(tap_nmos) vss w vdd inner
+    stage_device MPL p [expr {[stage_pin MNL cx] + 0.77}] up $stage(tap_pmos) vdd u vss inner
+    set x_d [expr {[stage_box MNA right] + $gap + 0.765}]
+    stage_device MNCD n $x_d down $stage(tap_nmos) vss vss tap inner
+    stage_device MPCD p $x_d up $stage(tap_pmos) vdd vdd tap inner
+    set width [expr {max([stage_box MNCD right], [stage_box MPE right]) + $margin}]
     set stage(width) $width
     set stage(height) $height
 
-    # rails
-    # the Metal1 rails reach 0.3 um into the neighbours, because the tie
-    # vias on the cell edges need their enclosure there
-    rect metal1 -0.3 [expr {$stage(nmos) - 0.08}] [expr {$width + 0.3}] [expr {$stage(nmos) + 0.2}]
-    rect metal1 -0.3 [expr {$stage(pmos) - 0.2}] [expr {$width + 0.3}] [expr {$stage(pmos) + 0.08}]
+    # rails; the Metal1 ones reach 0.3 um into the neighbours, because the
+    # tie vias on the cell edges need their enclosure there
+    foreach {y1 y2} [list [expr {$stage(nmos) - 0.08}] [expr {$stage(nmos) + 0.2}] \
+        [expr {$stage(pmos) - 0.2}] [expr {$stage(pmos) + 0.08}] \
+        [expr {$stage(tap_nmos) - 0.2}] [expr {$stage(tap_nmos) + 0.08}] \
+        [expr {$stage(tap_pmos) - 0.08}] [expr {$stage(tap_pmos) + 0.2}]] {
+        rect metal1 -0.3 $y1 [expr {$width + 0.3}] $y2
+    }
     rect metal3 0 [expr {$stage(ng) - 0.15}] $width [expr {$stage(ng) + 0.15}]
     rect metal3 0 [expr {$stage(pg) - 0.15}] $width [expr {$stage(pg) + 0.15}]
 
-    # one NWell over the wide gap between MPL and MPC (NW.b)
-    lassign [dict get $stage(device.MPL) box] x1 y1 x2 y2
-    lassign [dict get $stage(device.MPC) box] x3
-    rect nwell $x2 [expr {$y1 - 0.46}] $x3 [expr {$y2 + 0.46}]
-
-    # gaps between devices, for the rail vias
-    set gap_ne [expr {([lindex [dict get $stage(device.MNE) box] 2] + [lindex [dict get $stage(device.MNA) box] 0]) / 2}]
-    set gap_pe [expr {([lindex [dict get $stage(device.MPE) box] 2] + [lindex [dict get $stage(device.MPA) box] 0]) / 2}]
-    set gap_nl [expr {([lindex [dict get $stage(device.MNL) box] 2] + [lindex [dict get $stage(device.MNC) box] 0]) / 2}]
-    set gap_pl [expr {([lindex [dict get $stage(device.MPL) box] 2] + [lindex [dict get $stage(device.MPC) box] 0]) / 2}]
-    set gap_nc [expr {([lindex [dict get $stage(device.MNC) box] 2] + [lindex [dict get $stage(device.MND) box] 0]) / 2}]
-
     # supply and substrate ties of the sources and dummies
     stage_tie MPS left 0
-    stage_tie MPE right $gap_pe
-    stage_tie MPL right $gap_pl
-    stage_tie MPC left $gap_pl
-    stage_tie MPC right $gap_nc
-    stage_tie MPD left $gap_nc
-    stage_tie MPD right $width
-    stage_tie MNE right $gap_ne
-    stage_tie MNL right $gap_nl
-    stage_tie MNC left $gap_nl
-    stage_tie MNC right $gap_nc
-    stage_tie MND left $gap_nc
-    stage_tie MND right $width
+    stage_tie MPE right [expr {[stage_box MPE right] + 0.3}]
+    stage_tie MNE right [expr {[stage_box MNE right] + 0.3}]
+    stage_tie MNL left 0
+    stage_tie MPL left 0
+    set gap_n [expr {([stage_box MNA right] + [stage_box MNCD left]) / 2}]
+    set gap_p [expr {([stage_box MPA right] + [stage_box MPCD left]) / 2}]
+    stage_tie MNCD left $gap_n
+    stage_tie MNCD right $width
+    stage_tie MPCD left $gap_p
+    stage_tie MPCD right $width
 
     # joins of neighbouring stripes within a row
     stage_join {MNS right} {MNI left} [lindex [stage_pin MNI left] 1]
     stage_join {MPS right} {MPI left} [lindex [stage_pin MPI left] 1]
     stage_join {MPI right} {MPE left} [lindex [stage_pin MPE left] 1]
-    stage_join {MNA right} {MNL left} [lindex [stage_pin MNA right] 1]
-    stage_join {MPA right} {MPL left} [lindex [stage_pin MPA right] 1]
+    stage_join {MNL right} {MNA left} [lindex [stage_pin MNA left] 1]
+    stage_join {MPL right} {MPA left} [lindex [stage_pin MPA left] 1]
 
-    # c runs on Metal3 under MNI, from the MNS stripe to the MNE stripe
+    # c on Metal3 under MNI, from the MNS stripe to the MNE stripe
     set c_y [expr {$stage(nmos) - 1.9}]
-    lassign [stage_pin MNS left] x1 y1
-    lassign [stage_pin MNE left] x2 y2
+    lassign [stage_pin MNS left] x1
+    lassign [stage_pin MNE left] x2
     via via2 metal2 metal3 $x1 $c_y 0
     via via2 metal2 metal3 $x2 $c_y 0
     rect metal3 [expr {$x1 - 0.1}] [expr {$c_y - 0.15}] [expr {$x2 + 0.1}] [expr {$c_y + 0.15}]
 
-    # gates across the channel
-    lassign [stage_pin MPI gate] x_in
-    rect metal2 [expr {$x_in - 0.1}] [lindex [stage_pin MNI gate] 1] [expr {$x_in + 0.1}] [lindex [stage_pin MPI gate] 1]
-    lassign [stage_pin MPE gate] x_en
-    rect metal2 [expr {$x_en - 0.1}] [lindex [stage_pin MNE gate] 1] [expr {$x_en + 0.1}] [lindex [stage_pin MPE gate] 1]
-    lassign [stage_pin MPA gate] x_a
-    rect metal2 [expr {$x_a - 0.1}] [lindex [stage_pin MNA gate] 1] [expr {$x_a + 0.1}] [lindex [stage_pin MPA gate] 1]
-    foreach {p n} {MPC MNC MPD MND} {
-        lassign [stage_pin $p gate] x
-        rect metal2 [expr {$x - 0.1}] [lindex [stage_pin $n gate] 1] [expr {$x + 0.1}] [lindex [stage_pin $p gate] 1]
-    }
-    stage_gate MNL [expr {$stage(pmos) - 0.06}]
-    via via1 metal1 metal2 [dict get $stage(device.MNL) cx] [expr {$stage(pmos) - 0.06}] 0
-    stage_gate MPL [expr {$stage(nmos) + 0.06}]
-    via via1 metal1 metal2 [dict get $stage(device.MPL) cx] [expr {$stage(nmos) + 0.06}] 0
+    # gates
+    stage_gates {MNI gate} {MPI gate}
+    stage_gates {MNE gate} {MPE gate}
+    stage_gates {MNA inner} {MPA gate}
+    stage_gates {MNCD gate} {MPCD gate}
+    stage_gate MNL [expr {$stage(tap_pmos) + 0.06}]
+    via via1 metal1 metal2 [stage_pin MNL cx] [expr {$stage(tap_pmos) + 0.06}] 0
+    stage_gate MPL [expr {$stage(tap_nmos) - 0.06}]
+    via via1 metal1 metal2 [stage_pin MPL cx] [expr {$stage(tap_nmos) - 0.06}] 0
     stage_gate MNS $stage(ng)
-    via via2 metal2 metal3 [dict get $stage(device.MNS) cx] $stage(ng)
+    via via2 metal2 metal3 [stage_pin MNS cx] $stage(ng)
     stage_gate MPS $stage(pg)
-    via via2 metal2 metal3 [dict get $stage(device.MPS) cx] $stage(pg)
+    via via2 metal2 metal3 [stage_pin MPS cx] $stage(pg)
 
-    # out: Metal3 from drain to drain, Metal4 along the channel to the right
-    # edge, down to the tap buffer gates beside its tap column
+    # out: Metal3 from drain to drain, Metal4 along the channel to the
+    # right edge, Metal2 down the gap to the tap buffer
     lassign [stage_pin MNI right] x_out y1
     lassign [stage_pin MPI right] x_out y2
     via via2 metal2 metal3 $x_out $y1 0
@@ -991,34 +995,32 @@ proc stage_cell {{load ""}} {
     via via3 metal3 metal4 $x_out $stage(io)
     set out_end [expr {$width - 0.45}]
     rect metal4 [expr {$x_out - 0.1}] [expr {$stage(io) - 0.15}] [expr {$out_end + 0.1}] [expr {$stage(io) + 0.15}]
-    rect metal2 $x_a [expr {$stage(io) - 0.1}] [expr {$x_a + 0.5}] [expr {$stage(io) + 0.1}]
-    stage_stack [expr {$x_a + 0.5}] $stage(io) {2 3 4}
+    rect metal2 [expr {$x_out - 0.1}] [expr {$y1 - 0.1}] [expr {$x_a + 0.1}] [expr {$y1 + 0.1}]
+    rect metal2 [expr {$x_a - 0.1}] [lindex [stage_pin MNA outer] 1] [expr {$x_a + 0.1}] [expr {$y1 + 0.1}]
 
     # in: Metal4 from the left edge to beside the gate line
+    lassign [stage_pin MPI gate] x_in
     rect metal2 [expr {$x_in - 0.5}] [expr {$stage(io) - 0.1}] $x_in [expr {$stage(io) + 0.1}]
     stage_stack [expr {$x_in - 0.5}] $stage(io) {2 3 4}
     rect metal4 0.35 [expr {$stage(io) - 0.15}] [expr {$x_in - 0.4}] [expr {$stage(io) + 0.15}]
 
-    # tap: Metal3 from drain to drain, and across to the dummy gates
-    lassign [stage_pin MNA left] x1 y1
-    lassign [stage_pin MPA left] x_tap y2
+    # tap: Metal3 from drain to drain and across to the dummy gates
+    lassign [stage_pin MNA right] x1 y1
+    lassign [stage_pin MPA right] x_tap y2
     via via2 metal2 metal3 $x1 $y1 0
     via via2 metal2 metal3 $x_tap $y2 0
-    rect metal3 [expr {$x1 - 0.1}] [expr {$y1 - 0.15}] [expr {$x1 + 0.1}] [expr {$stage(tap_y) + 0.1}]
-    rect metal3 [expr {$x_tap - 0.1}] [expr {$stage(tap_y) - 0.1}] [expr {$x_tap + 0.1}] [expr {$y2 + 0.15}]
-    set x_last [lindex [stage_pin MPD gate] 0]
-    rect metal3 [expr {min($x1, $x_tap) - 0.1}] [expr {$stage(tap_y) - 0.1}] [expr {$x_last + 0.1}] [expr {$stage(tap_y) + 0.1}]
-    foreach device {MPC MPD} {
-        via via2 metal2 metal3 [lindex [stage_pin $device gate] 0] $stage(tap_y)
-    }
+    rect metal3 [expr {$x1 - 0.1}] [expr {$stage(tap_y) - 0.1}] [expr {$x1 + 0.1}] [expr {$y1 + 0.15}]
+    rect metal3 [expr {$x_tap - 0.1}] [expr {$y2 - 0.15}] [expr {$x_tap + 0.1}] [expr {$stage(tap_y) + 0.1}]
+    rect metal3 [expr {min($x1, $x_tap) - 0.1}] [expr {$stage(tap_y) - 0.1}] [expr {$x_d + 0.1}] [expr {$stage(tap_y) + 0.1}]
+    via via2 metal2 metal3 $x_d $stage(tap_y)
 
-    # load capacitor in the channel over the dummies: bottom plate down to
-    # vss in the gap between MNC and MND, top plate over TopMetal1 to a
-    # Metal5 island on out
+    # load capacitor in the channel over MNS and MNI: bottom plate down to
+    # vss in the gap between them, top plate over TopMetal1 to a Metal5
+    # island on out
     if {$load ne ""} {
         set cap_box [dict get $load box]
-        set plate_x $gap_nc
-        set cx [expr {$plate_x + 0.4 - [lindex $cap_box 2]}]
+        set plate_x [expr {([stage_box MNS right] + [stage_box MNI left]) / 2}]
+        set cx [expr {$plate_x - 0.4 - [lindex $cap_box 0]}]
         set cy [expr {$stage(io) - ([lindex $cap_box 1] + [lindex $cap_box 3]) / 2}]
         box values [grid $cx] [grid $cy] [grid $cx] [grid $cy]
         getcell [dict get $load cell] child 0 0 parent [grid $cx] [grid $cy]
@@ -1027,18 +1029,30 @@ proc stage_cell {{load ""}} {
         via via3 metal3 metal4 $plate_x $plate_y
         rect metal4 [expr {$plate_x - 0.38}] [expr {$plate_y - 0.1}] [expr {$plate_x + 0.38}] [expr {$plate_y + 0.1}]
         rect metal3 [expr {$plate_x - 0.1}] [expr {$stage(nmos) + 0.06 - 0.15}] [expr {$plate_x + 0.1}] [expr {$plate_y + 0.15}]
-        set island_x [expr {$cx + [lindex $cap_box 0] - 0.81}]
+        stage_rail_via $plate_x [expr {$stage(nmos) + 0.06}]
+        set island_x [expr {$cx + [lindex $cap_box 2] + 0.81}]
         rect metal5 [expr {$island_x - 0.5}] [expr {$stage(io) - 0.5}] [expr {$island_x + 0.5}] [expr {$stage(io) + 1.3}]
         via via4 metal4 metal5 $island_x $stage(io) 0
         rect via5 [expr {$island_x - 0.31}] [expr {$stage(io) + 0.49}] [expr {$island_x + 0.31}] [expr {$stage(io) + 1.11}]
-        rect metal6 [expr {$island_x - 0.82}] [expr {$stage(io) - 0.82}] [expr {$cx + 0.82}] [expr {$stage(io) + 1.62}]
+        rect metal6 [expr {$cx - 0.82}] [expr {$stage(io) - 0.82}] [expr {$island_x + 0.82}] [expr {$stage(io) + 1.62}]
     }
 
-    # pins for the ring: points in this cell's own frame
+    # ports, so that the stage can be extracted alone
+    foreach {net layer x y} [list in metal4 0.45 $stage(io) out metal4 $out_end $stage(io) \
+        tap metal3 [expr {$x_d - 0.5}] $stage(tap_y) en metal2 [stage_pin MPE cx] $stage(pmos) \
+        vdd metal1 0.1 [expr {$stage(pmos) - 0.06}] vss metal1 0.1 [expr {$stage(nmos) + 0.06}] \
+        pg metal3 0.1 $stage(pg) ng metal3 0.1 $stage(ng)] {
+        box values [grid [expr {$x - 0.05}]] [grid [expr {$y - 0.05}]] [grid [expr {$x + 0.05}]] [grid [expr {$y + 0.05}]]
+        label $net c $layer
+        port make
+    }
+
+    # points for the ring, in this cell's own frame
     set stage(in) [list 0.45 $stage(io)]
     set stage(out) [list $out_end $stage(io)]
-    set stage(en) $x_en
-    set stage(tap) [list $x_tap $stage(tap_y)]
+    set stage(en) [stage_pin MPE cx]
+    set stage(en_top) [lindex [stage_pin MPE outer] 1]
+    set stage(tap) [list [expr {$x_d - 0.5}] $stage(tap_y)]
     set extent(ring_stage) [list $width $height]
 }
 
@@ -1088,12 +1102,12 @@ proc ring_cell {name stages} {
         rect metal4 [expr {min($x1, $x2) - 0.1}] [expr {$lane - 0.1}] [expr {max($x1, $x2) + 0.1}] [expr {$lane + 0.1}]
     }
 
-    # enable: the first stage's out to the port column on the left, the
-    # others' on vdd
-    set en_y [expr {$stage(nmos) + 0.6}]
-    stage_stack $at(1.en) $en_y {2 3 4}
-    rect metal4 0.5 [expr {$en_y - 0.15}] $at(1.en) [expr {$en_y + 0.15}]
-    via via3 metal3 metal4 0.6 $en_y
+    # enable: the first stage's from the upper gate contact of MPE over
+    # the PMOS row to the port column on the left, the others' on vdd
+    set en_y [expr {$stage(pmos) + 4.0}]
+    rect metal2 [expr {$at(1.en) - 0.1}] $stage(en_top) [expr {$at(1.en) + 0.1}] [expr {$en_y + 0.15}]
+    via via2 metal2 metal3 $at(1.en) $en_y
+    rect metal3 0.5 [expr {$en_y - 0.15}] $at(1.en) [expr {$en_y + 0.15}]
     for {set k 2} {$k <= $stages} {incr k} {
         via via1 metal1 metal2 $at($k.en) [expr {$stage(pmos) - 0.06}] 0
     }
@@ -1107,19 +1121,24 @@ proc ring_cell {name stages} {
     set track [expr {max($stage(height), $bias_top) + 1.0}]
     set top [expr {$track + 5 * 0.6 + 0.5}]
 
+    # pg and ng are Metal3 rails, so their columns come first
     set column(pg) [expr {$x_end + 0.6}]
-    set column(vdd) [expr {$x_end + 1.2}]
-    set column(vss) [expr {$x_end + 1.8}]
-    set column(iin) [expr {$x_end + 2.4}]
+    set column(iin) [expr {$x_end + 1.2}]
+    set column(vdd) [expr {$x_end + 1.8}]
+    set column(vss) [expr {$x_end + 2.4}]
     rect metal3 $x_end [expr {$stage(pg) - 0.15}] [expr {$column(pg) + 0.1}] [expr {$stage(pg) + 0.15}]
     rect metal1 $x_end [expr {$stage(pmos) - 0.2}] [expr {$column(vdd) + 0.3}] [expr {$stage(pmos) + 0.08}]
+    rect metal1 $x_end [expr {$stage(tap_pmos) - 0.08}] [expr {$column(vdd) + 0.3}] [expr {$stage(tap_pmos) + 0.2}]
     stage_rail_via $column(vdd) [expr {$stage(pmos) - 0.06}]
+    stage_rail_via $column(vdd) [expr {$stage(tap_pmos) + 0.06}]
     rect metal1 $x_end [expr {$stage(nmos) - 0.08}] [expr {$column(vss) + 0.3}] [expr {$stage(nmos) + 0.2}]
+    rect metal1 $x_end [expr {$stage(tap_nmos) - 0.2}] [expr {$column(vss) + 0.3}] [expr {$stage(tap_nmos) + 0.08}]
     stage_rail_via $column(vss) [expr {$stage(nmos) + 0.06}]
+    stage_rail_via $column(vss) [expr {$stage(tap_nmos) - 0.06}]
     rect metal3 $x_end [expr {$stage(ng) - 0.15}] [expr {$column(iin) + 0.1}] [expr {$stage(ng) + 0.15}]
     set bottom(pg) $stage(pg)
-    set bottom(vdd) [expr {$stage(pmos) - 0.06}]
-    set bottom(vss) [expr {$stage(nmos) + 0.06}]
+    set bottom(vdd) [expr {$stage(tap_pmos) + 0.06}]
+    set bottom(vss) [expr {$stage(tap_nmos) - 0.06}]
     set bottom(iin) $stage(ng)
 
     set pins($name) {}
