@@ -994,7 +994,7 @@ proc stage_cell {{load ""}} {
     rect metal3 [expr {$x_out - 0.1}] [expr {$y1 - 0.15}] [expr {$x_out + 0.1}] [expr {$y2 + 0.15}]
     via via3 metal3 metal4 $x_out $stage(io)
     set out_end [expr {$width - 0.45}]
-    rect metal4 [expr {$x_out - 0.1}] [expr {$stage(io) - 0.15}] [expr {$out_end + 0.1}] [expr {$stage(io) + 0.15}]
+    rect metal4 [expr {$x_out - 0.1}] [expr {$stage(io) - 0.1}] [expr {$out_end + 0.1}] [expr {$stage(io) + 0.1}]
     rect metal2 [expr {$x_out - 0.1}] [expr {$y1 - 0.1}] [expr {$x_a + 0.1}] [expr {$y1 + 0.1}]
     rect metal2 [expr {$x_a - 0.1}] [lindex [stage_pin MNA outer] 1] [expr {$x_a + 0.1}] [expr {$y1 + 0.1}]
 
@@ -1002,7 +1002,7 @@ proc stage_cell {{load ""}} {
     lassign [stage_pin MPI gate] x_in
     rect metal2 [expr {$x_in - 0.5}] [expr {$stage(io) - 0.1}] $x_in [expr {$stage(io) + 0.1}]
     stage_stack [expr {$x_in - 0.5}] $stage(io) {2 3 4}
-    rect metal4 0.35 [expr {$stage(io) - 0.15}] [expr {$x_in - 0.4}] [expr {$stage(io) + 0.15}]
+    rect metal4 0.35 [expr {$stage(io) - 0.1}] [expr {$x_in - 0.4}] [expr {$stage(io) + 0.1}]
 
     # tap: Metal3 from drain to drain and across to the dummy gates
     lassign [stage_pin MNA right] x1 y1
@@ -1031,20 +1031,10 @@ proc stage_cell {{load ""}} {
         rect metal3 [expr {$plate_x - 0.1}] [expr {$stage(nmos) + 0.06 - 0.15}] [expr {$plate_x + 0.1}] [expr {$plate_y + 0.15}]
         stage_rail_via $plate_x [expr {$stage(nmos) + 0.06}]
         set island_x [expr {$cx + [lindex $cap_box 2] + 0.81}]
-        rect metal5 [expr {$island_x - 0.5}] [expr {$stage(io) - 0.5}] [expr {$island_x + 0.5}] [expr {$stage(io) + 1.3}]
+        rect metal5 [expr {$island_x - 0.45}] [expr {$stage(io) - 0.2}] [expr {$island_x + 0.45}] [expr {$stage(io) + 1.1}]
         via via4 metal4 metal5 $island_x $stage(io) 0
-        rect via5 [expr {$island_x - 0.31}] [expr {$stage(io) + 0.49}] [expr {$island_x + 0.31}] [expr {$stage(io) + 1.11}]
-        rect metal6 [expr {$cx - 0.82}] [expr {$stage(io) - 0.82}] [expr {$island_x + 0.82}] [expr {$stage(io) + 1.62}]
-    }
-
-    # ports, so that the stage can be extracted alone
-    foreach {net layer x y} [list in metal4 0.45 $stage(io) out metal4 $out_end $stage(io) \
-        tap metal3 [expr {$x_d - 0.5}] $stage(tap_y) en metal2 [stage_pin MPE cx] $stage(pmos) \
-        vdd metal1 0.1 [expr {$stage(pmos) - 0.06}] vss metal1 0.1 [expr {$stage(nmos) + 0.06}] \
-        pg metal3 0.1 $stage(pg) ng metal3 0.1 $stage(ng)] {
-        box values [grid [expr {$x - 0.05}]] [grid [expr {$y - 0.05}]] [grid [expr {$x + 0.05}]] [grid [expr {$y + 0.05}]]
-        label $net c $layer
-        port make
+        rect via5 [expr {$island_x - 0.31}] [expr {$stage(io) + 0.29}] [expr {$island_x + 0.31}] [expr {$stage(io) + 0.91}]
+        rect metal6 [expr {$cx - 0.82}] [expr {$stage(io) - 0.82}] [expr {$island_x + 0.82}] [expr {$stage(io) + 1.42}]
     }
 
     # points for the ring, in this cell's own frame
