@@ -65,7 +65,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 300 -30 0 1 {name=l25 lab=out}
 C {devices/lab_pin.sym} 300 30 0 1 {name=l26 lab=vss}
 T {smallest mim, linear part of the load} 380 -45 0 0 0.18 0.18 {}
-C {devices/capa.sym} 300 150 0 0 {name=CW value=8.5f
+C {devices/capa.sym} 300 150 0 0 {name=CW value=7f
 format="@name @pinlist @value"}
 C {devices/lab_pin.sym} 300 120 0 1 {name=l27 lab=out}
 C {devices/lab_pin.sym} 300 180 0 1 {name=l28 lab=vss}
