@@ -761,9 +761,10 @@ proc assemble {name rows ports} {
 # and out leaves on the right at the same height (Metal4). The tap buffer
 # is a second pair of rows below, around a channel of its own, so that the
 # stage stays as narrow as the inverter and its output stays away from out.
-# vss and vdd run on the tie rows at the channel edges, ng and pg on Metal3
-# at the bottom and top. A device lines up with the one across its channel
-# when both take a gate from it, so that the gates join by a straight line.
+# vss and vdd run on the tie rows at the channel edges, ng on Metal3 between
+# the tap buffer and the inverter, pg on Metal3 at the top. A device lines
+# up with the one across its channel when both take a gate from it, so that
+# the gates join by a straight line.
 proc stage_device {name kind cx facing edge left right gate side} {
     global size stage
     if {[info exists size(ring_stage.$name)]} {
