@@ -1,4 +1,7 @@
-`timescale 1ns/1ps
+`timescale 1ns/10ps
+
+// 10 ps precision, as the rtl: ngspice can step back a few ps behind a time already handed
+// to Icarus, which the shim reports as a time reversal when that exceeds one tick
 
 // d_cosim takes inputs, then outputs, in port order, with vector bits msb first
 module ctrl_cosim_top (

@@ -9,7 +9,8 @@ vripple vsup vnoisy pulse(-15m 15m 0 100p 100p 3.1n 6.4n)
 rsup_on vnoisy vdda_on 5
 rsup_off vsup vdda_off 5
 ven en_drive 0 pwl(0 0 0.1u 0 0.1001u {vdd})
-ren_on en_drive en_on 1k
+ven_on en_drive_on 0 pwl(0 0 0.1u 0 0.1001u {vdd})
+ren_on en_drive_on en_on 1k
 cen_on en_on 0 20f
 ren_off en_drive en_off 1k
 cen_off en_off 0 20f
@@ -38,9 +39,11 @@ let clk_ref = clk_ref_off
 write ripple_off.raw clk_ptat clk_ref
 
 * trim points, quiet supply; the slope alone is taken from them. The rippled copy is held
-* off, since only the quiet one is read. A 200 ps step limit ends in 'timestep too small'.
+* off by its own enable, since only the quiet one is read; a floating enable left it half on,
+* and its operating point failed on the extracted core at 100 C. A 200 ps step limit ends in
+* 'timestep too small'.
 alter vripple pulse = [ 0 0 0 100p 100p 3.1n 6.4n ]
-alter ren_on = 1e15
+alter ven_on pwl = [ 0 0 1u 0 ]
 option temp=0
 tran 100p 2.2u
 let clk_ptat = clk_ptat_off

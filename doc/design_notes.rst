@@ -133,6 +133,28 @@ Rows of the rework
 
    design_core_ripple on the final sizes changed the core current ratio by -0.036% at 27 C and -0.022% at -40 C.
 
+Second core rework, not landed
+------------------------------
+
+A second rework (merge of branch cores2, its circuit commit 18da179) kept the first cores' topology and mended the headroom and the resistor. It is not taken: the curvature after trim read worse at typical and slow, and the supply row at typical rose from 0.51 to 1.60 C. Its figures are from the schematic with the stage wire estimate of 3 fF, ``make review``, ``make curvature`` and ``signoff sim`` of 2026-12-25.
+
+Changes
+   In both cores the diode-side cascode MN2C went and MN2 is a plain diode: in this kit's model the saturation voltage in weak inversion is about 5 thermal voltages (0.18 V at 125 C), and the diode holds only 6 to 8, so no diode-side cascode fits under it. In the PTAT core the cascode gate nc comes from two stacked diodes (MNB 1/2 um over a new MNB2 0.35/8 um), which hold the mirror drain near 0.43 V; MPOC went to 128 um, MNPB to 1/4 um, and R1 to 99 um so that both cores carry 2.65 to 2.69 uA at 27 C. In the constant core the mirror went to 16/8 um, the pair to 8/4 um (inversion coefficient near 6), MPOC to 48/1 um, and the rsil was entered as 40 series segments of 61.7 um, each with its own heads, which LVS matched against the drawn serpentine (C6).
+
+Headroom (C7)
+   The lowest figure rose from -3.45, -2.8 and -4.0 to 3.70, 2.89 and 2.38 thermal voltages at typical, slow and fast, all in the constant core (MN1C, MPO and MNPB at 1.08 V); the PTAT core reads at least 4.15 everywhere. Two limits remain in the constant core: at slow, 1.08 V, 125 C the mirror and its cascode need about 0.63 V under pg, which an inversion coefficient near 6 does not leave, and one PMOS diode cannot set the output cascode gate for MPO at slow, -40 C and for MNPB at fast, 125 C alike.
+
+Curvature (C2)
+   Worst composed residual after trim 2.32 to 3.88 C at typical, 5.28 and 6.78 C at slow and 1.64 and 1.10 C at fast over the supply ends, against 2.26 to 2.49, 3.84 to 4.97 and 1.53 to 1.73 C on the first cores. A 3 by 3 grid of the two knobs (PTAT R 90, 99, 108 um, rsil segment 58, 61.7, 66 um) nulled typical (0.86 and 1.37 C) only with fast at 5.0 C and the core currents 23% apart, and slow stayed above 4.25 C everywhere. Two causes were measured. Once MN1 has its 4 thermal voltages, the mirror drain differs from the diode's, and a 16/8 um NMOS in weak inversion changes its current by 26 to 37% per volt of drain voltage, which moves with temperature. At slow, 125 C the PTAT pair device MP2 leaks 20.7 nA at 1.08 V and 26.3 nA at 1.32 V into its bulk, about 1.3% of the branch, so the 125 C error differs by 1.2 to 1.6 C between the supply ends; the first cores show the same rise.
+
+Attempts
+   1. PTAT mirror mended on the first constant core: every PTAT device at least 4.2 thermal voltages once MPOC, MNPB and MPPB were resized; curvature 1.64 to 1.77 C at typical, 3.3 to 4.6 C at slow, 3.2 to 3.9 C at fast; the core current ratio fell 0.87% from 1.08 to 1.32 V against 0.29%, because the first PTAT core had matched the constant core's supply sensitivity only through its mirror in triode.
+   2. Constant mirror mended with the 6/4 um pair and 40 segments of 69.55 um: supply row 1.94 C at typical and 0.59 C at slow, set by the output conductance of the constant pair device MP2 (an ideal cascode on it cut the core's supply sensitivity from 1.35 to 0.89%); headroom 1.8 to 2.5; curvature 2.3 to 4.0 C at typical and 5.5 to 7.0 C at slow.
+   3. Pair 8/4 um, MPB 8/16 um, MN1C 32/8 um: supply row 0.27, 1.65 and 0.73 C, but startup_const read 2.08 to 2.15 us at slow, because 256 um2 of MN1C gate on nc charged from a 0.7 uA branch.
+   4. MN1C 16/4 um on a half-current copy (MPB 4/4, MNB 0.4/4 um), the cut described above: supply row 1.60, 0.67 and 1.30 C, ripple row 0.11 C at 27 C and 0.39 C at -40 C, startup_ptat 1.25 us and startup_const 1.44 us worst (slow), ptat_frequency 68.1 MHz (fast, 1.08 V), power 44.0 uW, conversion 0.35 LSB at typical.
+
+   The start-up circuit senses the constant core through MSC (3/4 um), which is a 3/8 copy of the 8/4 um pair unit in this cut, so its release ratio would be 3 rather than 4; the start-up rows passed, and the start-up circuit was not resized.
+
 Rings
 -----
 
@@ -148,10 +170,25 @@ Window of the ring frequency bench
 Start-up replica under reverse bias
    The start-up bench at typical, -40 C refused its replica sweep because the replica current fell by 4 pA between -0.1 and -0.0995 V, junction leakage under reverse bias. A fall of up to 100 pA is now taken as leakage; anything larger still fails.
 
+Rippled copy held off by a floating enable
+   The trims of the ripple bench held the rippled copy off by setting its enable resistor to 1e15 ohm. Its enable then floated to 0.47 V and left that copy half on, and on the extracted core the operating point of the 100 C trim failed (gmin and source stepping, ``signoff sim ripple`` at typical, -40 C, 2026-12-25). The rippled copy now has its own enable source, which is set to zero for the trims.
+
+Ring current and window
+   With the drawn stage load (CW = 7 fF) the reference ring ran 15.3 MHz at typical, 1.08 V, 27 C on the extraction, so the window of 2048 cycles lasted 134 us, and about 150 us at 1.2 V, against about 100 us. The ring bias input diode MNB is now two thirds of the NMOS starve device (1.0 against 1.5 um), so the stages run 1.5 times the core current.
+
+Ring lock to the supply ripple (C8)
+   The rings pull toward the ripple wherever a ring harmonic meets it: 1.14, 0.73, 1.44 and 0.79 C at the four crossings at typical (``make ripple-crossings``, schematic, first drawn stage load of 3 fF), against at most 0.5 C. The design benches benches/design/ripple_path_ptat.sp and ripple_path_ref.sp place the path in the ring's own supply. Near the PTAT ring's 1/4 crossing the lock span at the level buffer output read 2670 ppm with every block rippled, and 2570 to 3390 ppm with pg held to vdd or ng held to vss by 3.75 pF, with the cores on a quiet supply or with the enable rippled, which is within the run-to-run spread. With the ring's stages and bias on a quiet supply it read 345 ppm. A sine ripple still pulled 2080 ppm, so the ring answers the fundamental and not only its 5th harmonic, which points at an asymmetry in one stage (the last stage's tap, which drives the level buffer, is the likely seat; not found). Three attempts were made, and none is in this tree:
+
+   1. An RC filter on each ring's supply: an rppd of 3 kohm (1 by 11.4 um) into a 3 pF cap_cmim (45 by 45 um), a pole near 18 MHz, with the ring bias and every stage on the filtered rail (branch ripple, commit 87a7699, schematic). The lock range read 0.63, 0.09, 0.48 and 0.22 C at the four crossings at typical and 0.47 and 0.57 C at the PTAT ring's 1/4 and 1/3 crossings at slow, 1.08 V (``make ripple-crossings``); fast was not run. The ripple row read 0.16 C at typical, 27 C and the supply row 0.45 C at typical and 0.76 C at fast (0.52 C without the filter). The filter adds 4050 um2 of MIM and is not drawn, so it was not taken.
+   2. The filter capacitor raised to 6 pF (benches/design/ripple_residual_ref.sp, reference ring at its 1/7 crossing, -25.5 C): at the ring output the span fell from 206 to 122 ppm, but at the level buffer output it rose from 978 to 1240 ppm. What remains at the buffer output is the buffer's own delay on the raw supply, a bounded phase modulation that the pull figure reads as lock.
+   3. The level buffer on the filtered ring supply (benches/design/ripple_buffer_ref.sp): 344 ppm at the buffer output, about 0.16 C; on a filter of its own (3 kohm, 2 pF) 477 ppm, about 0.22 C. This needs the filtered rail as a port of the core, and is the next step with attempt 1.
+
+   The crossing search examines 1/4 and 1/3 of the ripple for the PTAT ring and 1/7 and 1/8 for the reference ring. At slow, 1.08 V the reference ring runs 16.7 to 17.6 MHz and crosses 1/9, and the PTAT ring crosses 1/5 near -32 C; neither is examined yet.
+
 Layout
 ------
 
-The core is drawn by layout/anotherm_core.tcl (``make layout``) in three rows: the cores and the start-up circuit, then ring5, then ring11, each under Metal4 tracks and joined by Metal3 link columns on the left. Each failure below was met on the way to DRC zero and LVS match.
+The core is drawn by layout/anotherm_core.tcl (``make layout``) in three rows: the cores and the start-up circuit, then ring5, then ring11. The cores, the start-up circuit and the ring bias are drawn by one generic procedure, each under Metal4 tracks and joined by Metal3 link columns on the left. The ring stage has a procedure of its own, and each ring places one drawn stage N times in one row. Each failure below was met on the way to DRC zero and LVS match.
 
 Generator and rule traps
    Abutted guard rings merged their tie contacts into contact bars (CntB rules) and broke the pSD rules, so devices sit 0.6 um apart. A device with one gate contact put pSD too close to the gate, so both contacts are kept and the unused one gets a Metal2 pad (M2.d). Narrow devices broke M1.d, M2.d, M1.b and V1.b, so their outer stripes are widened outwards and their gate contacts moved out below 1 um of width. The 1.14 um ring stage capacitor is under the MIM area minimum (MIM.f), so it is drawn 1.15 by 1.14 um. The generator centres a channel on the 5 nm grid, so the 0.375 um devices came out 0.38 um (LVS off by 1.3%); the top 5 nm of diffusion is cut off again. Magic writes rppd without EXTBlock, so each segment gets EXTBlock in its GDS and is read back with ``gds readonly true``.
@@ -166,4 +203,22 @@ Constant pair in two finger widths
    The constant pair was drawn as two 3 um units of MP1 among four 6 um units of MP2 for a centroid of two A units. LVS matched, but the extracted core's constant current was 12% below the schematic's, because the narrower fingers shift the threshold against the wider ones, which a strong-inversion pair with 0.1 V across its resistor feels directly. MP1 is now one 6 um unit in the centre (D B B A B B D), and the current is 3% below the schematic's, about what the 40 segment heads of the rsil add (each end adds 9 ohm in the kit's model).
 
 Ring wiring load
-   Open, and the reason why signoff/anotherm.toml still simulates the schematic. On the extracted core the rings run about seven times slower than on the schematic: at typical, 1.08 V, 27 C the PTAT ring runs 6.6 MHz and the reference ring 2.9 MHz, against 48.4 and 21.7 MHz (signoff sim supply of 2026-12-25 on the extraction and on the schematic). The window of 2^11 reference cycles would then last about 700 us instead of about 100 us. Each stage output carries about 46 fF of wiring, against the 3 fF that the schematic estimated and about 11 fF of devices. Inside the stage cell the output couples 11.5 fF to the tap buffer's output and 6.4 fF to the stage input, both in opposite phase, and 8 fF to the rails; in the ring, 7.5 fF to each neighbouring stage and another 8.5 fF to vdd (Magic extraction of ring_stage and ring5 alone). The cause is the routing style of the script: every net of a cell goes up to a Metal4 track across the cell and every port to a Metal3 column over the cell's full height, and every stage output goes up to the ring's channel and down again. A starved stage at 2.7 uA has no drive to spare for that. Two changes to the script took the stage output from 52 to 34 fF (Magic extraction of ring5): an empty slot beside every switching track and column, and the devices on the stage nodes placed first in their rows, next to the columns. The rings then ran 11.3 and 4.8 MHz at typical, 1.08 V, 27 C (``signoff sim`` of benches/sweep.sp on the extraction, 2026-12-25), still four times slower than the schematic, and the start-up row of signoff/anotherm_core.toml read 2.6 us (the whole run) at 7 of its 9 points, so the changes were taken back before their cause was found (the attempt is commit a771060 in the history). The fix is a stage drawn for its nodes: input and output on opposite sides at one height so that stages abut, the tap buffer's output away from the stage output, and the load capacitor sized again from the extracted node. The supply row on the extraction reads 0.76 C at typical and 0.46 C at fast; at slow the 1 us window of the 100 C trim held too few reference edges to measure. The ripple bench on the extraction ran its rippled runs but stopped at the operating point of the first trim run at each of its three temperatures.
+   On the first drawn core the rings ran about seven times slower than on the schematic (6.6 and 2.9 MHz against 48.4 and 21.7 MHz at typical, 1.08 V, 27 C, signoff sim supply of 2026-12-25 on the extraction and on the schematic), because each stage output carried about 46 fF of wiring against the 3 fF that the schematic estimated and about 11 fF of devices. The stage was drawn by the generic procedure: every net went up to a Metal4 track across the cell and every port to a Metal3 column over the cell's full height, and every stage output went up to the ring's channel and down again. A first change to that procedure (an empty slot beside every switching track and column, the devices on the stage nodes first in their rows) reached 34 fF and 11.3 and 4.8 MHz, and broke the extracted start-up row (2.6 us, the whole run, at 7 of its 9 points), so it was taken back (commit a771060 in the history). The stage is now drawn for its nodes by a procedure of its own: the inverter's NMOS and PMOS rows face each other across a 2.6 um channel, input and output on Metal4 at one height on opposite edges, the tap buffer in rows of its own below, vdd and vss on the tie rows and pg and ng on Metal3 rails that run through abutted stages, and each stage with its own ties. The rings place the stages in the order 1, N, 2, N-1, ... with every second copy mirrored, so that every link, the closing one too, runs over exactly one stage on a Metal4 lane. Each stage output now carries 8.1 to 8.6 fF of wiring in both rings (Magic extraction of anotherm_core by signoff extract): 5.2 fF inside the stage (2.1 fF of it the Metal2 line down to the tap buffer gates, 0.75 fF the TopMetal1 strap of CL), 2.2 fF on the next stage's input and 1.2 fF on the lanes.
+
+Stage width sets the ring load
+   Every link runs over one neighbouring stage, and the output runs across its own stage as well, so the wire on a stage output grows with twice the stage width. With the tap buffer beside the inverter the stage was 16.5 um wide and its output carried 8.9 to 10.2 fF (Magic extraction of ring5). With the tap buffer below, the stage is 7.87 by 21.08 um and its output carries 8.1 to 8.6 fF.
+
+Wire estimate of the stage
+   A schematic CW of 8.5 fF, the summed extracted wire, ran the rings 10% slower than the extraction (31.1 against 34.7 MHz at typical, 1.08 V, 27 C, signoff sim ring_frequency), because about 2.5 fF of that wire couples to nodes that switch as well (the neighbouring outputs and the stage's inner nodes). With CW = 7 fF the schematic runs within 1% of the extraction: 34.4 and 15.5 MHz against 34.7 and 15.3 MHz at typical, 1.08 V, 27 C, and 51.9 against 51.7 MHz for the PTAT ring at fast, 125 C, 1.08 V.
+
+Generated devices as edit cell
+   The device generator leaves the generated cell loaded, so the first drawn stage placed each device inside the previous device cell and ring_stage stayed empty. The stage procedure loads ring_stage again after each device is generated.
+
+ng rail across the tap buffer
+   With ng at the bottom edge, the MNS gate line ran through the tap buffer rows next to the MNL gate line (M2.b). ng now runs between the tap buffer and the inverter. The gate contact of MNL (L = 1 um) is 0.78 um wide, so MPL is offset by 0.77 um to keep its gate line clear.
+
+Rail columns of the ring
+   The ng rail, extended on Metal3 to its column right of the row, crossed the vdd and vss columns, and LVS found vdd, vss and iin shorted. The columns of the Metal3 rails (pg, then iin) now come first.
+
+Tie vias on the stage edges
+   The tie vias that abutting stages share sat on the ends of the Metal1 rails (V1.c, V1.c1). The rails now reach 0.3 um into the neighbours. Stacked vias with 0.2 by 0.3 um landing pads broke M3.d and M4.d, so the pads are 0.76 um long.

@@ -108,18 +108,18 @@ The first circuit was read as a designer reads it at a design review: leaf netli
    * - C2
      - high
      - Curvature after two-point trim: +1.47 C at -40 C (typical), -3.00 C at -40 C and +1.87 C at 60 C (slow), +1.32 C at -40 C (fast). The PTAT core bent 2.4 to 4.7% off a line.
-     - Open. A core rework (PTAT mirror with a stacked-diode cascode bias and a true diode, rhigh share in the PTAT resistor, wider constant pair) mended the PTAT mirror's headroom but read 1.5 to 2.8 C at typical and 4.1 to 5.8 C at slow and fast (composed), worse than the first cores, and was not landed. The seat left is the constant core's NMOS diode, which leaves saturation at fast, 125 C.
+     - Open. Two core reworks mended the PTAT mirror's headroom but read worse than the first cores (composed): 1.5 to 2.8 C at typical and 4.1 to 5.8 C at slow and fast for the first, 2.3 to 3.9 C at typical and 5.3 to 6.8 C at slow for the second (doc/design_notes.rst, Core rework and Second core rework). Neither was landed. Measured seats: the constant core's NMOS diode leaving saturation at fast, 125 C, the output conductance of a weak-inversion mirror once its drain is lifted for headroom, and the bulk leakage of the PTAT pair device at slow, 125 C.
      - ``make curvature`` (doc/results/curvature.rst, composed from core sweeps and ring tables); ``make sweep`` (doc/results/sweep_typical.txt: 2.53 C at 1.08 V and 2.02 C at 1.32 V at typical, 20 C steps).
    * - C3
      - high
      - The start-up bench timed the PTAT branch, so a core that settled to a wrong value passed.
      - The bench reads each ring's input node and turns it into current through a replica of the ring_bias cell outside the circuit, swept at the bench temperature. It times that current to 1% of its final value, and reads the whole run when the final value is more than 1% off a DC operating point of the same corner or a start-up sense node has not released.
-     - Covered now: startup rows at every corner and temperature on the schematic (worst 1.32 us, PTAT, slow, -40 C, CI) and the startup row of signoff/anotherm_core.toml on the extracted core (worst 1.29 us); the planted fault (PTAT injectors held off, in the schematic and the layout script) read 2.6 us on the extraction.
+     - Covered now: startup rows at every corner and temperature on the extracted core in signoff/anotherm.toml and in signoff/anotherm_core.toml; the planted fault (PTAT injectors held off, in the schematic and the layout script) read 2.6 us on the extraction.
    * - C4
      - medium
      - The PTAT ring's 100 MHz limit had no row, and stronger starve devices raise the frequency.
      - Bench ring_frequency for the locked row ptat_frequency.
-     - Covered now: ptat_frequency at both supply ends of every corner, 71.5 MHz at most (fast, 1.08 V).
+     - Covered now: ptat_frequency at both supply ends of every corner on the extracted core, 78.7 MHz at most (fast, 1.08 V, ``signoff sim ring_frequency``, 2026-12-25).
    * - C5
      - medium
      - The ring sheets wrote the stage out 5 and 11 times, so nothing kept the copies equal.
@@ -128,15 +128,15 @@ The first circuit was read as a designer reads it at a design review: leaf netli
    * - C6
      - medium
      - The constant core's 2834 um rsil was a straight bar, which cannot be drawn.
-     - Open. The layout draws it as 40 straight segments of 70.85 um joined on Metal2, with end dummies, which LVS merges into the schematic's bar; the schematic does not enter the segments yet, and their 80 contact heads add about 1.8% in the extraction. The curvature null is not taken on the drawn value.
+     - Open. The layout draws it as 40 straight segments of 70.85 um joined on Metal2, with end dummies, which LVS merges into the schematic's bar, and every row of signoff/anotherm.toml now simulates the segments as extracted. The schematic of this tree keeps one bar (the second core rework entered the 40 segments and LVS matched them), and the curvature null is not taken on the drawn value.
      - LVS of signoff/anotherm_core.toml.
    * - C7
      - medium
      - No bench printed the saturation margins of either core.
-     - The cores' temperature bench prints vds minus vdsat in thermal voltages of every non-diode device of both cores at both temperature ends and both supply ends. Open: on the first cores the NMOS mirrors and their cascodes read -4.0 to 0.4 thermal voltages and the PTAT output device 1.1 to 1.5 (doc/results/ptat_temp_*.txt); the rework that lifted every device to 4.3 or more was not landed (C2).
+     - The cores' temperature bench prints vds minus vdsat in thermal voltages of every non-diode device of both cores at both temperature ends and both supply ends. Open: on the first cores the NMOS mirrors and their cascodes read -4.0 to 0.4 thermal voltages and the PTAT output device 1.1 to 1.5 (doc/results/ptat_temp_*.txt); the first rework lifted every device to 4.3 or more and the second to at least 2.38 (constant core), and neither was landed (C2)..
      - ``make review`` (review_ptat_temp at every corner).
    * - C8
      - medium
      - Ripple crossings: the PTAT ring crosses 156.25/4 and 156.25/3 MHz and the reference ring 156.25/7 and 156.25/8 MHz inside the range, between the ripple row's temperatures.
-     - Open, a design failure: at typical the rings lock to the ripple over 0.73 to 1.44 C at the four crossings, against at most 0.5 C. Slow and fast are not measured. The ripple bench's 100 ps step reads 0.188 C at -40 C against 0.142 C at 50 ps.
+     - Open, a design failure: at typical the rings lock to the ripple over 0.73 to 1.44 C at the four crossings, against at most 0.5 C. The path is the ring's own supply (design benches benches/design/ripple_path_*.sp). An RC filter on each ring supply brought the worst to 0.63 C at typical and 0.57 C at slow and is not drawn or taken; what remains at the reference ring's 1/7 crossing is the level buffer on the raw supply (doc/design_notes.rst, Ring lock to the supply ripple). The ripple bench's 100 ps step reads 0.188 C at -40 C against 0.142 C at 50 ps.
      - ``make ripple-crossings`` (doc/results/ripple_crossings.txt).

@@ -1,4 +1,4 @@
-`timescale 1ns/1ps
+`timescale 1ns/10ps
 
 module anotherm_ctrl #(
   parameter int N = 11
