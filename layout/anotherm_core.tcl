@@ -61,33 +61,32 @@ set size(ring_bias.CC)   {w 5 l 5}
 
 set size(ptat_bias.MP1)   {w 32 l 2 ng 4}
 set size(ptat_bias.MP2)   {w 256 l 2 ng 32}
-set size(ptat_bias.R1)    {w 0.5 l 94}
+set size(ptat_bias.R1)    {w 0.5 l 99}
 set size(ptat_bias.MN1C)  {w 8 l 2 ng 1}
 set size(ptat_bias.MN1)   {w 8 l 8 ng 1}
-set size(ptat_bias.MN2C)  {w 8 l 2 ng 1}
 set size(ptat_bias.MN2)   {w 8 l 8 ng 1}
 set size(ptat_bias.MPB)   {w 4 l 2 ng 1}
-set size(ptat_bias.MNB)   {w 0.5 l 8 ng 1}
+set size(ptat_bias.MNB)   {w 1 l 2 ng 1}
+set size(ptat_bias.MNB2)  {w 0.35 l 8 ng 1}
 set size(ptat_bias.MPO)   {w 64 l 2 ng 8}
-set size(ptat_bias.MPOC)  {w 64 l 1 ng 8}
-set size(ptat_bias.MNPB)  {w 0.5 l 8 ng 1}
+set size(ptat_bias.MPOC)  {w 128 l 1 ng 16}
+set size(ptat_bias.MNPB)  {w 1 l 4 ng 1}
 set size(ptat_bias.MPPB)  {w 0.15 l 4 ng 1}
 set size(ptat_bias.MS1)   {w 0.5 l 1 ng 1}
 set size(ptat_bias.MS2)   {w 0.5 l 1 ng 1}
 
-set size(const_bias.MP1)  {w 6 l 4 ng 1}
-set size(const_bias.MP2)  {w 24 l 4 ng 4}
-set size(const_bias.R1)   {w 0.5 l 2834}
-set size(const_bias.MN1C) {w 8 l 2 ng 1}
-set size(const_bias.MN1)  {w 8 l 4 ng 1}
-set size(const_bias.MN2C) {w 8 l 2 ng 1}
-set size(const_bias.MN2)  {w 8 l 4 ng 1}
-set size(const_bias.MPB)  {w 1.5 l 4 ng 1}
-set size(const_bias.MNB)  {w 0.5 l 4 ng 1}
-set size(const_bias.MPO)  {w 6 l 4 ng 1}
-set size(const_bias.MPOC) {w 12 l 1 ng 2}
+set size(const_bias.MP1)  {w 8 l 4 ng 1}
+set size(const_bias.MP2)  {w 32 l 4 ng 4}
+set size(const_bias.R1)   {w 0.5 l 2468}
+set size(const_bias.MN1C) {w 32 l 8 ng 4}
+set size(const_bias.MN1)  {w 16 l 8 ng 1}
+set size(const_bias.MN2)  {w 16 l 8 ng 1}
+set size(const_bias.MPB)  {w 8 l 16 ng 1}
+set size(const_bias.MNB)  {w 0.4 l 8 ng 1}
+set size(const_bias.MPO)  {w 8 l 4 ng 1}
+set size(const_bias.MPOC) {w 48 l 1 ng 8}
 set size(const_bias.MNPB) {w 2 l 4 ng 1}
-set size(const_bias.MPPB) {w 0.5 l 16 ng 1}
+set size(const_bias.MPPB) {w 0.7 l 20 ng 1}
 set size(const_bias.MS1)  {w 0.5 l 1 ng 1}
 set size(const_bias.MS2)  {w 0.5 l 1 ng 1}
 
@@ -773,9 +772,9 @@ foreach {name drain gate source} {
 } { lappend prow {*}[split_units startup $name p $drain $gate $source] }
 block startup $nrow $prow {vdd vss en pgp ngp pgc ngc}
 
-foreach {core pair_pattern resistor_type} {
-    ptat_bias {B B B B A B B B B B B B B A B B B B} rppd
-    const_bias {B B A B B} rsil
+foreach {core pair_pattern resistor_type cascode_bias} {
+    ptat_bias {B B B B A B B B B B B B B A B B B B} rppd {MNB nc nc y  MNB2 y y vss}
+    const_bias {B B A B B} rsil {MNB nc nc vss}
 } {
     # PMOS pair in common centroid (A the diode device, B the K side)
     set a_count [llength [lsearch -all $pair_pattern A]]
@@ -793,11 +792,11 @@ foreach {core pair_pattern resistor_type} {
 
     # NMOS mirror interdigitated, halves in ABBA order between dummies
     set n1 [lindex [split_units $core MN1 n x ng vss 2] 0]
-    set n2 [lindex [split_units $core MN2 n x2 ng vss 2] 0]
+    set n2 [lindex [split_units $core MN2 n ng ng vss 2] 0]
     set nrow [list [dummy $core MN1 n vss 2] $n1 $n2 $n2 $n1 [dummy $core MN1 n vss 2]]
-    foreach {name drain gate source} {
-        MN1C pg nc x  MN2C ng nc x2  MNB nc nc vss  MNPB pc ng vss
-    } { lappend nrow {*}[split_units $core $name n $drain $gate $source] }
+    foreach {name drain gate source} [list MN1C pg nc x {*}$cascode_bias MNPB pc ng vss] {
+        lappend nrow {*}[split_units $core $name n $drain $gate $source]
+    }
 
     set length [expr {double([dict get $size($core.R1) l]) / $segments($core.R1)}]
     set segment [device $resistor_type w [dict get $size($core.R1) w] l $length guard 0 bar 0]

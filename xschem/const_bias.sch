@@ -6,14 +6,14 @@ S {}
 E {}
 T {strong-inversion beta multiplier, PMOS pair K = 4, I = 2 (1 - 1/sqrt 4)^2 / (beta R^2)} -400 -560 0 0 0.4 0.4 {}
 T {rsil value sets the inversion level and the curvature of the ratio} -400 -520 0 0 0.3 0.3 {}
-T {diode unit, IC near 10, L 4u for matching} -120 -470 0 0 0.2 0.2 {}
+T {diode unit, IC near 6, L 4u for matching} -120 -470 0 0 0.2 0.2 {}
 T {K = 4 units} 180 -470 0 0 0.2 0.2 {}
-T {rsil, 5668 squares, 1417 um2} 200 -640 0 0 0.2 0.2 {}
+T {rsil as drawn, 40 segments of 61.7 um in series, each with its two heads} 200 -640 0 0 0.2 0.2 {}
 T {cascode, this drain follows vdd} -120 -170 0 0 0.2 0.2 {}
-T {mirror, L 4u for matching} -120 30 0 0 0.2 0.2 {}
-T {copies the cascode drop so both mirror drains match} 180 -170 0 0 0.2 0.2 {}
+T {mirror, MN2 a plain diode, L 8u for matching} -120 30 0 0 0.2 0.2 {}
+T {long cascode, its output conductance sets most of the supply shift} 180 -170 0 0 0.2 0.2 {}
 T {1/4 unit feeds the cascode bias} 480 -470 0 0 0.2 0.2 {}
-T {narrow diode sets x above the mirror saturation voltage} 480 -170 0 0 0.2 0.2 {}
+T {narrow diode sets x from 0.2 V at -40 C to 0.33 V at 125 C} 480 -170 0 0 0.2 0.2 {}
 T {one unit, 2.7 uA out} 780 -470 0 0 0.2 0.2 {}
 T {output cascode} 780 -320 0 0 0.2 0.2 {}
 T {low-density branch for the output cascode gate} 1080 -470 0 0 0.2 0.2 {}
@@ -25,76 +25,69 @@ C {devices/iopin.sym} -380 -320 0 0 {name=p3 lab=en}
 C {devices/iopin.sym} -380 -280 0 0 {name=p4 lab=iout}
 C {devices/iopin.sym} -380 -240 0 0 {name=p5 lab=pg}
 C {devices/iopin.sym} -380 -200 0 0 {name=p6 lab=ng}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 -400 0 0 {name=MP1 l=4u w=6u ng=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 -400 0 0 {name=MP1 l=4u w=8u ng=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps"
-ad=2.04p as=2.04p pd=12.7u ps=12.7u}
+ad=2.72p as=2.72p pd=16.68u ps=16.68u}
 C {devices/lab_pin.sym} -80 -430 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -120 -400 0 0 {name=l2 lab=pg}
 C {devices/lab_pin.sym} -80 -370 0 0 {name=l3 lab=pg}
 C {devices/lab_pin.sym} -80 -400 0 0 {name=l4 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -400 0 0 {name=MP2 l=4u w=24u ng=4 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -400 0 0 {name=MP2 l=4u w=32u ng=4 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps"
-ad=8.16p as=8.16p pd=50.7u ps=50.7u}
+ad=10.88p as=10.88p pd=64.68u ps=64.68u}
 C {devices/lab_pin.sym} 220 -430 0 0 {name=l5 lab=ns}
 C {devices/lab_pin.sym} 180 -400 0 0 {name=l6 lab=pg}
 C {devices/lab_pin.sym} 220 -370 0 0 {name=l7 lab=ng}
 C {devices/lab_pin.sym} 220 -400 0 0 {name=l8 lab=vdd}
-C {sg13g2_pr/rsil.sym} 200 -560 0 0 {name=R1 w=0.5u l=2834u model=rsil body=vss spiceprefix=X b=0
+C {sg13g2_pr/rsil.sym} 200 -560 0 0 {name=R1[39:0] w=0.5u l=61.7u model=rsil body=vss spiceprefix=X b=0
 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
-C {devices/lab_pin.sym} 200 -590 0 0 {name=l9 lab=vdd}
-C {devices/lab_pin.sym} 200 -530 0 0 {name=l10 lab=ns}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 -100 0 0 {name=MN1C l=2u w=8u ng=1 model=sg13_lv_nmos spiceprefix=X
+C {devices/lab_pin.sym} 200 -590 0 0 {name=l9 lab=vdd,r[38:0]}
+C {devices/lab_pin.sym} 200 -530 0 0 {name=l10 lab=r[38:0],ns}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 -100 0 0 {name=MN1C l=8u w=32u ng=4 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps"
-ad=2.72p as=2.72p pd=16.7u ps=16.7u}
+ad=10.88p as=10.88p pd=64.68u ps=64.68u}
 C {devices/lab_pin.sym} -80 -130 0 0 {name=l11 lab=pg}
 C {devices/lab_pin.sym} -120 -100 0 0 {name=l12 lab=nc}
 C {devices/lab_pin.sym} -80 -70 0 0 {name=l13 lab=x}
 C {devices/lab_pin.sym} -80 -100 0 0 {name=l14 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 100 0 0 {name=MN1 l=4u w=8u ng=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 100 0 0 {name=MN1 l=8u w=16u ng=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps"
-ad=2.72p as=2.72p pd=16.7u ps=16.7u}
+ad=5.44p as=5.44p pd=32.68u ps=32.68u}
 C {devices/lab_pin.sym} -80 70 0 0 {name=l15 lab=x}
 C {devices/lab_pin.sym} -120 100 0 0 {name=l16 lab=ng}
 C {devices/lab_pin.sym} -80 130 0 0 {name=l17 lab=vss}
 C {devices/lab_pin.sym} -80 100 0 0 {name=l18 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -100 0 0 {name=MN2C l=2u w=8u ng=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=MN2 l=8u w=16u ng=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps"
-ad=2.72p as=2.72p pd=16.7u ps=16.7u}
-C {devices/lab_pin.sym} 220 -130 0 0 {name=l19 lab=ng}
-C {devices/lab_pin.sym} 180 -100 0 0 {name=l20 lab=nc}
-C {devices/lab_pin.sym} 220 -70 0 0 {name=l21 lab=x2}
-C {devices/lab_pin.sym} 220 -100 0 0 {name=l22 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=MN2 l=4u w=8u ng=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps"
-ad=2.72p as=2.72p pd=16.7u ps=16.7u}
-C {devices/lab_pin.sym} 220 70 0 0 {name=l23 lab=x2}
+ad=5.44p as=5.44p pd=32.68u ps=32.68u}
+C {devices/lab_pin.sym} 220 70 0 0 {name=l23 lab=ng}
 C {devices/lab_pin.sym} 180 100 0 0 {name=l24 lab=ng}
 C {devices/lab_pin.sym} 220 130 0 0 {name=l25 lab=vss}
 C {devices/lab_pin.sym} 220 100 0 0 {name=l26 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -400 0 0 {name=MPB l=4u w=1.5u ng=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -400 0 0 {name=MPB l=16u w=8u ng=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps"
-ad=0.51p as=0.51p pd=3.68u ps=3.68u}
+ad=2.72p as=2.72p pd=16.68u ps=16.68u}
 C {devices/lab_pin.sym} 520 -430 0 0 {name=l27 lab=vdd}
 C {devices/lab_pin.sym} 480 -400 0 0 {name=l28 lab=pg}
 C {devices/lab_pin.sym} 520 -370 0 0 {name=l29 lab=nc}
 C {devices/lab_pin.sym} 520 -400 0 0 {name=l30 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -100 0 0 {name=MNB l=4u w=0.5u ng=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -100 0 0 {name=MNB l=8u w=0.4u ng=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps"
-ad=0.17p as=0.17p pd=1.68u ps=1.68u}
+ad=0.136p as=0.136p pd=1.48u ps=1.48u}
 C {devices/lab_pin.sym} 520 -130 0 0 {name=l31 lab=nc}
 C {devices/lab_pin.sym} 480 -100 0 0 {name=l32 lab=nc}
 C {devices/lab_pin.sym} 520 -70 0 0 {name=l33 lab=vss}
 C {devices/lab_pin.sym} 520 -100 0 0 {name=l34 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -400 0 0 {name=MPO l=4u w=6u ng=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -400 0 0 {name=MPO l=4u w=8u ng=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps"
-ad=2.04p as=2.04p pd=12.7u ps=12.7u}
+ad=2.72p as=2.72p pd=16.68u ps=16.68u}
 C {devices/lab_pin.sym} 820 -430 0 0 {name=l35 lab=vdd}
 C {devices/lab_pin.sym} 780 -400 0 0 {name=l36 lab=pg}
 C {devices/lab_pin.sym} 820 -370 0 0 {name=l37 lab=od}
 C {devices/lab_pin.sym} 820 -400 0 0 {name=l38 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -250 0 0 {name=MPOC l=1u w=12u ng=2 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -250 0 0 {name=MPOC l=1u w=48u ng=8 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps"
-ad=4.08p as=4.08p pd=25.4u ps=25.4u}
+ad=16.3p as=16.3p pd=100u ps=100u}
 C {devices/lab_pin.sym} 820 -280 0 0 {name=l39 lab=od}
 C {devices/lab_pin.sym} 780 -250 0 0 {name=l40 lab=pc}
 C {devices/lab_pin.sym} 820 -220 0 0 {name=l41 lab=iout}
@@ -106,9 +99,9 @@ C {devices/lab_pin.sym} 1120 -130 0 0 {name=l43 lab=pc}
 C {devices/lab_pin.sym} 1080 -100 0 0 {name=l44 lab=ng}
 C {devices/lab_pin.sym} 1120 -70 0 0 {name=l45 lab=vss}
 C {devices/lab_pin.sym} 1120 -100 0 0 {name=l46 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -400 0 0 {name=MPPB l=16u w=0.5u ng=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -400 0 0 {name=MPPB l=20u w=0.7u ng=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps"
-ad=0.17p as=0.17p pd=1.68u ps=1.68u}
+ad=0.238p as=0.238p pd=2.08u ps=2.08u}
 C {devices/lab_pin.sym} 1120 -430 0 0 {name=l47 lab=vdd}
 C {devices/lab_pin.sym} 1080 -400 0 0 {name=l48 lab=pc}
 C {devices/lab_pin.sym} 1120 -370 0 0 {name=l49 lab=pc}

@@ -8,15 +8,15 @@ T {weak-inversion beta multiplier, PMOS pair K = 8, I = n UT ln 8 / R} -400 -560
 T {R sized from the simulated operating point with the body on vss} -400 -520 0 0 0.3 0.3 {}
 T {diode unit, IC near 0.2, L 2u keeps it saturated at 125 C} -120 -470 0 0 0.2 0.2 {}
 T {K = 8 units} 180 -470 0 0 0.2 0.2 {}
-T {rppd, 188 squares} 200 -640 0 0 0.2 0.2 {}
+T {rppd, 198 squares} 200 -640 0 0 0.2 0.2 {}
 T {cascode, this drain follows vdd} -120 -170 0 0 0.2 0.2 {}
-T {mirror, L 8u for matching} -120 30 0 0 0.2 0.2 {}
-T {copies the cascode drop so both mirror drains match} 180 -170 0 0 0.2 0.2 {}
+T {mirror, MN2 a plain diode, L 8u for matching} -120 30 0 0 0.2 0.2 {}
+T {no diode-side cascode: MN2 and a cascode never both fit under the diode voltage} 180 -170 0 0 0.2 0.2 {}
 T {1/8 unit feeds the cascode bias} 480 -470 0 0 0.2 0.2 {}
-T {narrow diode puts x near 4 UT} 480 -170 0 0 0.2 0.2 {}
+T {MNB copies the cascode density, MNB2 sets x near 0.4 V, 4 UT above vdsat of MN1 at 125 C} 480 -170 0 0 0.2 0.2 {}
 T {two units, 2.7 uA out} 780 -470 0 0 0.2 0.2 {}
 T {output cascode} 780 -320 0 0 0.2 0.2 {}
-T {low-density branch for the output cascode gate} 1080 -470 0 0 0.2 0.2 {}
+T {quarter-current branch for the output cascode gate} 1080 -470 0 0 0.2 0.2 {}
 T {stacked shunt, off leakage below 0.1% at 125 C} 1380 -470 0 0 0.2 0.2 {}
 T {estimated wire loads, dropped once drawn} 1380 -170 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -380 -400 0 0 {name=p1 lab=vdd}
@@ -39,7 +39,7 @@ C {devices/lab_pin.sym} 220 -430 0 0 {name=l5 lab=ns}
 C {devices/lab_pin.sym} 180 -400 0 0 {name=l6 lab=pg}
 C {devices/lab_pin.sym} 220 -370 0 0 {name=l7 lab=ng}
 C {devices/lab_pin.sym} 220 -400 0 0 {name=l8 lab=vdd}
-C {sg13g2_pr/rppd.sym} 200 -560 0 0 {name=R1 w=0.5u l=94u model=rppd body=vss spiceprefix=X b=0
+C {sg13g2_pr/rppd.sym} 200 -560 0 0 {name=R1 w=0.5u l=99u model=rppd body=vss spiceprefix=X b=0
 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
 C {devices/lab_pin.sym} 200 -590 0 0 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 200 -530 0 0 {name=l10 lab=ns}
@@ -57,17 +57,10 @@ C {devices/lab_pin.sym} -80 70 0 0 {name=l15 lab=x}
 C {devices/lab_pin.sym} -120 100 0 0 {name=l16 lab=ng}
 C {devices/lab_pin.sym} -80 130 0 0 {name=l17 lab=vss}
 C {devices/lab_pin.sym} -80 100 0 0 {name=l18 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -100 0 0 {name=MN2C l=2u w=8u ng=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps"
-ad=2.72p as=2.72p pd=16.7u ps=16.7u}
-C {devices/lab_pin.sym} 220 -130 0 0 {name=l19 lab=ng}
-C {devices/lab_pin.sym} 180 -100 0 0 {name=l20 lab=nc}
-C {devices/lab_pin.sym} 220 -70 0 0 {name=l21 lab=x2}
-C {devices/lab_pin.sym} 220 -100 0 0 {name=l22 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=MN2 l=8u w=8u ng=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps"
 ad=2.72p as=2.72p pd=16.7u ps=16.7u}
-C {devices/lab_pin.sym} 220 70 0 0 {name=l23 lab=x2}
+C {devices/lab_pin.sym} 220 70 0 0 {name=l23 lab=ng}
 C {devices/lab_pin.sym} 180 100 0 0 {name=l24 lab=ng}
 C {devices/lab_pin.sym} 220 130 0 0 {name=l25 lab=vss}
 C {devices/lab_pin.sym} 220 100 0 0 {name=l26 lab=vss}
@@ -78,12 +71,12 @@ C {devices/lab_pin.sym} 520 -430 0 0 {name=l27 lab=vdd}
 C {devices/lab_pin.sym} 480 -400 0 0 {name=l28 lab=pg}
 C {devices/lab_pin.sym} 520 -370 0 0 {name=l29 lab=nc}
 C {devices/lab_pin.sym} 520 -400 0 0 {name=l30 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -100 0 0 {name=MNB l=8u w=0.5u ng=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -100 0 0 {name=MNB l=2u w=1u ng=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps"
-ad=0.17p as=0.17p pd=1.68u ps=1.68u}
+ad=0.34p as=0.34p pd=2.68u ps=2.68u}
 C {devices/lab_pin.sym} 520 -130 0 0 {name=l31 lab=nc}
 C {devices/lab_pin.sym} 480 -100 0 0 {name=l32 lab=nc}
-C {devices/lab_pin.sym} 520 -70 0 0 {name=l33 lab=vss}
+C {devices/lab_pin.sym} 520 -70 0 0 {name=l33 lab=y}
 C {devices/lab_pin.sym} 520 -100 0 0 {name=l34 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -400 0 0 {name=MPO l=2u w=64u ng=8 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps"
@@ -92,16 +85,16 @@ C {devices/lab_pin.sym} 820 -430 0 0 {name=l35 lab=vdd}
 C {devices/lab_pin.sym} 780 -400 0 0 {name=l36 lab=pg}
 C {devices/lab_pin.sym} 820 -370 0 0 {name=l37 lab=od}
 C {devices/lab_pin.sym} 820 -400 0 0 {name=l38 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -250 0 0 {name=MPOC l=1u w=64u ng=8 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -250 0 0 {name=MPOC l=1u w=128u ng=16 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps"
-ad=21.8p as=21.8p pd=133u ps=133u}
+ad=43.5p as=43.5p pd=266u ps=266u}
 C {devices/lab_pin.sym} 820 -280 0 0 {name=l39 lab=od}
 C {devices/lab_pin.sym} 780 -250 0 0 {name=l40 lab=pc}
 C {devices/lab_pin.sym} 820 -220 0 0 {name=l41 lab=iout}
 C {devices/lab_pin.sym} 820 -250 0 0 {name=l42 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -100 0 0 {name=MNPB l=8u w=0.5u ng=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -100 0 0 {name=MNPB l=4u w=1u ng=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps"
-ad=0.17p as=0.17p pd=1.68u ps=1.68u}
+ad=0.34p as=0.34p pd=2.68u ps=2.68u}
 C {devices/lab_pin.sym} 1120 -130 0 0 {name=l43 lab=pc}
 C {devices/lab_pin.sym} 1080 -100 0 0 {name=l44 lab=ng}
 C {devices/lab_pin.sym} 1120 -70 0 0 {name=l45 lab=vss}
@@ -127,6 +120,13 @@ C {devices/lab_pin.sym} 1420 -280 0 0 {name=l55 lab=sh}
 C {devices/lab_pin.sym} 1380 -250 0 0 {name=l56 lab=en}
 C {devices/lab_pin.sym} 1420 -220 0 0 {name=l57 lab=pg}
 C {devices/lab_pin.sym} 1420 -250 0 0 {name=l58 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 100 0 0 {name=MNB2 l=8u w=0.35u ng=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps"
+ad=0.119p as=0.119p pd=1.38u ps=1.38u}
+C {devices/lab_pin.sym} 520 70 0 0 {name=l71 lab=y}
+C {devices/lab_pin.sym} 480 100 0 0 {name=l72 lab=y}
+C {devices/lab_pin.sym} 520 130 0 0 {name=l73 lab=vss}
+C {devices/lab_pin.sym} 520 100 0 0 {name=l74 lab=vss}
 C {devices/capa.sym} 1400 -50 0 0 {name=C1 value=20f format="@name @pinlist @value"}
 C {devices/lab_pin.sym} 1400 -80 0 0 {name=l59 lab=pg}
 C {devices/lab_pin.sym} 1400 -20 0 0 {name=l60 lab=vss}

@@ -37,8 +37,8 @@ let ids_ua = @n.xptat.xmn1c.nsg13_lv_nmos[ids] * 1e6
 echo "xmn1c ids_ua $&ids_ua vgs $&@n.xptat.xmn1c.nsg13_lv_nmos[vgs] vds $&@n.xptat.xmn1c.nsg13_lv_nmos[vds] vth $&@n.xptat.xmn1c.nsg13_lv_nmos[vth] vdsat $&@n.xptat.xmn1c.nsg13_lv_nmos[vdss]"
 let ids_ua = @n.xptat.xmn2.nsg13_lv_nmos[ids] * 1e6
 echo "xmn2 ids_ua $&ids_ua vgs $&@n.xptat.xmn2.nsg13_lv_nmos[vgs] vds $&@n.xptat.xmn2.nsg13_lv_nmos[vds] vth $&@n.xptat.xmn2.nsg13_lv_nmos[vth] vdsat $&@n.xptat.xmn2.nsg13_lv_nmos[vdss]"
-let ids_ua = @n.xptat.xmn2c.nsg13_lv_nmos[ids] * 1e6
-echo "xmn2c ids_ua $&ids_ua vgs $&@n.xptat.xmn2c.nsg13_lv_nmos[vgs] vds $&@n.xptat.xmn2c.nsg13_lv_nmos[vds] vth $&@n.xptat.xmn2c.nsg13_lv_nmos[vth] vdsat $&@n.xptat.xmn2c.nsg13_lv_nmos[vdss]"
+let ids_ua = @n.xptat.xmnb2.nsg13_lv_nmos[ids] * 1e6
+echo "xmnb2 ids_ua $&ids_ua vgs $&@n.xptat.xmnb2.nsg13_lv_nmos[vgs] vds $&@n.xptat.xmnb2.nsg13_lv_nmos[vds] vth $&@n.xptat.xmnb2.nsg13_lv_nmos[vth] vdsat $&@n.xptat.xmnb2.nsg13_lv_nmos[vdss]"
 let ids_ua = @n.xptat.xmnb.nsg13_lv_nmos[ids] * 1e6
 echo "xmnb ids_ua $&ids_ua vgs $&@n.xptat.xmnb.nsg13_lv_nmos[vgs] vds $&@n.xptat.xmnb.nsg13_lv_nmos[vds] vth $&@n.xptat.xmnb.nsg13_lv_nmos[vth] vdsat $&@n.xptat.xmnb.nsg13_lv_nmos[vdss]"
 let ids_ua = @n.xptat.xmnpb.nsg13_lv_nmos[ids] * 1e6

@@ -18,7 +18,7 @@ foreach core xptat xconst
   foreach device mp2 mpb mpo mpoc
     save @n.{$core}.x{$device}.nsg13_lv_pmos[vds] @n.{$core}.x{$device}.nsg13_lv_pmos[vdss]
   end
-  foreach device mn1 mn1c mn2 mn2c mnpb
+  foreach device mn1 mn1c mnpb
     save @n.{$core}.x{$device}.nsg13_lv_nmos[vds] @n.{$core}.x{$device}.nsg13_lv_nmos[vdss]
   end
 end
@@ -72,7 +72,7 @@ foreach supply 1.08 1.32
       end
       echo "headroom_{$core}_{$device}_{$tag}_ut = $&margin"
     end
-    foreach device mn1 mn1c mn2 mn2c mnpb
+    foreach device mn1 mn1c mnpb
       let vds = abs(@n.{$core}.x{$device}.nsg13_lv_nmos[vds])
       let vdss = abs(@n.{$core}.x{$device}.nsg13_lv_nmos[vdss])
       let hot = (vds[0] - vdss[0]) / ends[0]
