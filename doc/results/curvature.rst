@@ -1,7 +1,7 @@
 Curvature after trim
 ====================
 
-Written by benches/design/compose.py (make curvature) from the schematic of commit 97605df. Each corner and supply end is trimmed at 0 and 100 C on its own ring ratio. The ratio is composed from the bias-core temperature sweeps (design_core_temp, 1 C steps, each core loaded by its ring input) and the ring frequencies against input current at -40, 0, 50, 100 and 125 C (design_ring_freq, each ring alone into its level buffer). The ring tables are taken at each corner's own supply and serve both supply ends of that corner, so the supply ends differ here by the cores alone.
+Written by benches/design/compose.py (make curvature) from the schematic of commit 6116da3. Each corner and supply end is trimmed at 0 and 100 C on its own ring ratio. The ratio is composed from the bias-core temperature sweeps (design_core_temp, 1 C steps, each core loaded by its ring input) and the ring frequencies against input current at -40, 0, 50, 100 and 125 C (design_ring_freq, each ring alone into its level buffer). The ring tables are taken at each corner's own supply and serve both supply ends of that corner, so the supply ends differ here by the cores alone.
 
 .. list-table::
    :header-rows: 1
@@ -17,67 +17,67 @@ Written by benches/design/compose.py (make curvature) from the schematic of comm
      - Core currents at 27 C
    * - typical
      - 1.08 V
-     - 2.26 C
-     - -40 C
-     - +2.26 C
-     - +1.27 C
-     - 21.9 LSB/C
-     - 2.2294
-     - 2.672 and 2.639 uA
+     - 2.25 C
+     - 125 C
+     - -0.64 C
+     - +2.25 C
+     - 17.5 LSB/C
+     - 2.1835
+     - 2.651 and 2.673 uA
    * - typical
      - 1.20 V
-     - 2.31 C
-     - -40 C
-     - +2.31 C
-     - +1.89 C
-     - 21.7 LSB/C
-     - 2.2261
-     - 2.690 and 2.660 uA
+     - 3.04 C
+     - 125 C
+     - -0.56 C
+     - +3.04 C
+     - 17.5 LSB/C
+     - 2.1787
+     - 2.660 and 2.687 uA
    * - typical
      - 1.32 V
-     - 2.49 C
+     - 3.81 C
      - 125 C
-     - +2.34 C
-     - +2.49 C
-     - 21.9 LSB/C
-     - 2.2229
-     - 2.705 and 2.678 uA
+     - -0.48 C
+     - +3.81 C
+     - 17.5 LSB/C
+     - 2.1746
+     - 2.668 and 2.700 uA
    * - slow
      - 1.08 V
-     - 3.84 C
+     - 5.26 C
      - 125 C
-     - +1.83 C
-     - +3.84 C
-     - 21.9 LSB/C
-     - 2.4214
-     - 2.379 and 2.143 uA
+     - -2.13 C
+     - +5.26 C
+     - 16.3 LSB/C
+     - 2.4330
+     - 2.400 and 2.151 uA
    * - slow
      - 1.32 V
-     - 4.97 C
+     - 6.75 C
      - 125 C
-     - +1.82 C
-     - +4.97 C
-     - 22.0 LSB/C
-     - 2.4140
-     - 2.409 and 2.178 uA
+     - -2.05 C
+     - +6.75 C
+     - 16.3 LSB/C
+     - 2.4232
+     - 2.416 and 2.175 uA
    * - fast
      - 1.08 V
-     - 1.73 C
-     - 63 C
-     - -0.04 C
-     - -1.40 C
-     - 18.9 LSB/C
-     - 1.9831
-     - 3.037 and 3.362 uA
+     - 1.74 C
+     - 124 C
+     - -1.33 C
+     - -1.71 C
+     - 14.9 LSB/C
+     - 1.9004
+     - 2.961 and 3.418 uA
    * - fast
      - 1.32 V
-     - 1.53 C
-     - 62 C
-     - +0.09 C
-     - -0.24 C
-     - 19.4 LSB/C
-     - 1.9787
-     - 3.074 and 3.411 uA
+     - 1.12 C
+     - -40 C
+     - -1.12 C
+     - -0.20 C
+     - 15.5 LSB/C
+     - 1.8932
+     - 2.980 and 3.452 uA
 
 The same with both rings held at their 27 C table, which leaves the cores and the rings' frequency against current.
 
@@ -95,64 +95,64 @@ The same with both rings held at their 27 C table, which leaves the cores and th
      - Core currents at 27 C
    * - typical
      - 1.08 V
-     - 0.84 C
-     - 65 C
-     - +0.75 C
-     - +0.17 C
-     - 22.2 LSB/C
-     - 2.2294
-     - 2.672 and 2.639 uA
+     - 2.24 C
+     - -40 C
+     - -2.24 C
+     - +1.16 C
+     - 16.9 LSB/C
+     - 2.1835
+     - 2.651 and 2.673 uA
    * - typical
      - 1.20 V
-     - 0.79 C
+     - 2.16 C
      - -40 C
-     - +0.79 C
-     - +0.76 C
-     - 22.3 LSB/C
-     - 2.2261
-     - 2.690 and 2.660 uA
+     - -2.16 C
+     - +1.92 C
+     - 17.0 LSB/C
+     - 2.1787
+     - 2.660 and 2.687 uA
    * - typical
      - 1.32 V
-     - 1.34 C
+     - 2.67 C
      - 125 C
-     - +0.82 C
-     - +1.34 C
-     - 22.5 LSB/C
-     - 2.2229
-     - 2.705 and 2.678 uA
+     - -2.08 C
+     - +2.67 C
+     - 17.1 LSB/C
+     - 2.1746
+     - 2.668 and 2.700 uA
    * - slow
      - 1.08 V
-     - 1.32 C
-     - 125 C
-     - +0.03 C
-     - +1.32 C
-     - 22.0 LSB/C
-     - 2.4214
-     - 2.379 and 2.143 uA
+     - 4.22 C
+     - -40 C
+     - -4.22 C
+     - +2.82 C
+     - 15.4 LSB/C
+     - 2.4330
+     - 2.400 and 2.151 uA
    * - slow
      - 1.32 V
-     - 2.43 C
+     - 4.29 C
      - 125 C
-     - +0.05 C
-     - +2.43 C
-     - 22.0 LSB/C
-     - 2.4140
-     - 2.409 and 2.178 uA
+     - -4.10 C
+     - +4.29 C
+     - 15.5 LSB/C
+     - 2.4232
+     - 2.416 and 2.175 uA
    * - fast
      - 1.08 V
-     - 1.85 C
-     - 62 C
-     - -0.30 C
-     - -1.56 C
-     - 18.8 LSB/C
-     - 1.9831
-     - 3.037 and 3.362 uA
+     - 1.88 C
+     - 124 C
+     - -1.58 C
+     - -1.85 C
+     - 14.8 LSB/C
+     - 1.9004
+     - 2.961 and 3.418 uA
    * - fast
      - 1.32 V
-     - 1.65 C
-     - 61 C
-     - -0.18 C
-     - -0.41 C
-     - 19.2 LSB/C
-     - 1.9787
-     - 3.074 and 3.411 uA
+     - 1.38 C
+     - -40 C
+     - -1.38 C
+     - -0.36 C
+     - 15.5 LSB/C
+     - 1.8932
+     - 2.980 and 3.452 uA
