@@ -78,11 +78,11 @@ set size(ptat_bias.MS2)   {w 0.5 l 1 ng 1}
 set size(const_bias.MP1)  {w 8 l 4 ng 1}
 set size(const_bias.MP2)  {w 32 l 4 ng 4}
 set size(const_bias.R1)   {w 0.5 l 2468}
-set size(const_bias.MN1C) {w 32 l 8 ng 4}
+set size(const_bias.MN1C) {w 16 l 4 ng 2}
 set size(const_bias.MN1)  {w 16 l 8 ng 1}
 set size(const_bias.MN2)  {w 16 l 8 ng 1}
-set size(const_bias.MPB)  {w 8 l 16 ng 1}
-set size(const_bias.MNB)  {w 0.4 l 8 ng 1}
+set size(const_bias.MPB)  {w 4 l 4 ng 1}
+set size(const_bias.MNB)  {w 0.4 l 4 ng 1}
 set size(const_bias.MPO)  {w 8 l 4 ng 1}
 set size(const_bias.MPOC) {w 48 l 1 ng 8}
 set size(const_bias.MNPB) {w 2 l 4 ng 1}

@@ -11,8 +11,8 @@ T {K = 4 units} 180 -470 0 0 0.2 0.2 {}
 T {rsil as drawn, 40 segments of 61.7 um in series, each with its two heads} 200 -640 0 0 0.2 0.2 {}
 T {cascode, this drain follows vdd} -120 -170 0 0 0.2 0.2 {}
 T {mirror, MN2 a plain diode, L 8u for matching} -120 30 0 0 0.2 0.2 {}
-T {long cascode, its output conductance sets most of the supply shift} 180 -170 0 0 0.2 0.2 {}
-T {1/4 unit feeds the cascode bias} 480 -470 0 0 0.2 0.2 {}
+T {cascode, L 4u: its output conductance sets much of the supply shift, its gate area the start-up time} 180 -170 0 0 0.2 0.2 {}
+T {1/2 unit feeds the cascode bias} 480 -470 0 0 0.2 0.2 {}
 T {narrow diode sets x from 0.2 V at -40 C to 0.33 V at 125 C} 480 -170 0 0 0.2 0.2 {}
 T {one unit, 2.7 uA out} 780 -470 0 0 0.2 0.2 {}
 T {output cascode} 780 -320 0 0 0.2 0.2 {}
@@ -43,9 +43,9 @@ C {sg13g2_pr/rsil.sym} 200 -560 0 0 {name=R1[39:0] w=0.5u l=61.7u model=rsil bod
 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
 C {devices/lab_pin.sym} 200 -590 0 0 {name=l9 lab=vdd,r[38:0]}
 C {devices/lab_pin.sym} 200 -530 0 0 {name=l10 lab=r[38:0],ns}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 -100 0 0 {name=MN1C l=8u w=32u ng=4 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 -100 0 0 {name=MN1C l=4u w=16u ng=2 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps"
-ad=10.88p as=10.88p pd=64.68u ps=64.68u}
+ad=5.44p as=5.44p pd=32.68u ps=32.68u}
 C {devices/lab_pin.sym} -80 -130 0 0 {name=l11 lab=pg}
 C {devices/lab_pin.sym} -120 -100 0 0 {name=l12 lab=nc}
 C {devices/lab_pin.sym} -80 -70 0 0 {name=l13 lab=x}
@@ -64,14 +64,14 @@ C {devices/lab_pin.sym} 220 70 0 0 {name=l23 lab=ng}
 C {devices/lab_pin.sym} 180 100 0 0 {name=l24 lab=ng}
 C {devices/lab_pin.sym} 220 130 0 0 {name=l25 lab=vss}
 C {devices/lab_pin.sym} 220 100 0 0 {name=l26 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -400 0 0 {name=MPB l=16u w=8u ng=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -400 0 0 {name=MPB l=4u w=4u ng=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps"
-ad=2.72p as=2.72p pd=16.68u ps=16.68u}
+ad=1.36p as=1.36p pd=8.68u ps=8.68u}
 C {devices/lab_pin.sym} 520 -430 0 0 {name=l27 lab=vdd}
 C {devices/lab_pin.sym} 480 -400 0 0 {name=l28 lab=pg}
 C {devices/lab_pin.sym} 520 -370 0 0 {name=l29 lab=nc}
 C {devices/lab_pin.sym} 520 -400 0 0 {name=l30 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -100 0 0 {name=MNB l=8u w=0.4u ng=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -100 0 0 {name=MNB l=4u w=0.4u ng=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps"
 ad=0.136p as=0.136p pd=1.48u ps=1.48u}
 C {devices/lab_pin.sym} 520 -130 0 0 {name=l31 lab=nc}
