@@ -1,7 +1,7 @@
 Curvature after trim
 ====================
 
-Written by benches/design/compose.py (make curvature) from the schematic of commit 6116da3. Each corner and supply end is trimmed at 0 and 100 C on its own ring ratio. The ratio is composed from the bias-core temperature sweeps (design_core_temp, 1 C steps, each core loaded by its ring input) and the ring frequencies against input current at -40, 0, 50, 100 and 125 C (design_ring_freq, each ring alone into its level buffer). The ring tables are taken at each corner's own supply and serve both supply ends of that corner, so the supply ends differ here by the cores alone.
+Written by benches/design/compose.py (make curvature) from the schematic of commit 18da179. Each corner and supply end is trimmed at 0 and 100 C on its own ring ratio. The ratio is composed from the bias-core temperature sweeps (design_core_temp, 1 C steps, each core loaded by its ring input) and the ring frequencies against input current at -40, 0, 50, 100 and 125 C (design_ring_freq, each ring alone into its level buffer). The ring tables are taken at each corner's own supply and serve both supply ends of that corner, so the supply ends differ here by the cores alone.
 
 .. list-table::
    :header-rows: 1
@@ -17,67 +17,67 @@ Written by benches/design/compose.py (make curvature) from the schematic of comm
      - Core currents at 27 C
    * - typical
      - 1.08 V
-     - 2.25 C
+     - 2.32 C
      - 125 C
-     - -0.64 C
-     - +2.25 C
-     - 17.5 LSB/C
-     - 2.1835
-     - 2.651 and 2.673 uA
+     - -0.65 C
+     - +2.32 C
+     - 17.4 LSB/C
+     - 2.1718
+     - 2.651 and 2.687 uA
    * - typical
      - 1.20 V
-     - 3.04 C
+     - 3.12 C
      - 125 C
-     - -0.56 C
-     - +3.04 C
-     - 17.5 LSB/C
-     - 2.1787
-     - 2.660 and 2.687 uA
+     - -0.57 C
+     - +3.12 C
+     - 17.4 LSB/C
+     - 2.1654
+     - 2.660 and 2.704 uA
    * - typical
      - 1.32 V
-     - 3.81 C
+     - 3.88 C
      - 125 C
      - -0.48 C
-     - +3.81 C
-     - 17.5 LSB/C
-     - 2.1746
-     - 2.668 and 2.700 uA
+     - +3.88 C
+     - 17.3 LSB/C
+     - 2.1601
+     - 2.668 and 2.718 uA
    * - slow
      - 1.08 V
-     - 5.26 C
+     - 5.28 C
      - 125 C
-     - -2.13 C
-     - +5.26 C
-     - 16.3 LSB/C
-     - 2.4330
-     - 2.400 and 2.151 uA
+     - -2.17 C
+     - +5.28 C
+     - 16.2 LSB/C
+     - 2.4234
+     - 2.400 and 2.161 uA
    * - slow
      - 1.32 V
-     - 6.75 C
+     - 6.78 C
      - 125 C
-     - -2.05 C
-     - +6.75 C
+     - -2.09 C
+     - +6.78 C
      - 16.3 LSB/C
-     - 2.4232
-     - 2.416 and 2.175 uA
+     - 2.4102
+     - 2.416 and 2.188 uA
    * - fast
      - 1.08 V
-     - 1.74 C
-     - 124 C
-     - -1.33 C
-     - -1.71 C
+     - 1.64 C
+     - 123 C
+     - -1.31 C
+     - -1.60 C
      - 14.9 LSB/C
-     - 1.9004
-     - 2.961 and 3.418 uA
+     - 1.8875
+     - 2.961 and 3.441 uA
    * - fast
      - 1.32 V
-     - 1.12 C
+     - 1.10 C
      - -40 C
-     - -1.12 C
-     - -0.20 C
+     - -1.10 C
+     - -0.07 C
      - 15.5 LSB/C
-     - 1.8932
-     - 2.980 and 3.452 uA
+     - 1.8778
+     - 2.980 and 3.479 uA
 
 The same with both rings held at their 27 C table, which leaves the cores and the rings' frequency against current.
 
@@ -95,64 +95,64 @@ The same with both rings held at their 27 C table, which leaves the cores and th
      - Core currents at 27 C
    * - typical
      - 1.08 V
-     - 2.24 C
+     - 2.25 C
      - -40 C
-     - -2.24 C
-     - +1.16 C
+     - -2.25 C
+     - +1.22 C
      - 16.9 LSB/C
-     - 2.1835
-     - 2.651 and 2.673 uA
+     - 2.1718
+     - 2.651 and 2.687 uA
    * - typical
      - 1.20 V
      - 2.16 C
      - -40 C
      - -2.16 C
-     - +1.92 C
+     - +1.99 C
      - 17.0 LSB/C
-     - 2.1787
-     - 2.660 and 2.687 uA
+     - 2.1654
+     - 2.660 and 2.704 uA
    * - typical
      - 1.32 V
-     - 2.67 C
+     - 2.73 C
      - 125 C
-     - -2.08 C
-     - +2.67 C
-     - 17.1 LSB/C
-     - 2.1746
-     - 2.668 and 2.700 uA
+     - -2.07 C
+     - +2.73 C
+     - 17.0 LSB/C
+     - 2.1601
+     - 2.668 and 2.718 uA
    * - slow
      - 1.08 V
-     - 4.22 C
+     - 4.23 C
      - -40 C
-     - -4.22 C
-     - +2.82 C
+     - -4.23 C
+     - +2.85 C
+     - 15.3 LSB/C
+     - 2.4234
+     - 2.400 and 2.161 uA
+   * - slow
+     - 1.32 V
+     - 4.33 C
+     - 125 C
+     - -4.11 C
+     - +4.33 C
      - 15.4 LSB/C
-     - 2.4330
-     - 2.400 and 2.151 uA
-   * - slow
-     - 1.32 V
-     - 4.29 C
-     - 125 C
-     - -4.10 C
-     - +4.29 C
-     - 15.5 LSB/C
-     - 2.4232
-     - 2.416 and 2.175 uA
+     - 2.4102
+     - 2.416 and 2.188 uA
    * - fast
      - 1.08 V
-     - 1.88 C
+     - 1.78 C
      - 124 C
-     - -1.58 C
-     - -1.85 C
+     - -1.56 C
+     - -1.75 C
      - 14.8 LSB/C
-     - 1.9004
-     - 2.961 and 3.418 uA
+     - 1.8875
+     - 2.961 and 3.441 uA
    * - fast
      - 1.32 V
-     - 1.38 C
+     - 1.35 C
      - -40 C
-     - -1.38 C
-     - -0.36 C
+     - -1.35 C
+     - -0.23 C
      - 15.5 LSB/C
-     - 1.8932
-     - 2.980 and 3.452 uA
+     - 1.8778
+     - 2.980 and 3.479 uA
