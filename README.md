@@ -18,32 +18,32 @@ Anotherm is an on-die temperature sensor for IHP SG13G2 at 1.2 V. A ring oscilla
 
 ## Results
 
-The rows of `signoff/anotherm.toml` run on the schematic with estimated wire loads. The core is drawn (`layout/anotherm_core.tcl`, 457 by 196 um, 89,589 um2) and signed off by `signoff/anotherm_core.toml` with DRC, LVS and its start-up row on the extraction, but on the extraction its rings run about seven times slower than on the schematic, so the other rows do not run on it yet (`doc/design_notes.rst`, Ring wiring load). "CI" is `.ci/run` on a fresh clone of commit 1d948f8 (2026-12-25) with an empty HOME, whose conversion at typical stopped with an Icarus 'time reversal' and was mended after it (the conversion row names its own runs); "signoff sim" names a run of one bench; "make X" names the target that wrote a record in `doc/results/`.
+The rows of `signoff/anotherm.toml` run on the drawn core, extracted by Magic with its capacitance (`layout/anotherm_core.tcl`, 402 by 184 um, 74,147 um2), with the level buffers and the logic as schematic and RTL; signoff marks those runs "schematic" in its tables because the level buffers are. `signoff/anotherm_core.toml` signs off the drawn core alone with DRC, LVS and its start-up row on the extraction. "signoff sim" names a run of one bench on the final circuit of this tree (2026-12-25); "make X" names the target that wrote a record in `doc/results/`, whose header names the circuit it ran on.
 
 | Figure | Value | Limit | Run | View |
 |---|---|---|---|---|
-| conversion: code error at typical, slow, fast | 0.38, 0.06, 0.45 LSB | within 2 LSB | signoff sim conversion, 2026-12-25 | schematic |
-| supply shift, 1.08 to 1.32 V at 27 C: typical, slow, fast | 0.51, 0.94, 0.52 C | at most 2 C (stretch 0.5 C, missed) | CI | schematic |
-| ripple shift at typical: lowest and highest of -40, 27, 125 C | 0.16 to 0.22 C (highest at 125 C) | at most 0.5 C | CI | schematic (the row asks for the extracted core) |
-| start-up of the PTAT core, worst | 1.32 us (slow, -40 C) | at most 2 us | CI | schematic |
-| start-up of the constant core, worst | 0.99 us (slow, 125 C) | at most 2 us | CI | schematic |
-| start-up of both cores, worst | 1.29 us | at most 2 us | signoff run signoff/anotherm_core.toml, 2026-12-25 | extracted |
-| start-up over five mismatch samples, slowest | 1.33 us (slow, -40 C), 0.76 us (fast, 125 C) | at most 2 us | signoff sim startup --samples 5 (doc/results/mismatch.rst) | schematic |
-| PTAT ring frequency, highest of both supply ends | 71.5 MHz (fast, 1.08 V) | at most 100 MHz | CI | schematic |
-| ring frequencies at typical, 1.08 V, 27 C: PTAT, reference | 48.4 and 21.7 MHz; 6.6 and 2.9 MHz extracted | (window of 2^N reference cycles near 100 us) | signoff sim supply and sweep | schematic; extracted |
-| analog power, typical, 27 C | 43.4 uW | at most 100 uW | CI | schematic |
-| curvature after two-point trim at 0 and 100 C, worst over both supply ends: typical, slow, fast | 2.49, 4.97, 1.73 C | 1.5 C budget of the 3 C trim row (review C2) | make curvature (composed) | schematic |
-| the same on the whole circuit at typical, 20 C steps: 1.08 V, 1.32 V | 2.53, 2.02 C | as above | make sweep | schematic |
-| error after each mismatch sample's own trim, worst of 20: typical, slow, fast | 3.21, 4.16, 2.53 C | 3 C row, on the model (not built) | make mismatch (composed) | schematic |
-| corner crossings (slow and cold with fast passives, fast and hot at 1.08 V, each process with the opposite passives) | every block works, start-up and ring frequency met in all five | rows met | make crossings (doc/results/crossings.rst) | schematic |
-| ring lock to the ripple at its four crossings, typical | 0.73 to 1.44 C | at most 0.5 C (review C8), missed | make ripple-crossings | schematic |
-| ratio change of both rings alone from 1.08 to 1.32 V at fast: unequal, equal currents | -0.034%, -0.022% | (review C1) | make blocks, ring_pair_supply | schematic |
+| conversion: code error at typical, slow, fast | not run alone on this circuit; judged by `signoff run` in CI | within 2 LSB | CI | extracted core |
+| supply shift, 1.08 to 1.32 V at 27 C: slow | 1.44 C (typical and fast judged by `signoff run` in CI) | at most 2 C (stretch 0.5 C) | signoff sim supply --corner slow | extracted core |
+| ripple shift at typical, -40 C | 0.055 C (27 and 125 C judged by `signoff run` in CI) | at most 0.5 C | signoff sim ripple --at temp=-40 | extracted core |
+| start-up of both cores at typical, worst | 1.13 us (PTAT, -40 C), 0.90 us (constant, 125 C) (slow and fast judged by `signoff run` in CI) | at most 2 us | signoff sim startup --corner typical | extracted core |
+| start-up over five mismatch samples, slowest | 1.33 us (slow, -40 C), 0.76 us (fast, 125 C) | at most 2 us | signoff sim startup --samples 5 (doc/results/mismatch.rst) | schematic, first stage load |
+| PTAT ring frequency at fast, 125 C: 1.08, 1.32 V | 51.7, 40.4 MHz | at most 100 MHz | signoff sim ring_frequency --corner fast | extracted core |
+| ring frequencies at typical, 27 C, 1.08 and 1.32 V: PTAT, reference | 34.7 and 28.2 MHz, 15.3 and 12.4 MHz | (window of 2^11 reference cycles near 100 us: 134 to 165 us, open) | signoff sim ring_frequency --corner typical | extracted core |
+| analog power, typical, 27 C | not run alone on this circuit; judged by `signoff run` in CI | at most 100 uW | CI | extracted core |
+| wiring on each ring stage output | 8.1 to 8.6 fF (schematic estimate 7 fF) | | signoff extract, doc/design_notes.rst (Ring wiring load) | extracted core |
+| curvature after two-point trim at 0 and 100 C, worst over both supply ends: typical, slow, fast | 2.49, 4.97, 1.73 C | 1.5 C budget of the 3 C trim row (review C2), missed | make curvature (composed) | schematic, first stage load |
+| the same on the whole circuit at typical, 20 C steps: 1.08 V, 1.32 V | 2.53, 2.02 C | as above | make sweep | schematic, first stage load |
+| error after each mismatch sample's own trim, worst of 20: typical, slow, fast | 3.21, 4.16, 2.53 C | 3 C row, on the model (not built) | make mismatch (composed) | schematic, first stage load |
+| corner crossings (slow and cold with fast passives, fast and hot at 1.08 V, each process with the opposite passives) | every block works, start-up and ring frequency met in all five | rows met | make crossings (doc/results/crossings.rst) | schematic, first stage load |
+| ring lock to the ripple at its four crossings, typical | 0.73 to 1.44 C | at most 0.5 C (review C8), missed | make ripple-crossings | schematic, first stage load |
 | headroom of the core devices, lowest: typical, slow, fast | -3.5, -2.8, -4.0 thermal voltages | at least 4 (review C7), missed | make review, ptat_temp | schematic |
 | DRC, LVS of anotherm_core | 0 errors, match | 0, match | signoff run signoff/anotherm_core.toml | layout |
-| planted faults: PTAT injectors held off; ring stage drawn without its load | caught by startup_ptat; caught by LVS | caught | CI | schematic; layout |
-| CI wall time, fresh clone, 8 cores | 45 min (2714 s, with one or two other simulations on the machine) | aim 30 min, over: the ripple bench sets it | CI | |
+| planted faults: PTAT injectors held off; ring stage drawn without its load | caught by startup_ptat; caught by LVS | caught | CI | extracted core; layout |
+| CI wall time, fresh clone, 8 cores | 58 min (3471 s, commit dbe9c23, schematic rows, with three other workers' simulations on the machine) | aim 30 min, over: the ripple bench sets it | CI | |
 
-The ripple bench is the longest: about 25 minutes for its rippled run and 5 minutes for each of its two trim runs a temperature on a loaded machine, and its three temperatures run side by side, so it sets CI's wall time with the fault reruns after it (about 6 minutes). The supply bench takes about 15 minutes a corner, the start-up and ring_frequency benches 2 to 3 minutes a run. `make sweep` needs about 200 s of CPU a point, so the full sweep of 204 points does not fit a CI run.
+"First stage load" marks records made before the ring stage was redrawn, on the schematic with a stage wire estimate of 3 fF, where the rings ran about 40% faster than the drawn ones (48.4 and 21.7 MHz at typical, 1.08 V, 27 C), so their crossings sit at other temperatures. They have not been run again on this circuit.
+
+The ripple bench is the longest: about 35 minutes a temperature on a loaded machine, and its three temperatures run side by side, so it sets CI's wall time with the fault reruns after it (about 8 minutes). The supply bench takes about 15 minutes a corner, the conversion bench about 8 minutes, the start-up and ring_frequency benches 3 to 5 minutes a run. `make sweep` needs about 200 s of CPU a point, so the full sweep of 204 points does not fit a CI run.
 
 The layout of the core (`make layout-png`):
 
