@@ -174,7 +174,7 @@ Rippled copy held off by a floating enable
    The trims of the ripple bench held the rippled copy off by setting its enable resistor to 1e15 ohm. Its enable then floated to 0.47 V and left that copy half on, and on the extracted core the operating point of the 100 C trim failed (gmin and source stepping, ``signoff sim ripple`` at typical, -40 C, 2026-12-25). The rippled copy now has its own enable source, which is set to zero for the trims.
 
 Ring current and window
-   Open. With the drawn stage load (CW = 7 fF) the reference ring runs 15.3 MHz at typical, 1.08 V, 27 C and 12.4 MHz at 1.32 V on the extraction, so the window of 2048 cycles lasts 134 to 165 us against about 100 us. Three values of the ring bias input diode MNB were run on the extraction (``signoff sim``, 2026-12-25), each scaling the stage current against the core current:
+   With the drawn stage load (CW = 7 fF) and the stage current equal to the core's, the reference ring ran 15.3 MHz at typical, 1.08 V, 27 C and 12.4 MHz at 1.32 V on the extraction, so the window of 2048 cycles lasted 134 to 165 us against about 100 us, and the ripple row at typical, 27 C read 0.64 C against at most 0.5 C (fresh-clone CI of commit 6e03437, 2026-12-25: -40 and 125 C read 0.055 and 0.033 C). At 1.2 V that ring runs about 13.8 MHz, between 156.25/12 and 156.25/11 MHz; the pull at 27 C was not run down further (C8). The ring bias input diode MNB is now two thirds of the NMOS starve device (1.0 against 1.5 um), so the stages run 1.5 times the core current. Three values of MNB were run on the extraction (``signoff sim`` and CI, 2026-12-25):
 
    .. list-table::
       :header-rows: 1
@@ -184,23 +184,27 @@ Ring current and window
         - Reference ring, typical, 1.08 and 1.32 V
         - Window
         - supply_shift at slow
-      * - 1.5 um (as the starve device, taken)
+        - ripple_shift at typical, 27 C
+      * - 1.5 um
         - 1.0 times the core's
         - 15.3 and 12.4 MHz
         - 134 to 165 us
         - 1.44 C
+        - 0.64 C, missed
       * - 1.25 um
         - 1.2 times
         - not run
         - about 111 to 137 us
         - 1.72 C
-      * - 1.0 um
+        - not run
+      * - 1.0 um (taken)
         - 1.5 times
         - 23.4 and 19.6 MHz
         - 87 to 104 us
         - 1.97 C
+        - 0.027 C
 
-   At 1.5 times the current the other rows held on the extraction (conversion 0.35, 0.14 and 0.37 LSB, supply_shift 0.04 and 1.15 C at typical and fast, ripple_shift 0.027 to 0.075 C, start-up 1.22 us worst, ptat_frequency 78.7 MHz, power 55.0 uW), but the supply row at slow was left with 0.03 C of margin, so the stage current stays at the core's. A larger cascode-bias copy in the ring bias (MPX 1.5 against 1 um) with MNB at 1.0 um read 2.08 C at slow, so the rise does not come from the bias mirror's cascode. The window wants more current through starve devices with the same headroom, that is wider MPS and MNS in the drawn stage with the ring bias diodes scaled alike.
+   At 1.5 times the current every row is met on the extraction (conversion 0.35, 0.14 and 0.37 LSB, supply_shift 0.04, 1.97 and 1.15 C, ripple_shift 0.075, 0.027 and 0.034 C, start-up 1.22 us worst, ptat_frequency 78.7 MHz, power 55.0 uW), but the supply row at slow has only 0.03 C of margin. A larger cascode-bias copy in the ring bias (MPX 1.5 against 1 um) read 2.08 C at slow, so the rise does not come from the bias mirror's cascode. The slow supply margin wants more current through starve devices with the same headroom, that is wider MPS and MNS in the drawn stage with the ring bias diodes scaled alike.
 
 Ring lock to the supply ripple (C8)
    The rings pull toward the ripple wherever a ring harmonic meets it: 1.14, 0.73, 1.44 and 0.79 C at the four crossings at typical (``make ripple-crossings``, schematic, first drawn stage load of 3 fF), against at most 0.5 C. The design benches benches/design/ripple_path_ptat.sp and ripple_path_ref.sp place the path in the ring's own supply. Near the PTAT ring's 1/4 crossing the lock span at the level buffer output read 2670 ppm with every block rippled, and 2570 to 3390 ppm with pg held to vdd or ng held to vss by 3.75 pF, with the cores on a quiet supply or with the enable rippled, which is within the run-to-run spread. With the ring's stages and bias on a quiet supply it read 345 ppm. A sine ripple still pulled 2080 ppm, so the ring answers the fundamental and not only its 5th harmonic, which points at an asymmetry in one stage (the last stage's tap, which drives the level buffer, is the likely seat; not found). Three attempts were made, and none is in this tree:

@@ -104,7 +104,7 @@ The first circuit was read as a designer reads it at a design review: leaf netli
      - high
      - Supply shift at fast, 27 C: 3.13 C against at most 2 C. The PMOS starve devices were not current sources near the switching point, and each ring's PMOS bias followed vdda through an uncascoded mirror device, which cancels only at equal ring currents.
      - Starve devices at L = 0.5 um and a lower saturation voltage (PMOS 4/0.5 um, NMOS 1.5/0.5 um), the NMOS-to-PMOS bias mirror of each ring cascoded from two stacked diodes on a quarter copy of the ring current. The first circuit's cores are kept.
-     - Covered now: supply_shift at every corner, 0.51, 0.94 and 0.52 C at typical, slow and fast (``signoff sim supply``, 2026-12-25). The stretch row (0.5 C) is missed by 0.01 to 0.44 C. The ring-pair diagnostic is benches/block/ring_pair_supply.sp (``make blocks``).
+     - Covered now: supply_shift at every corner on the extracted core, 0.04, 1.97 and 1.15 C at typical, slow and fast (``signoff sim supply``, 2026-12-25; 0.51, 0.94 and 0.52 C on the schematic with the first stage load). The stretch row (0.5 C) is met at typical only. The ring-pair diagnostic is benches/block/ring_pair_supply.sp (``make blocks``).
    * - C2
      - high
      - Curvature after two-point trim: +1.47 C at -40 C (typical), -3.00 C at -40 C and +1.87 C at 60 C (slow), +1.32 C at -40 C (fast). The PTAT core bent 2.4 to 4.7% off a line.

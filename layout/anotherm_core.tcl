@@ -47,7 +47,7 @@ set size(ring_stage.MND) {w 0.3 l 0.13 ng 1}
 # side is drawn 10 nm longer, 0.9% more area and within the LVS tolerance
 set size(ring_stage.CL)  {w 1.15 l 1.14}
 
-set size(ring_bias.MNB)  {w 1.5 l 0.5 ng 1}
+set size(ring_bias.MNB)  {w 1 l 0.5 ng 1}
 set size(ring_bias.MNM)  {w 1.5 l 0.5 ng 1}
 set size(ring_bias.MNC)  {w 1.5 l 0.5 ng 1}
 set size(ring_bias.MPB)  {w 4 l 0.5 ng 1}

@@ -9,14 +9,14 @@ C {devices/iopin.sym} -700 -360 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -700 -320 0 0 {name=p3 lab=iin}
 C {devices/iopin.sym} -700 -280 0 0 {name=p4 lab=pg}
 T {input diode, also the nmos starve gate} -20 -480 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=MNB l=0.5u w=1.5u ng=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=MNB l=0.5u w=1u ng=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps"
-ad=0.51p as=0.51p pd=3.68u ps=3.68u}
+ad=0.34p as=0.34p pd=2.68u ps=2.68u}
 C {devices/lab_pin.sym} 20 -330 0 1 {name=l1 lab=iin}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l2 lab=vss}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l3 lab=vss}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l4 lab=iin}
-T {same device as the nmos starve} 80 -345 0 0 0.18 0.18 {}
+T {two thirds of the starve devices: the stages run 1.5 times the core current} 80 -345 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 300 -300 0 0 {name=CN model=cap_cmim w=20e-6 l=20e-6 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 300 -330 0 1 {name=l5 lab=iin}

@@ -18,18 +18,18 @@ Anotherm is an on-die temperature sensor for IHP SG13G2 at 1.2 V. A ring oscilla
 
 ## Results
 
-The rows of `signoff/anotherm.toml` run on the drawn core, extracted by Magic with its capacitance (`layout/anotherm_core.tcl`, 402 by 184 um, 74,147 um2), with the level buffers and the logic as schematic and RTL; signoff marks those runs "schematic" in its tables because the level buffers are. `signoff/anotherm_core.toml` signs off the drawn core alone with DRC, LVS and its start-up row on the extraction. "signoff sim" names a run of one bench on the final circuit of this tree (2026-12-25); "make X" names the target that wrote a record in `doc/results/`, whose header names the circuit it ran on.
+The rows of `signoff/anotherm.toml` run on the drawn core, extracted by Magic with its capacitance (`layout/anotherm_core.tcl`, 402 by 184 um, 74,147 um2), with the level buffers and the logic as schematic and RTL; signoff marks those runs "schematic" in its tables because the level buffers are. `signoff/anotherm_core.toml` signs off the drawn core alone with DRC, LVS and its start-up row on the extraction. "signoff sim" names a run of one bench on the final circuit of this tree (2026-12-25, runs in build/sim_ext, not kept); "make X" names the target that wrote a record in `doc/results/`, whose header names the circuit it ran on.
 
 | Figure | Value | Limit | Run | View |
 |---|---|---|---|---|
-| conversion: code error at typical, slow, fast | not run alone on this circuit; judged by `signoff run` in CI | within 2 LSB | CI | extracted core |
-| supply shift, 1.08 to 1.32 V at 27 C: slow | 1.44 C (typical and fast judged by `signoff run` in CI) | at most 2 C (stretch 0.5 C) | signoff sim supply --corner slow | extracted core |
-| ripple shift at typical, -40 C | 0.055 C (27 and 125 C judged by `signoff run` in CI) | at most 0.5 C | signoff sim ripple --at temp=-40 | extracted core |
-| start-up of both cores at typical, worst | 1.13 us (PTAT, -40 C), 0.90 us (constant, 125 C) (slow and fast judged by `signoff run` in CI) | at most 2 us | signoff sim startup --corner typical | extracted core |
+| conversion: code error at typical, slow, fast | 0.35, 0.14, 0.37 LSB | within 2 LSB | signoff sim conversion | extracted core |
+| supply shift, 1.08 to 1.32 V at 27 C: typical, slow, fast | 0.04, 1.97, 1.15 C (slow with 0.03 C of margin) | at most 2 C (stretch 0.5 C, met at typical only) | signoff sim supply | extracted core |
+| ripple shift at typical: -40, 27, 125 C | 0.075, 0.027, 0.034 C | at most 0.5 C | signoff sim ripple | extracted core |
+| start-up of both cores, worst: typical, slow, fast | 0.91, 1.22, 1.08 us (slow: PTAT at -40 C) | at most 2 us | signoff sim startup | extracted core |
 | start-up over five mismatch samples, slowest | 1.33 us (slow, -40 C), 0.76 us (fast, 125 C) | at most 2 us | signoff sim startup --samples 5 (doc/results/mismatch.rst) | schematic, first stage load |
-| PTAT ring frequency at fast, 125 C: 1.08, 1.32 V | 51.7, 40.4 MHz | at most 100 MHz | signoff sim ring_frequency --corner fast | extracted core |
-| ring frequencies at typical, 27 C, 1.08 and 1.32 V: PTAT, reference | 34.7 and 28.2 MHz, 15.3 and 12.4 MHz | (window of 2^11 reference cycles near 100 us: 134 to 165 us, open) | signoff sim ring_frequency --corner typical | extracted core |
-| analog power, typical, 27 C | not run alone on this circuit; judged by `signoff run` in CI | at most 100 uW | CI | extracted core |
+| PTAT ring frequency, highest of both supply ends | 78.7 MHz (fast, 125 C, 1.08 V) | at most 100 MHz | signoff sim ring_frequency --corner fast | extracted core |
+| ring frequencies at typical, 27 C, 1.08 and 1.32 V: PTAT, reference | 53.1 and 44.5 MHz, 23.4 and 19.6 MHz | (window of 2^11 reference cycles near 100 us: 87 to 104 us) | signoff sim ring_frequency --corner typical | extracted core |
+| analog power, typical, 27 C | 55.0 uW | at most 100 uW | signoff sim power | extracted core |
 | wiring on each ring stage output | 8.1 to 8.6 fF (schematic estimate 7 fF) | | signoff extract, doc/design_notes.rst (Ring wiring load) | extracted core |
 | curvature after two-point trim at 0 and 100 C, worst over both supply ends: typical, slow, fast | 2.49, 4.97, 1.73 C | 1.5 C budget of the 3 C trim row (review C2), missed | make curvature (composed) | schematic, first stage load |
 | the same on the whole circuit at typical, 20 C steps: 1.08 V, 1.32 V | 2.53, 2.02 C | as above | make sweep | schematic, first stage load |
