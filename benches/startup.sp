@@ -48,11 +48,15 @@ let ptat_sense = v(xcore.xstart.sp)
 let const_sense = v(xcore.xstart.sc)
 write startup.raw supply ptat_ring ptat_sense const_ring const_sense
 
-* replicas, cores off
+* replicas, on their own supply. The core is unpowered meanwhile, because the sweep's first
+* operating point would otherwise solve the disabled core, which fails at slow, -40 C on the
+* extraction when a start-up fault holds the core off.
+alter vsup dc = 0
 dc vreplica -0.1 1.35 0.5m
 let ptat_replica = i(vmeter_ptat)
 let const_replica = i(vmeter_const)
 write replica.raw ptat_replica const_replica
+alter vsup dc = $&supply_level
 
 * operating point with en high. A fresh one fails at slow, -40 C, so it is swept down in
 * temperature from 130 C and each point starts from the last.

@@ -30,6 +30,9 @@ Slow settling of the PTAT core
 Off-state leakage of the injectors
    The first injectors were single 0.5/1 um devices of the same type as their node. At fast, 1.32 V, 125 C the NMOS injector on the PTAT gate node leaked 0.98% of that node's current (review_off_leakage), ten times the allowed 0.1%. Long-channel devices of this kit have the lower threshold (0.12 V at L = 1 um against 0.31 V at L = 0.13 um, fast, 125 C). A stacked pair of minimum-length NMOS injectors brought the leakage down, but the start-up bench then stopped with 'timestep too small' at the release edge. Each injector is now of the type opposite to its node, in series with a device gated by en or its inverse: a PMOS pulls the PMOS gate node down and an NMOS pulls the NMOS gate node up. Once released, each injector's gate sits beyond its source, so it is held off with a reverse gate voltage. The worst device on a core node now leaks 0.011% of that node's current (the enable shunt of the PTAT core) and the worst injector 0.004% (review_off_leakage, fast).
 
+Replica sweep on the disabled core
+   In the fresh-clone CI of commit 95f0fc6 the planted start-up fault (PTAT injectors held off) was not caught: its start-up run at slow, -40 C gave no value, so the row errored instead of failing. The transient had run, but the replica sweep after it stopped at its first operating point ('timestep too small' at node vdda). That sweep also solved the disabled core on the extraction, whose nodes between off devices see only femtoamperes at -40 C, and with the injectors off even gmin and source stepping failed. The replicas have their own supply and never needed the core, so the bench now sets the core's supply to zero for the replica sweep and restores it for the operating point after it.
+
 Whole circuit
 -------------
 
