@@ -1,7 +1,10 @@
 import argparse
 import sys
+from pathlib import Path
 
 from .measure import MeasureError, check_conversion, read_pair
+from .model import ModelError
+from .modelbench import Setting, agreement_figures, model_figures
 from .crossing import crossing_pull, find_crossings, read_points, read_pull
 from .crossing import table as crossing_table
 from .pull import check_pull
@@ -127,6 +130,27 @@ def run_trim(args):
     return [("trim_error_c", result.worst_error)]
 
 
+def setting_of(args):
+    return Setting(Path(args.header), Path(args.netlist), Path(args.dir), args.temp, args.vdd, args.jobs)
+
+
+def run_model(args):
+    return model_figures(setting_of(args))
+
+
+def run_agreement(args):
+    return agreement_figures(setting_of(args))
+
+
+def add_bench(parser):
+    parser.add_argument("--header", required=True, help="models, corner and supply, as $SIGNOFF_HEADER")
+    parser.add_argument("--netlist", required=True, help="cells with the extracted anotherm_core, as $SIGNOFF_NETLIST")
+    parser.add_argument("--dir", required=True, help="run folder, as $SIGNOFF_DIR")
+    parser.add_argument("--temp", type=float, required=True, help="run temperature in C")
+    parser.add_argument("--vdd", type=float, required=True, help="run supply in volts")
+    parser.add_argument("--jobs", type=int, default=3, help="ngspice runs side by side")
+
+
 def add_rings(parser):
     parser.add_argument("--ptat", required=True, help="ptat ring node as written in the raw file")
     parser.add_argument("--ref", required=True, help="reference ring node as written in the raw file")
@@ -191,6 +215,14 @@ def build_parser():
     trim = commands.add_parser("trim", help="worst error of a sweep after two-point trim at 0 C and 100 C")
     trim.add_argument("file", help="csv with columns temp_c and reading")
     trim.set_defaults(run=run_trim)
+
+    model = commands.add_parser("model", help="model rows from block runs of the extracted core")
+    add_bench(model)
+    model.set_defaults(run=run_model)
+
+    agreement = commands.add_parser("agreement", help="model ratio against the whole circuit on transistors")
+    add_bench(agreement)
+    agreement.set_defaults(run=run_agreement)
     return parser
 
 
@@ -200,7 +232,7 @@ def main(argv=None):
         figures = args.run(args)
     except UsageError as error:
         message, status = str(error), 2
-    except (WaveformError, MeasureError, TrimError, SweepError) as error:
+    except (WaveformError, MeasureError, TrimError, SweepError, ModelError) as error:
         message, status = f"anotherm: error: {error}", 1
     except Exception as error:
         message, status = f"anotherm: internal error, {type(error).__name__}: {error}", 3
