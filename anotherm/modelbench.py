@@ -223,6 +223,22 @@ def resistor_check(folder, temp):
     return shares
 
 
+def noise_operating_point(folder, cores, temp, tolerance=0.01):
+    """The output currents at the noise run's operating point, which must match the dc sweep."""
+    log = (folder / "core_noise.log").read_text(errors="replace")
+    expected = dict(zip(("op_ptat", "op_const"), (value[0] for value in cores.at([temp]))))
+    for name, current in expected.items():
+        match = re.search(rf"^{name} = ([-+0-9.eE]+)", log, re.MULTILINE)
+        if not match:
+            raise ModelError(f"core_noise.sp printed no {name}")
+        value = float(match.group(1))
+        if not abs(value / current - 1) <= tolerance:
+            raise ModelError(
+                f"noise run at {temp:g} C: {name} is {value * 1e6:.4f} uA against {current * 1e6:.4f} uA "
+                f"in the dc sweep, so it is not the operating point of the sweep"
+            )
+
+
 def build_model(setting, runner=None):
     runner = Runner(setting) if runner is None else runner
     jobs = [
@@ -232,6 +248,7 @@ def build_model(setting, runner=None):
     ]
     dc, noise, resistors = runner.run_all(jobs)
     cores = core_currents(dc)
+    noise_operating_point(noise, cores, setting.temp)
     ptat_ring, ref_ring = ring_tables(runner, cores)
     sensor = Sensor(cores, ptat_ring, ref_ring)
     return sensor, {

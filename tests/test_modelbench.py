@@ -5,6 +5,7 @@ from anotherm.model import ModelError
 from anotherm.modelbench import (
     core_currents,
     initial_conditions,
+    noise_operating_point,
     pair_shares,
     read_columns,
     resistor_check,
@@ -113,3 +114,27 @@ def test_a_resistor_run_without_its_value_fails(tmp_path):
     write_resistor_run(tmp_path / "run", {"ppd": 4e4}, {"ppd": 1e-8, "sil": 1e-8})
     with pytest.raises(ModelError, match="r_sil"):
         resistor_check(tmp_path / "run", 27.0)
+
+
+def sweep_cores(tmp_path):
+    temps = np.arange(130.0, -41.0, -1.0)
+    write_columns(tmp_path / "core_dc.txt", temps, 2e-6 + 1e-8 * temps, np.full_like(temps, 2.5e-6))
+    return core_currents(tmp_path)
+
+
+def test_noise_operating_point_of_the_sweep_passes(tmp_path):
+    (tmp_path / "core_noise.log").write_text("op_ptat = 2.2705e-06\nop_const = 2.49e-06\n")
+    noise_operating_point(tmp_path, sweep_cores(tmp_path), 27.0)
+
+
+@pytest.mark.parametrize("log", ["op_ptat = 2.27e-06\nop_const = 2.6e-06\n", "op_ptat = 4.54e-06\nop_const = 2.5e-06\n"])
+def test_noise_operating_point_off_the_sweep_fails(tmp_path, log):
+    (tmp_path / "core_noise.log").write_text(log)
+    with pytest.raises(ModelError, match="not the operating point"):
+        noise_operating_point(tmp_path, sweep_cores(tmp_path), 27.0)
+
+
+def test_noise_run_without_its_currents_fails(tmp_path):
+    (tmp_path / "core_noise.log").write_text("op_ptat = 2.27e-06\n")
+    with pytest.raises(ModelError, match="printed no op_const"):
+        noise_operating_point(tmp_path, sweep_cores(tmp_path), 27.0)
