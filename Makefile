@@ -15,7 +15,7 @@ all: netlists layout logic package
 include mk/logic.mk
 include mk/layout.mk
 include mk/sweeps.mk
-include mk/cores.mk
+include mk/model.mk
 
 netlists: $(CELLS:%=$(NETLIST)/%.spice)
 

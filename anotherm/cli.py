@@ -5,6 +5,7 @@ from pathlib import Path
 from .measure import MeasureError, check_conversion, read_pair
 from .model import ModelError
 from .modelbench import Setting, agreement_figures, model_figures
+from .records import mismatch_lines, read_model_sweep, sample_of, sweep_lines
 from .crossing import crossing_pull, find_crossings, read_points, read_pull
 from .crossing import table as crossing_table
 from .pull import check_pull
@@ -130,6 +131,16 @@ def run_trim(args):
     return [("trim_error_c", result.worst_error)]
 
 
+def run_model_sweep(args):
+    print("\n".join(sweep_lines(read_model_sweep(args.file))))
+    return []
+
+
+def run_mismatch(args):
+    print("\n".join(mismatch_lines(args.corner, [sample_of(folder) for folder in args.runs])))
+    return []
+
+
 def setting_of(args):
     return Setting(Path(args.header), Path(args.netlist), Path(args.dir), args.temp, args.vdd, args.jobs)
 
@@ -223,6 +234,15 @@ def build_parser():
     agreement = commands.add_parser("agreement", help="model ratio against the whole circuit on transistors")
     add_bench(agreement)
     agreement.set_defaults(run=run_agreement)
+
+    model_sweep = commands.add_parser("model-sweep", help="the model's ratio and error after trim, one line a degree")
+    model_sweep.add_argument("file", help="model_sweep.txt of a model bench run")
+    model_sweep.set_defaults(run=run_model_sweep)
+
+    mismatch = commands.add_parser("mismatch", help="spread of the model over mismatch samples of one corner")
+    mismatch.add_argument("runs", nargs="+", help="run folders of the model bench, one a sample")
+    mismatch.add_argument("--corner", required=True, help="corner name for the table")
+    mismatch.set_defaults(run=run_mismatch)
     return parser
 
 

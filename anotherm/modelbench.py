@@ -317,7 +317,8 @@ def circuit_ratio(runner, temp):
 
 def agreement_figures(setting, temps=AGREEMENT_TEMPS):
     runner = Runner(setting)
-    with ThreadPoolExecutor(max_workers=len(temps)) as pool:
+    # the circuits take one pool of jobs and the block runs another, side by side
+    with ThreadPoolExecutor(max_workers=setting.jobs) as pool:
         transistors = [pool.submit(circuit_ratio, runner, temp) for temp in temps]
         sensor, _ = build_model(setting, runner)
         transistors = np.array([future.result() for future in transistors])

@@ -1,0 +1,71 @@
+# records of the sensor model (anotherm/model.py), each made by the model bench of
+# signoff/anotherm.toml on the extracted core and written in doc/results from scratch
+
+MODEL_OUT     := build/sim_records
+MODEL_CORNERS ?= slow typical fast
+MISMATCH_SAMPLES ?= 20
+# sample runs side by side, one ngspice job each
+MISMATCH_JOBS ?= 6
+
+# each corner at its own supply
+supply_slow    := 1.08
+supply_typical := 1.2
+supply_fast    := 1.32
+
+model_circuit = core as drawn and extracted by Magic (capacitance only), level buffers as schematic, \
+  circuit sources xschem, spice and layout of commit $$(git log -1 --format=%h -- xschem spice layout) \
+  $$(git status --porcelain -- xschem spice layout | grep -q . && echo with || echo without) uncommitted changes there
+
+.PHONY: sweep-model mismatch
+
+# the three corners run side by side
+sweep-model: all
+	@mkdir -p $(RESULTS) $(MODEL_OUT)
+	for corner in $(MODEL_CORNERS); do \
+	  rm -rf $(MODEL_OUT)/model_$$corner; \
+	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner --samples 0 --at vdd=$(supply_$$corner) \
+	    --out $(MODEL_OUT)/model_$$corner > $(MODEL_OUT)/model_$$corner.log 2>&1 & \
+	done; wait
+	failed=0; for corner in $(MODEL_CORNERS); do \
+	  run=$$(ls -d $(MODEL_OUT)/model_$$corner/spec/model/*/ | head -1); \
+	  { echo "Ratio of the sensor model from -40 to 125 C at the $$corner corner and $(supply_$$corner) V, nominal devices,"; \
+	    echo "$(model_circuit)."; \
+	    echo "Written by make sweep-model (mk/model.mk) on $$(date -u '+%Y-%m-%d %H:%M UTC') from the bench model"; \
+	    echo "(signoff sim model --corner $$corner --samples 0 --at vdd=$(supply_$$corner)), run folder $${run%/}."; \
+	    echo "The ratio is the model's, with parameters from block runs of the extracted core; error_c is the"; \
+	    echo "reading error after this corner's own two-point trim at 0 and 100 C."; \
+	    echo; \
+	    grep -h -E '^[a-z_0-9]+ = ' $$run/command.log; \
+	    echo; \
+	    python3 -m anotherm model-sweep $$run/model_sweep.txt 2>&1 || { failed=1; echo "no model sweep, see $$run/command.log"; }; \
+	  } > $(RESULTS)/sweep_model_$$corner.txt; \
+	  head -12 $(RESULTS)/sweep_model_$$corner.txt; \
+	done; exit $$failed
+
+# 20 samples a corner at about 10 minutes of cpu each; the corners run one after another,
+# each with its samples side by side
+mismatch: all
+	@mkdir -p $(RESULTS) $(MODEL_OUT)
+	failed=0; record=$(RESULTS)/mismatch.rst; \
+	{ echo "Mismatch of the sensor model"; \
+	  echo "============================"; \
+	  echo; \
+	  echo "Written by make mismatch (mk/model.mk) on $$(date -u '+%Y-%m-%d %H:%M UTC') from the bench model"; \
+	  echo "(signoff sim model --samples $(MISMATCH_SAMPLES), the kit's mismatch models, fixed seeds), each corner at its"; \
+	  echo "own supply, $(model_circuit)."; \
+	  echo "Each sample's cores and rings are run as blocks, composed by the model and trimmed at 0 and 100 C on their own."; \
+	  echo "Currents, ratio and slope are read at 27 C; slope is the code's rise a degree at N = 11; cores and rings"; \
+	  echo "give the largest error after trim of the cores' current ratio alone and the rest, which the rings add."; \
+	  echo; } > $$record; \
+	for corner in $(MODEL_CORNERS); do \
+	  out=$(MODEL_OUT)/mismatch_$$corner; rm -rf $$out; \
+	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner --samples $(MISMATCH_SAMPLES) --at vdd=$(supply_$$corner) \
+	    -j $(MISMATCH_JOBS) --out $$out > $$out.log 2>&1; \
+	  runs=$$(grep -l -E '^\* .*sample [0-9]+' $$out/spec/model/*/header.spice | xargs -r -n1 dirname | xargs -r -n1 sh -c 'test -f $$0/model_sweep.txt && echo $$0'); \
+	  count=$$(echo $$runs | wc -w); [ $$count -eq $(MISMATCH_SAMPLES) ] || failed=1; \
+	  { python3 -m anotherm mismatch --corner $$corner $$runs 2>&1 || failed=1; \
+	    echo; \
+	    echo "$$count of $(MISMATCH_SAMPLES) samples ran (run folders $$out/spec/model, log $$out.log)."; \
+	    echo; } >> $$record; \
+	done; \
+	cat $$record; exit $$failed
