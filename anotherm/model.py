@@ -3,7 +3,6 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.interpolate import CubicSpline
 
-from .trim import TrimError, sweep_trim
 
 BITS = 11
 STAGES = {"ptat": 5, "ref": 11}
@@ -186,22 +185,38 @@ def worst_of(temps, errors):
     return float(errors[index]), float(temps[index])
 
 
+TRIM_C = (0.0, 100.0)
+
+
+def trim_errors(temps, readings):
+    """Reading error after a trim through the readings at 0 and 100 C, as a host applies it.
+
+    A reading that falls between the trim points still gives a trim, with a negative slope,
+    so that a broken sensor is measured by the monotonic row rather than stopping the model.
+    """
+    low, high = TRIM_C
+    if temps[0] > low or temps[-1] < high:
+        raise ModelError(f"trim: temperatures {temps[0]:g} to {temps[-1]:g} C do not cover {low:g} and {high:g} C")
+    r_low, r_high = np.interp(low, temps, readings), np.interp(high, temps, readings)
+    if not r_high != r_low:
+        raise ModelError(f"trim: the reading is {r_low:.9g} at both {low:g} and {high:g} C")
+    slope = (high - low) / (r_high - r_low)
+    return slope, low + slope * (readings - r_low) - temps
+
+
 def two_point_trim(sensor, temps=None):
     """Error after trim at 0 and 100 C, with the shares of the cores' current ratio and of the rings."""
     temps = model_temps() if temps is None else np.asarray(temps, dtype=float)
     ratio = sensor.ratio(temps)
-    try:
-        total = sweep_trim(temps, ratio)
-        cores = sweep_trim(temps, sensor.current_ratio(temps))
-    except TrimError as error:
-        raise ModelError(f"trim: {error}") from None
+    slope, errors = trim_errors(temps, ratio)
+    _, cores_errors = trim_errors(temps, sensor.current_ratio(temps))
     return TrimResult(
         temps=temps,
         ratio=ratio,
-        slope_c=total.trim.slope,
-        errors=total.errors,
-        cores_errors=cores.errors,
-        rings_errors=total.errors - cores.errors,
+        slope_c=slope,
+        errors=errors,
+        cores_errors=cores_errors,
+        rings_errors=errors - cores_errors,
     )
 
 

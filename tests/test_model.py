@@ -13,6 +13,7 @@ from anotherm.model import (
     conversion_noise,
     least_rise_lsb,
     model_temps,
+    trim_errors,
     two_point_trim,
     window_variance,
     worst_of,
@@ -150,6 +151,21 @@ def test_trim_error_of_the_rings_is_their_share():
     assert abs(result.cores_worst[0]) < 1e-9
     assert result.rings_worst[0] == pytest.approx(result.worst[0], rel=1e-9)
     assert result.worst[0] < -1.0
+
+
+def test_trim_of_a_falling_reading_has_a_negative_slope():
+    temps = np.array([-40.0, 0.0, 50.0, 100.0, 125.0])
+    readings = np.array([3.0, 2.0, 1.5, 1.0, 0.0])
+    slope, errors = trim_errors(temps, readings)
+    assert slope == pytest.approx(-100.0)
+    assert errors == pytest.approx([-100 - -40, 0.0, 50 - 50, 0.0, 200 - 125])
+
+
+def test_trim_needs_unequal_readings_and_both_points():
+    with pytest.raises(ModelError, match="at both 0 and 100 C"):
+        trim_errors(np.array([0.0, 50.0, 100.0]), np.array([1.0, 2.0, 1.0]))
+    with pytest.raises(ModelError, match="do not cover"):
+        trim_errors(np.array([10.0, 50.0, 100.0]), np.array([1.0, 2.0, 3.0]))
 
 
 @pytest.mark.parametrize("errors, expected", [([1.0, -2.0, 0.5], (-2.0, 1.0)), ([-2.0, 1.0, 0.5], (-2.0, 0.0))])
