@@ -4,8 +4,8 @@
 MODEL_OUT     := build/sim_records
 MODEL_CORNERS ?= slow typical fast
 MISMATCH_SAMPLES ?= 20
-# sample runs side by side, one ngspice job each
-MISMATCH_JOBS ?= 6
+# sample runs side by side at each corner, one ngspice job each
+MISMATCH_JOBS ?= 3
 
 # each corner at its own supply
 supply_slow    := 1.08
@@ -42,10 +42,15 @@ sweep-model: all
 	  head -12 $(RESULTS)/sweep_model_$$corner.txt; \
 	done; exit $$failed
 
-# 20 samples a corner at about 10 minutes of cpu each; the corners run one after another,
-# each with its samples side by side
+# 20 samples a corner at about 10 minutes of cpu each; the corners run side by side,
+# each with MISMATCH_JOBS samples at once
 mismatch: all
 	@mkdir -p $(RESULTS) $(MODEL_OUT)
+	for corner in $(MODEL_CORNERS); do \
+	  out=$(MODEL_OUT)/mismatch_$$corner; rm -rf $$out; \
+	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner --samples $(MISMATCH_SAMPLES) --at vdd=$(supply_$$corner) \
+	    -j $(MISMATCH_JOBS) --out $$out > $$out.log 2>&1 & \
+	done; wait
 	failed=0; record=$(RESULTS)/mismatch.rst; \
 	{ echo "Mismatch of the sensor model"; \
 	  echo "============================"; \
@@ -58,10 +63,9 @@ mismatch: all
 	  echo "give the largest error after trim of the cores' current ratio alone and the rest, which the rings add."; \
 	  echo; } > $$record; \
 	for corner in $(MODEL_CORNERS); do \
-	  out=$(MODEL_OUT)/mismatch_$$corner; rm -rf $$out; \
-	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner --samples $(MISMATCH_SAMPLES) --at vdd=$(supply_$$corner) \
-	    -j $(MISMATCH_JOBS) --out $$out > $$out.log 2>&1; \
-	  runs=$$(grep -l -E '^\* .*sample [0-9]+' $$out/spec/model/*/header.spice | xargs -r -n1 dirname | xargs -r -n1 sh -c 'test -f $$0/model_sweep.txt && echo $$0'); \
+	  out=$(MODEL_OUT)/mismatch_$$corner; \
+	  runs=$$(grep -l -E '^\* .*sample [0-9]+' $$out/spec/model/*/header.spice | xargs -r -n1 dirname \
+	    | xargs -r -n1 sh -c 'test -f $$0/model_sweep.txt && echo $$0'); \
 	  count=$$(echo $$runs | wc -w); [ $$count -eq $(MISMATCH_SAMPLES) ] || failed=1; \
 	  { python3 -m anotherm mismatch --corner $$corner $$runs 2>&1 || failed=1; \
 	    echo; \
