@@ -255,3 +255,23 @@ Rail columns of the ring
 
 Tie vias on the stage edges
    The tie vias that abutting stages share sat on the ends of the Metal1 rails (V1.c, V1.c1). The rails now reach 0.3 um into the neighbours. Stacked vias with 0.2 by 0.3 um landing pads broke M3.d and M4.d, so the pads are 0.76 um long.
+
+Model
+-----
+
+The model (anotherm/model.py) composes the reading from block runs of the extracted core at the bench's corner, sample and supply (anotherm/modelbench.py, decks in benches/model/): a DC temperature sweep of both cores, each into its ring input, from 130 down to -40 C in 1 C steps; .noise of each core's output current; and each ring's frequency at three input currents and four temperatures. Both rings run in one transient, so the time grid's error is common to their ratio. One model run takes about 10 minutes of CPU, of which the 12 ring points take all but a few seconds (signoff sim model, 2026-12-26).
+
+Ring points from an operating point
+   A ring started by its enable left the ring bias nodes settling for some 400 ns, and the periods wandered by 2% in a 0.35 us run. A fresh operating point with the enable high failed at -40 C at some currents, and .nodeset did not help. Each ring point now runs twice: a DC sweep walks the circuit down from 130 C to the point's temperature and writes every node, and the transient holds those nodes as .ic (without uic) and starts the rings with a 2 ns current kick. The rings settle in two to three periods.
+
+Ring table density
+   Four ring points off the table, at the cores' own currents at -25, -10, 45 and 100 C (typical, model run of 2026-12-26 and a check run of the same ring deck), differed from the table by 0.011 to 0.050 C in ratio at the trimmed slope. The same spread is seen between the 0.1 and 0.2 us settling skips of one run. A table of three temperatures (-40, 15 and 125 C) moved the error after trim by up to 0.19 C, and one of two currents a temperature by 0.31 C, with check points off by up to 0.49 C, so the table keeps four temperatures and three currents. A step limit of 0.2, 0.4 or 1 ns instead of 0.1 ns cut a ring point's CPU time from 54 s to 44 to 49 s only and moved the ratio by 2e-4, so the 0.1 ns limit stays.
+
+Kit of the model's runs
+   The machine's default kit was another one, and the kit's .spiceinit reads PDK to find its OSDI models, so the model sets PDK and PDK_ROOT for its ngspice runs itself.
+
+Noise of the reference currents
+   The noise row is missed at every corner: 0.123, 0.103 and 0.152 C rms at typical, slow and fast (model, signoff sim model, 2026-12-26), against at most 0.1 C rms. The quantization adds only 0.021 to 0.023 C rms. Flicker noise of the cores sets it: at typical, 27 C the PTAT core's output current carries 1.15e-10 A per root Hz at 10 Hz (4.3e-5 of its current) and the constant core's 1.72e-10 (6.6e-5), falling as 1/f to about 4 to 5 times full shot noise above 100 kHz. The current is averaged over one 94 to 105 us window, so everything from 10 Hz to about 10 kHz counts. The remedy is larger mirror and pair devices in both cores, part of the redesign for accuracy.
+
+Falling reading in the model's trim
+   A trim as the host applies it needs only unequal readings at 0 and 100 C. The model first used the trim of the measured sweeps, which stops on a reading that does not rise. With the planted short PTAT mirror, DC sweeps of the cores at slow gave a current ratio that falls from 0 to 100 C, so that trim would have stopped the model before the monotonic row could read it. The model's trim now takes a negative slope, and that fault reads -40.9 LSB of least rise at slow, 1.08 V (signoff sim model on the patched copy, 2026-12-26).

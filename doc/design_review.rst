@@ -140,3 +140,43 @@ The first circuit was read as a designer reads it at a design review: leaf netli
      - Ripple crossings: the PTAT ring crosses 156.25/4 and 156.25/3 MHz and the reference ring 156.25/7 and 156.25/8 MHz inside the range, between the ripple row's temperatures.
      - Open, a design failure: at typical the rings lock to the ripple over 0.73 to 1.44 C at the four crossings, against at most 0.5 C. The path is the ring's own supply (design benches benches/design/ripple_path_*.sp). An RC filter on each ring supply brought the worst to 0.63 C at typical and 0.57 C at slow and is not drawn or taken; what remains at the reference ring's 1/7 crossing is the level buffer on the raw supply (doc/design_notes.rst, Ring lock to the supply ripple). The ripple bench's 100 ps step reads 0.188 C at -40 C against 0.142 C at 50 ps.
      - ``make ripple-crossings`` (doc/results/ripple_crossings.txt).
+
+Review of the drawn core
+------------------------
+
+The drawn core was read with its extraction in every transistor row, with DC temperature sweeps of both cores at the three corners and both supply ends and single-device operating points of the pair devices at 125 C. Its findings are D1 to D7. D6 and D7 are mended in this tree. D1 to D5 are for the redesign for accuracy and stay open; the model measures D1 to D4 where it can, and the figures below are from the model with parameters from block runs of the extracted core at each corner's own supply (``signoff sim model``, 2026-12-26, nominal devices) unless marked otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - D1
+     - high
+     - Error after trim at 125 C at every corner. The PTAT pair device MP2 (256 um wide) leaks into its bulk, and in the kit's model this leak scales with width, so the 8:1 pair leaks 8:1 and the loop reads it as a PTAT error.
+     - Open. Both branches should see the same leaking width at the same drain-bulk voltage, and the curvature is then nulled again. Bulk current as a share of its branch at 125 C (model): MP2 of the PTAT core 1.55, 1.41 and 1.65% at typical, slow and fast, MP1 0.055, 0.066 and 0.045%; the constant core's pair 0.12, 0.12 and 0.11% (MP2) and 0.014, 0.016 and 0.011% (MP1).
+     - The model bench prints each pair device's bulk share (``bulk_share_*``); trim_error rows.
+   * - D2
+     - high
+     - The constant core's mirror MN2 is held below saturation by its cascode at typical and fast, 125 C, so the mirror ratio drifts with temperature and the constant current turns up at the hot end at fast.
+     - Open. An NMOS mirror in moderate to strong inversion with a replica-biased cascode, mended with D1, then the rsil null taken again on the drawn serpentine (C6). The cores' current ratio alone leaves 1.88, 3.05 and 1.21 C after trim at typical, slow and fast (model, ``trim_error_cores_c``).
+     - trim_error rows; the model's split of the error after trim.
+   * - D3
+     - medium
+     - The rings' own temperature behaviour adds to the error after trim, because the two rings run at different and differently moving currents. The ring table of the older composition stopped below the current of fast, 125 C.
+     - Open for the redesign. The model's ring table spans each run's own core currents with a 2% margin, and a point outside it stops the model. Error after trim 3.33, 4.01 and 1.49 C at typical, slow and fast (worst over -40 to 125 C), of which the cores' current ratio leaves 1.88, 3.05 and 1.21 C and the rings add 1.61, 0.96 and 1.20 C (worst of each part over the range, model).
+     - The model's split (``trim_error_cores_c``, ``trim_error_rings_c``); trim_error rows.
+   * - D4
+     - medium
+     - supply_shift at slow, 27 C reads 1.97 C against 2.0 C.
+     - Open for the redesign (starve devices wider at the same length, core currents equal at 27 C). The model reads the error after trim at both supply ends of typical as 3.07 C at 1.08 V and 3.54 C at 1.32 V.
+     - supply_shift and supply_shift_stretch at every corner (1.97 C at slow, ``signoff sim supply``, 2026-12-25, extracted core).
+   * - D5
+     - medium
+     - The rings lock to the ripple by 0.73 to 1.44 C at their harmonic crossings (C8); the likely seat is the level buffer drawing its charge through the shared supply at one fixed stage.
+     - Open for the redesign. The model does not cover it.
+     - ``make ripple-crossings`` (doc/results/ripple_crossings.txt, first stage load, not run again on this circuit).
