@@ -7,10 +7,9 @@ MISMATCH_SAMPLES ?= 20
 # sample runs side by side at each corner, one ngspice job each
 MISMATCH_JOBS ?= 3
 
-# each corner at its own supply
-supply_slow    := 1.08
-supply_typical := 1.2
-supply_fast    := 1.32
+# each corner at its own supply, looked up by the shell loops below
+SUPPLIES := slow=1.08 typical=1.2 fast=1.32
+supply_of = $$(echo $(SUPPLIES) | tr ' ' '\n' | sed -n "s/^$(1)=//p")
 
 model_circuit = core as drawn and extracted by Magic (capacitance only), level buffers as schematic, \
   circuit sources xschem, spice and layout of commit $$(git log -1 --format=%h -- xschem spice layout) \
@@ -23,15 +22,15 @@ sweep-model: all
 	@mkdir -p $(RESULTS) $(MODEL_OUT)
 	for corner in $(MODEL_CORNERS); do \
 	  rm -rf $(MODEL_OUT)/model_$$corner; \
-	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner --samples 0 --at vdd=$(supply_$$corner) \
+	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner --samples 0 --at vdd=$(call supply_of,$$corner) \
 	    --out $(MODEL_OUT)/model_$$corner > $(MODEL_OUT)/model_$$corner.log 2>&1 & \
 	done; wait
 	failed=0; for corner in $(MODEL_CORNERS); do \
 	  run=$$(ls -d $(MODEL_OUT)/model_$$corner/spec/model/*/ | head -1); \
-	  { echo "Ratio of the sensor model from -40 to 125 C at the $$corner corner and $(supply_$$corner) V, nominal devices,"; \
+	  { echo "Ratio of the sensor model from -40 to 125 C at the $$corner corner and $(call supply_of,$$corner) V, nominal devices,"; \
 	    echo "$(model_circuit)."; \
 	    echo "Written by make sweep-model (mk/model.mk) on $$(date -u '+%Y-%m-%d %H:%M UTC') from the bench model"; \
-	    echo "(signoff sim model --corner $$corner --samples 0 --at vdd=$(supply_$$corner)), run folder $${run%/}."; \
+	    echo "(signoff sim model --corner $$corner --samples 0 --at vdd=$(call supply_of,$$corner)), run folder $${run%/}."; \
 	    echo "The ratio is the model's, with parameters from block runs of the extracted core; error_c is the"; \
 	    echo "reading error after this corner's own two-point trim at 0 and 100 C."; \
 	    echo; \
@@ -48,7 +47,7 @@ mismatch: all
 	@mkdir -p $(RESULTS) $(MODEL_OUT)
 	for corner in $(MODEL_CORNERS); do \
 	  out=$(MODEL_OUT)/mismatch_$$corner; rm -rf $$out; \
-	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner --samples $(MISMATCH_SAMPLES) --at vdd=$(supply_$$corner) \
+	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner --samples $(MISMATCH_SAMPLES) --at vdd=$(call supply_of,$$corner) \
 	    -j $(MISMATCH_JOBS) --out $$out > $$out.log 2>&1 & \
 	done; wait
 	failed=0; record=$(RESULTS)/mismatch.rst; \
