@@ -109,7 +109,7 @@ The first circuit was read as a designer reads it at a design review: leaf netli
      - high
      - Curvature after two-point trim: +1.47 C at -40 C (typical), -3.00 C at -40 C and +1.87 C at 60 C (slow), +1.32 C at -40 C (fast). The PTAT core bent 2.4 to 4.7% off a line.
      - Open. Two core reworks mended the PTAT mirror's headroom but read worse than the first cores (composed): 1.5 to 2.8 C at typical and 4.1 to 5.8 C at slow and fast for the first, 2.3 to 3.9 C at typical and 5.3 to 6.8 C at slow for the second (doc/design_notes.rst, Core rework and Second core rework). Neither was landed. Measured seats: the constant core's NMOS diode leaving saturation at fast, 125 C, the output conductance of a weak-inversion mirror once its drain is lifted for headroom, and the bulk leakage of the PTAT pair device at slow, 125 C.
-     - ``make curvature`` (doc/results/curvature.rst, composed from core sweeps and ring tables); ``make sweep`` (doc/results/sweep_typical.txt: 2.53 C at 1.08 V and 2.02 C at 1.32 V at typical, 20 C steps).
+     - ``make curvature`` (doc/results/curvature.rst, composed from core sweeps and ring tables); ``make sweep`` (doc/results/sweep_typical.txt, sweep_slow.txt and sweep_fast.txt: 3.25, 3.98 and 1.51 C at typical, slow and fast on the extracted core, each corner at its own supply).
    * - C3
      - high
      - The start-up bench timed the PTAT branch, so a core that settled to a wrong value passed.

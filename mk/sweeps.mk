@@ -8,44 +8,76 @@ SIGNOFF   ?= signoff
 CROSSINGS_CONFIG := benches/crossings.toml
 TIME      := /usr/bin/time -f %U+%S -a -o
 
-# netlists of the run, named by a digest so that a record shows which circuit it holds
-circuit = schematic with estimated wire loads, netlists build/netlist/*.spice of digest \
-  $$(cat $(NETLIST)/*.spice | sha256sum | cut -c1-12), circuit of commit $$(git log -1 --format=%h -- xschem spice)$$(git diff --quiet HEAD -- xschem spice || echo ' with uncommitted changes')
+# the circuit that signoff/anotherm.toml simulates, and the commit of its sources
+circuit = core as drawn and extracted by Magic (capacitance only), level buffers as schematic, \
+  circuit sources xschem, spice and layout of commit $$(git log -1 --format=%h -- xschem spice layout) \
+  $$(git status --porcelain -- xschem spice layout | grep -q . && echo with || echo without) uncommitted changes there
 
-# cpu seconds of the ngspice runs below one signoff sim, as summed by /usr/bin/time
+# cpu seconds of the runs below one or more signoff sims, as summed by /usr/bin/time
 cpu_seconds = $$(cat $(1) | grep -v '^Command' | paste -sd+ | bc)
+
+# circuit and decks that each part below depends on, so that a changed circuit runs it again
+CIRCUIT_FILES := $(CELLS:%=$(NETLIST)/%.spice) $(wildcard spice/*.sp) $(LAYOUT)/anotherm_core.mag \
+  $(LAYOUT)/anotherm_core.spice $(CONFIG)
 
 .PHONY: sweep ripple-crossings crossings
 
-SWEEP_CORNERS ?= typical slow fast
-SWEEP_TEMPS   ?= $(shell seq -s, -40 5 125)
-SWEEP_VDD     ?= 1.08,1.32
+SWEEP_CORNERS ?= slow typical fast
+SWEEP_TEMPS   ?= -40 -25 -10 0 5 20 35 50 65 80 95 100 110 125
+SWEEP_RUNS    := $(SIM_OUT)/sweep
+SWEEP_POINTS   = $(foreach corner,$(SWEEP_CORNERS),$(SWEEP_TEMPS:%=$(SWEEP_RUNS)/$(corner)_%.txt))
 
-# every point must run; the record lists those that did not and the target fails after it
+# one signoff sim a point, at the corner's own supply. A point that fails leaves no point
+# file, so the next make runs it alone. POINT.circuit names the circuit it ran on, and
+# POINT.time holds its start (epoch), the jobs allowed, and its wall, user and system seconds.
+$(SWEEP_RUNS)/%.txt: $(CIRCUIT_FILES) benches/sweep.sp
+	@mkdir -p $(@D)
+	rm -f $@ $(@:.txt=.time) $(@:.txt=.circuit)
+	echo "$(circuit)" > $(@:.txt=.circuit)
+	start=$$(date +%s); \
+	/usr/bin/time -f "$$start $(SIM_JOBS) %e %U %S" -o $(@:.txt=.time) $(SIGNOFF) sim $(CONFIG) sweep \
+	  --corner $(firstword $(subst _, ,$*)) --at temp=$(lastword $(subst _, ,$*)) -j 1 --out $(@:.txt=) \
+	  > $(@:.txt=.log) 2>&1 && cp $(@:.txt=)/spec/sweep/*/point.txt $@
+
+# the first start and the last end of every point run, and the most jobs allowed
+sweep_span = $$(cat $(SWEEP_POINTS:.txt=.time) 2>/dev/null | awk '$$1 ~ /^[0-9]+$$/ { end = $$1 + $$3; \
+  if (!first || $$1 < first) first = $$1; if (end > last) last = end; if ($$2 > jobs) jobs = $$2 } \
+  END { if (first) printf "%d %.0f %d", first, last - first, jobs }')
+
+# every record is written, with the points that did not run, before the target fails
 sweep: all
-	@mkdir -p $(RESULTS) $(SIM_OUT)
+	@mkdir -p $(RESULTS)
+	-$(MAKE) --no-print-directory -k -j $(SIM_JOBS) $(SWEEP_POINTS)
+	read first wall jobs <<< "$(sweep_span)"; \
+	if [ -n "$$first" ]; then \
+	  span="The point runs of corners $(SWEEP_CORNERS) started at $$(date -u -d @$$first '+%Y-%m-%d %H:%M UTC')"; \
+	  span="$$span and took $$wall s of wall time, at most $$jobs side by side."; fi; \
 	failed=0; for corner in $(SWEEP_CORNERS); do \
-	  out=$(SIM_OUT)/sweep_$$corner; record=$(RESULTS)/sweep_$$corner.txt; rm -f $$out.cpu; \
-	  $(TIME) $$out.cpu $(SIGNOFF) sim $(CONFIG) sweep --corner $$corner --at temp=$(SWEEP_TEMPS) --at vdd=$(SWEEP_VDD) \
-	    -j $(SIM_JOBS) --out $$out > $$out.log 2>&1; \
-	  points=$$(find $$out/spec -name point.txt | sort); \
-	  expected=$$(( $$(echo $(SWEEP_TEMPS) | tr , '\n' | wc -l) * $$(echo $(SWEEP_VDD) | tr , '\n' | wc -l) )); \
-	  found=$$(echo $$points | wc -w); \
-	  { echo "Ring ratio of anotherm_analog from $$(echo $(SWEEP_TEMPS) | tr , '\n' | sort -g | head -1) to $$(echo $(SWEEP_TEMPS) | tr , '\n' | sort -g | tail -1) C at the $$corner corner,"; \
-	    echo "$(circuit)."; \
+	  points=; missing=; \
+	  for temp in $(SWEEP_TEMPS); do \
+	    run=$(SWEEP_RUNS)/$${corner}_$$temp; \
+	    if [ -f $$run.txt ]; then points="$$points $$run.txt"; else missing="$$missing $$run"; failed=1; fi; \
+	  done; \
+	  cpu=$$(for point in $$points; do cat $${point%.txt}.time; done | awk '{ print $$4 + $$5 }' | sort -g \
+	    | awk '{ sum += $$1 } NR == 1 { low = $$1 } END { printf "%.0f s, %.0f to %.0f s a point", sum, low, $$1 }'); \
+	  circuits=$$(for point in $$points; do cat $${point%.txt}.circuit; done | sort -u); \
+	  { echo "Ring ratio of anotherm_analog from $(firstword $(SWEEP_TEMPS)) to $(lastword $(SWEEP_TEMPS)) C at the $$corner corner and its own supply."; \
 	    echo "Written by make sweep (mk/sweeps.mk) on $$(date -u '+%Y-%m-%d %H:%M UTC') from the bench sweep (benches/sweep.sp),"; \
-	    echo "$$found of $$expected points, ngspice cpu time $(call cpu_seconds,$$out.cpu) s. Each supply is trimmed alone at 0 and 100 C."; \
+	    echo "one signoff sim a point with its own extraction of the core; table by python3 -m anotherm sweep."; \
+	    echo "The corner is trimmed alone at 0 and 100 C."; \
 	    echo; \
-	    python3 -m anotherm sweep --bits 11 $$points 2>&1 || for point in $$points; do echo $$(paste -sd' ' $$point); done; \
-	    for run in $$(find $$out/spec -mindepth 2 -maxdepth 2 -type d | sort); do \
-	      [ -f $$run/point.txt ] || echo "did not run: $$(basename $$run), see $$run/run.log"; done; \
-	  } > $$record; \
-	  cat $$record; \
-	  if [ $$found -ne $$expected ] || ! python3 -m anotherm sweep $$points > /dev/null 2>&1; then failed=1; fi; \
+	    if [ -n "$$points" ]; then \
+	      echo "$$circuits" | sed 's/^/Circuit: /; s/$$/./'; \
+	      [ $$(echo "$$circuits" | wc -l) -eq 1 ] || { failed=1; echo "The points ran on more than one circuit."; }; \
+	      echo "$$(echo $$points | wc -w) of $(words $(SWEEP_TEMPS)) points ran, CPU time $$cpu. $$span"; \
+	      echo; \
+	      python3 -m anotherm sweep --bits 11 $$points 2>&1 || { failed=1; for point in $$points; do paste -sd' ' $$point; done; }; \
+	    else echo "No point ran."; fi; \
+	    for run in $$missing; do \
+	      echo "did not run: $${run##*_} C, see $$(ls $$run/spec/sweep/*/run.log 2>/dev/null || echo $$run.log)"; done; \
+	  } > $(RESULTS)/sweep_$$corner.txt; \
+	  cat $(RESULTS)/sweep_$$corner.txt; \
 	done; exit $$failed
-
-# circuit and decks that each part below depends on, so that a changed circuit runs it again
-CIRCUIT_FILES := $(CELLS:%=$(NETLIST)/%.spice) $(wildcard spice/*.sp) $(CONFIG)
 
 RIPPLE_CORNERS ?= typical slow fast
 CROSSING_TEMPS ?= -40,0,40,80,125

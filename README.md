@@ -32,7 +32,8 @@ The rows of `signoff/anotherm.toml` run on the drawn core, extracted by Magic wi
 | analog power, typical, 27 C | 55.0 uW | at most 100 uW | signoff sim power | extracted core |
 | wiring on each ring stage output | 8.1 to 8.6 fF (schematic estimate 7 fF) | | signoff extract, doc/design_notes.rst (Ring wiring load) | extracted core |
 | curvature after two-point trim at 0 and 100 C, worst over both supply ends: typical, slow, fast | 2.49, 4.97, 1.73 C | 1.5 C budget of the 3 C trim row (review C2), missed | make curvature (composed) | schematic, first stage load |
-| the same on the whole circuit at typical, 20 C steps: 1.08 V, 1.32 V | 2.53, 2.02 C | as above | make sweep | schematic, first stage load |
+| the same on the whole circuit, each corner at its own supply, 14 temperatures: typical, slow, fast | 3.25, 3.98, 1.51 C (at 125, 125, -40 C) | as above | make sweep | extracted core |
+| code slope at N = 11, least from -40 to 125 C: typical, slow, fast | 21.7, 21.4, 21.1 LSB/C | at least 10 LSB/C (budget of the monotonic row) | make sweep | extracted core |
 | error after each mismatch sample's own trim, worst of 20: typical, slow, fast | 3.21, 4.16, 2.53 C | 3 C row, on the model (not built) | make mismatch (composed) | schematic, first stage load |
 | corner crossings (slow and cold with fast passives, fast and hot at 1.08 V, each process with the opposite passives) | every block works, start-up and ring frequency met in all five | rows met | make crossings (doc/results/crossings.rst) | schematic, first stage load |
 | ring lock to the ripple at its four crossings, typical | 0.73 to 1.44 C | at most 0.5 C (review C8), missed | make ripple-crossings | schematic, first stage load |
@@ -43,7 +44,7 @@ The rows of `signoff/anotherm.toml` run on the drawn core, extracted by Magic wi
 
 "First stage load" marks records made before the ring stage was redrawn, on the schematic with a stage wire estimate of 3 fF, where the rings ran about 40% faster than the drawn ones (48.4 and 21.7 MHz at typical, 1.08 V, 27 C), so their crossings sit at other temperatures. They have not been run again on this circuit.
 
-The ripple bench is the longest: about 35 minutes a temperature on a loaded machine, and its three temperatures run side by side, so it sets CI's wall time with the fault reruns after it (about 8 minutes). The supply bench takes about 15 minutes a corner, the conversion bench about 8 minutes, the start-up and ring_frequency benches 3 to 5 minutes a run. `make sweep` needs about 200 s of CPU a point, so the full sweep of 204 points does not fit a CI run.
+The ripple bench is the longest: about 35 minutes a temperature on a loaded machine, and its three temperatures run side by side, so it sets CI's wall time with the fault reruns after it (about 8 minutes). The supply bench takes about 15 minutes a corner, the conversion bench about 8 minutes, the start-up and ring_frequency benches 3 to 5 minutes a run. `make sweep` runs each of its 42 points (three corners, 14 temperatures) as one signoff sim with its own extraction of the core. A point took 256 to 478 s of CPU, and the 42 points took 15,966 s of CPU and 76 minutes of wall time four at a time on a shared machine (2026-12-26), so the sweep does not fit a CI run.
 
 The layout of the core (`make layout-png`):
 
