@@ -304,7 +304,7 @@ def write_sweep(path, sensor, trim):
 
 # whole-circuit runs of the agreement bench, away from the ring table's temperatures
 AGREEMENT_TEMPS = (-25.0, 45.0, 100.0)
-CIRCUIT_SKIP = 1.5e-6
+CIRCUIT_SKIP = 3e-6
 
 
 def circuit_ratio(runner, temp):

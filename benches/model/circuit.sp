@@ -24,8 +24,9 @@ set num_threads=1
 option temp=$&circuit_temp
 save clk_ptat clk_ref
 
-* start-up ends before 1.5 us at every corner, then a window of 1 us
-tran 100p 2.5u
+* the PTAT core is within 1% by 1.3 us but still 0.2% low at 2 us (slow, 100 C),
+* so the window of 1 us starts at 3 us
+tran 100p 4u
 write circuit.raw clk_ptat clk_ref
 .endc
 .end
