@@ -275,3 +275,6 @@ Noise of the reference currents
 
 Falling reading in the model's trim
    A trim as the host applies it needs only unequal readings at 0 and 100 C. The model first used the trim of the measured sweeps, which stops on a reading that does not rise. With the planted short PTAT mirror, DC sweeps of the cores at slow gave a current ratio that falls from 0 to 100 C, so that trim would have stopped the model before the monotonic row could read it. The model's trim now takes a negative slope, and that fault reads -40.9 LSB of least rise at slow, 1.08 V (signoff sim model on the patched copy, 2026-12-26).
+
+Settling tail of the PTAT core
+   The first agreement runs read the model's ratio 0.07, 0.16 and 0.03% above the whole circuit at typical, slow and fast, 0.19, 0.48 and 0.09 C at the trimmed slope (signoff sim agreement, 2026-12-26, window from 1.5 to 2.5 us). A run of the whole circuit at slow, 100 C with meters on the core outputs averaged the PTAT current to 2.9506 uA from 1.5 to 2 us, 2.9570 uA from 2 to 2.5 us and 2.9592 uA from 3 to 4 us, against 2.9590 uA in the DC sweep, while the constant current was within 0.02% throughout and the ring input node within 0.2 mV of its DC value. The PTAT core meets the start-up row (1% by 1.3 us) but reads 0.29% low from 1.5 to 2 us and 0.07% low from 2 to 2.5 us, so the whole-circuit run, not the model, was off. The agreement bench now reads its window from 3 to 4 us. The sweep, supply and conversion benches still read from 1.5 us, so the whole-circuit sweep records carry up to about 0.2% of ratio (0.5 C) from this tail at slow and hot. Over a conversion window of about 100 us the tail averages to a few thousandths of a percent.

@@ -24,7 +24,7 @@ set num_threads=1
 option temp=$&circuit_temp
 save clk_ptat clk_ref
 
-* the PTAT core is within 1% by 1.3 us but still 0.2% low at 2 us (slow, 100 C),
+* the PTAT core is within 1% by 1.3 us but still 0.3% low from 1.5 to 2 us (slow, 100 C),
 * so the window of 1 us starts at 3 us
 tran 100p 4u
 write circuit.raw clk_ptat clk_ref
