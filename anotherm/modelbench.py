@@ -173,11 +173,16 @@ def initial_conditions(raw):
     return "\n".join(lines) + "\n"
 
 
-def ring_point(runner, name, params):
-    runner.run(name, "ring_point.sp", {**params, "ring_pass": 0}, ("ring_dc.raw",), {"ring_ic.spice": ""})
+def from_dc_walk(runner, name, deck, params, stem):
+    """Two passes of a deck: a dc walk down to the point's temperature, then a transient from its nodes."""
+    runner.run(name, deck, {**params, f"{stem}_pass": 0}, (f"{stem}_dc.raw",), {f"{stem}_ic.spice": ""})
     folder = runner.work / name
-    return runner.run(name, "ring_point.sp", {**params, "ring_pass": 1}, ("ring.raw",),
-                      {"ring_ic.spice": initial_conditions(folder / "ring_dc.raw")})
+    return runner.run(name, deck, {**params, f"{stem}_pass": 1}, (f"{stem}.raw",),
+                      {f"{stem}_ic.spice": initial_conditions(folder / f"{stem}_dc.raw")})
+
+
+def ring_point(runner, name, params):
+    return from_dc_walk(runner, name, "ring_point.sp", params, "ring")
 
 
 def ring_tables(runner, cores, temps=RING_TEMPS, points=RING_POINTS):
@@ -302,13 +307,14 @@ def write_sweep(path, sensor, trim):
     path.write_text("\n".join(lines) + "\n")
 
 
-# whole-circuit runs of the agreement bench, away from the ring table's temperatures
+# whole-circuit runs of the agreement bench, away from the ring table's temperatures,
+# read over 1 us after the rings have settled from their kick
 AGREEMENT_TEMPS = (-25.0, 45.0, 100.0)
-CIRCUIT_SKIP = 3e-6
+CIRCUIT_SKIP = 0.35e-6
 
 
 def circuit_ratio(runner, temp):
-    folder = runner.run(f"circuit_{temp:g}", "circuit.sp", {"circuit_temp": temp}, ("circuit.raw",))
+    folder = from_dc_walk(runner, f"circuit_{temp:g}", "circuit.sp", {"circuit_temp": temp}, "circuit")
     try:
         return read_pair(folder / "circuit.raw", "clk_ptat", "clk_ref", CIRCUIT_SKIP).ratio
     except (MeasureError, WaveformError) as error:

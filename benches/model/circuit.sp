@@ -3,13 +3,12 @@ anotherm model agreement, whole analog circuit at one temperature
 .include header.spice
 .include netlist.spice
 .include circuit.spice
+.include circuit_ic.spice
 
 * the circuit of benches/sweep.sp, on the cell that the model probes
 vsup vsup 0 {vdd}
 rsup vsup vdda 5
-ven en_drive 0 pwl(0 0 0.1u 0 0.1001u {vdd})
-ren en_drive en 1k
-cen en 0 20f
+ven en 0 {vdd}
 
 xcore vdda 0 en ring_ptat ring_ref anotherm_core
 xbuf_ptat vdda 0 ring_ptat clk_ptat level_buffer
@@ -17,16 +16,29 @@ xbuf_ref vdda 0 ring_ref clk_ref level_buffer
 cclk_ptat clk_ptat 0 20f
 cclk_ref clk_ref 0 20f
 
+* the rings start from their dc balance point on a 2 ns pulse, as in ring_point.sp
+ikick_ptat 0 ring_ptat pulse(0 100u 1n 100p 100p 2n 1)
+ikick_ref 0 ring_ref pulse(0 100u 1n 100p 100p 2n 1)
+
 .csparam circuit_temp = {circuit_temp}
+.csparam circuit_pass = {circuit_pass}
 .option reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
+
+* pass 0: a dc sweep walks down from 130 C and writes every node. A start by the enable
+* leaves the PTAT core 0.3% low from 1.5 to 2 us (slow, 100 C), so pass 1 starts from
+* these nodes (.ic) with the cores at their dc current and the rings to be kicked.
+if circuit_pass = 0
+  let step = (circuit_temp - 130) / 10
+  dc temp 130 $&circuit_temp $&step
+  write circuit_dc.raw all
+  quit
+end
+
 option temp=$&circuit_temp
 save clk_ptat clk_ref
-
-* the PTAT core is within 1% by 1.3 us but still 0.3% low from 1.5 to 2 us (slow, 100 C),
-* so the window of 1 us starts at 3 us
-tran 100p 4u
+tran 100p 1.35u
 write circuit.raw clk_ptat clk_ref
 .endc
 .end
