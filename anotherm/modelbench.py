@@ -281,7 +281,7 @@ def model_figures(setting):
         ("noise_c_rms", noise.total_c),
         ("noise_quantization_c_rms", noise.quantization_c),
         ("noise_current_c_rms", noise.current_c),
-        ("noise_c_rms_from_millihertz", noise_long.total_c),
+        ("noise_c_rms_from_millihertz_estimate", noise_long.total_c),
         ("min_rise_lsb", rise),
         ("min_rise_at_c", rise_temp),
         ("slope_c_per_ratio", trim.slope_c),
