@@ -22,7 +22,7 @@ from .model import (
     model_temps,
     two_point_trim,
 )
-from .netlist import CORES, probe_core
+from .netlist import CORES, probe_core, rings_only
 from .waveform import WaveformError, read_raw
 
 DECKS = Path(__file__).resolve().parents[1] / "benches" / "model"
@@ -69,9 +69,11 @@ class Runner:
                 raise ModelError(f"{path}: no such file")
         netlist = setting.netlist.read_text()
         probed, self.probe_counts = probe_core(netlist)
+        rings, self.ring_counts = rings_only(probed)
         (self.work / "header.spice").write_text(setting.header.read_text())
         (self.work / "netlist.spice").write_text(netlist)
         (self.work / "probed.spice").write_text(probed)
+        (self.work / "rings.spice").write_text(rings)
         self.environ = dict(os.environ, PDK=KIT, PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
         spiceinit = Path(self.environ["PDK_ROOT"]) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
         if not spiceinit.is_file():
@@ -83,7 +85,7 @@ class Runner:
         if not folder.is_dir():
             folder.mkdir()
             (folder / ".spiceinit").write_text(self.spiceinit)
-            for shared in ("header.spice", "netlist.spice", "probed.spice"):
+            for shared in ("header.spice", "netlist.spice", "probed.spice", "rings.spice"):
                 (folder / shared).symlink_to(self.work / shared)
             shutil.copy(DECKS / deck, folder / deck)
         if params is not None:

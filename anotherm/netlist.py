@@ -126,3 +126,69 @@ def probe_core(text, cell="anotherm_core"):
         body[k] = device.line()
     header = lines[start].rstrip() + " " + " ".join(PROBE_PORTS)
     return "\n".join(lines[:start] + [header] + body + lines[end:]) + "\n", counts
+
+
+RAILS = ("vdd", "vss", "en", "0")
+RING_NETS = ("iptat", "iconst", "ring_ptat", "ring_ref")
+RING_PREFIX = "xring"
+
+
+def rings_only(text, cell="anotherm_core"):
+    """The probed cell with only the rings and their bias cells, for runs that feed the rings ideal currents.
+
+    The cores stand still in such a run, so their devices are left out. A wiring capacitor
+    from a ring net to a core net goes to vss, which holds the same charge for a net that
+    does not move; one between core nets goes.
+    """
+    lines = text.splitlines()
+    start = next((k for k, line in enumerate(lines) if re.match(rf"\.subckt\s+{cell}\s", line, re.IGNORECASE)), None)
+    if start is None:
+        raise ModelError(f"netlist holds no definition of {cell}")
+    end = next(k for k in range(start + 1, len(lines)) if re.match(r"\.ends\b", lines[k], re.IGNORECASE))
+    body = lines[start + 1 : end]
+
+    parent = {}
+
+    def find(net):
+        parent.setdefault(net, net)
+        while parent[net] != net:
+            parent[net] = parent[parent[net]]
+            net = parent[net]
+        return net
+
+    devices = {k: parse_device(line) for k, line in enumerate(body) if line[:1] in "Xx"}
+    for device in devices.values():
+        nets = [net for net in device.nodes if net not in RAILS]
+        for net in nets:
+            find(net)
+        for a, b in zip(nets, nets[1:]):
+            parent[find(a)] = find(b)
+
+    ring_roots = {find(net) for net in parent if net in RING_NETS or net.startswith(RING_PREFIX)}
+    if not ring_roots:
+        raise ModelError(f"{cell}: no ring net found")
+
+    def ring_side(net):
+        return net in RAILS or (net in parent and find(net) in ring_roots)
+
+    kept, counts = [], {"devices": 0, "dropped": 0, "grounded": 0}
+    for k, line in enumerate(body):
+        if k in devices:
+            if all(ring_side(net) for net in devices[k].nodes):
+                kept.append(line)
+                counts["devices"] += 1
+            else:
+                counts["dropped"] += 1
+        elif line[:1] in "Cc":
+            name, a, b, *rest = line.split()
+            if ring_side(a) and ring_side(b):
+                kept.append(line)
+            elif ring_side(a) or ring_side(b):
+                kept.append(" ".join([name, a if ring_side(a) else "vss", b if ring_side(b) else "vss", *rest]))
+                counts["grounded"] += 1
+        else:
+            kept.append(line)
+    joined = [net for core in CORES for net in (core.gate_p, core.gate_n, f"{core.output}_core") if ring_side(net)]
+    if joined:
+        raise ModelError(f"{cell}: the core nets {', '.join(joined)} are joined to the rings")
+    return "\n".join(lines[: start + 1] + kept + lines[end:]) + "\n", counts

@@ -1,7 +1,7 @@
 import pytest
 
 from anotherm.model import ModelError
-from anotherm.netlist import PROBE_PORTS, probe_core
+from anotherm.netlist import PROBE_PORTS, probe_core, rings_only
 
 # a few devices of each kind, named and connected as Magic extracts anotherm_core
 CELL = """\
@@ -83,3 +83,27 @@ def test_probe_adds_the_ports_in_order():
 def test_probe_of_a_garbled_netlist_fails(edit, message):
     with pytest.raises(ModelError, match=message):
         probe_core(edit(CELL))
+
+
+def test_rings_only_leaves_out_the_cores():
+    probed, _ = probe_core(CELL.replace("C0 iptat vss 2f", "C0 iptat vss 2f\nC1 xring_ptat_b pgp 1f\nC2 pgp ngp 1f"))
+    text, counts = rings_only(probed)
+    lines = devices(text)
+    assert set(lines) == {"X0", "X3", "X4", "X10", "X13", "XMPL"}
+    assert "C1 xring_ptat_b vss 1f" in text
+    assert "C2 " not in text
+    assert "C0 iptat vss 2f" in text
+    assert counts["grounded"] == 1
+    assert text.splitlines()[1].split()[-len(PROBE_PORTS):] == list(PROBE_PORTS)
+    assert ".subckt level_buffer" in text
+
+
+def test_rings_only_without_a_ring_fails():
+    with pytest.raises(ModelError, match="no ring net"):
+        rings_only(".subckt anotherm_core vdd vss\nX1 pgp pgp vdd vdd sg13_lv_pmos w=1u l=1u\n.ends\n")
+
+
+def test_rings_only_fails_where_a_core_net_reaches_a_ring():
+    probed, _ = probe_core(CELL.replace("X4 xring_ptat_b iptat", "X4 xring_ptat_b pgp"))
+    with pytest.raises(ModelError, match="pgp"):
+        rings_only(probed)

@@ -1,7 +1,7 @@
 anotherm model, ring frequencies at set input currents and one temperature
 
 .include header.spice
-.include probed.spice
+.include rings.spice
 .include ring_point.spice
 .include ring_ic.spice
 
@@ -17,7 +17,8 @@ xbuf_ref vdda 0 ring_ref clk_ref level_buffer
 cclk_ptat clk_ptat 0 20f
 cclk_ref clk_ref 0 20f
 
-* a block run of the rings: each input takes a set current, the cores run into ground
+* a block run of the rings: each input takes a set current; the cores are left out of
+* rings.spice and their ports are held by the meters below
 iring_ptat vdda iptat {ring_ptat_current}
 iring_ref vdda iconst {ring_ref_current}
 vout_ptat iptat_core 0 0
