@@ -109,7 +109,7 @@ The first circuit was read as a designer reads it at a design review: leaf netli
      - high
      - Curvature after two-point trim: +1.47 C at -40 C (typical), -3.00 C at -40 C and +1.87 C at 60 C (slow), +1.32 C at -40 C (fast). The PTAT core bent 2.4 to 4.7% off a line.
      - Open. Two core reworks mended the PTAT mirror's headroom but read worse than the first cores (composed): 1.5 to 2.8 C at typical and 4.1 to 5.8 C at slow and fast for the first, 2.3 to 3.9 C at typical and 5.3 to 6.8 C at slow for the second (doc/design_notes.rst, Core rework and Second core rework). Neither was landed. Measured seats: the constant core's NMOS diode leaving saturation at fast, 125 C, the output conductance of a weak-inversion mirror once its drain is lifted for headroom, and the bulk leakage of the PTAT pair device at slow, 125 C.
-     - ``make curvature`` (doc/results/curvature.rst, composed from core sweeps and ring tables); ``make sweep`` (doc/results/sweep_typical.txt, sweep_slow.txt and sweep_fast.txt: 3.25, 3.98 and 1.51 C at typical, slow and fast on the extracted core, each corner at its own supply).
+     - trim_error rows on the model of the extracted core: 3.33, 4.01 and 1.49 C at typical, slow and fast with nominal devices (``make sweep-model``, doc/results/sweep_model_*.txt); ``make sweep`` (doc/results/sweep_typical.txt, sweep_slow.txt and sweep_fast.txt: 3.25, 3.98 and 1.51 C at typical, slow and fast on the extracted core, each corner at its own supply).
    * - C3
      - high
      - The start-up bench timed the PTAT branch, so a core that settled to a wrong value passed.
@@ -144,7 +144,7 @@ The first circuit was read as a designer reads it at a design review: leaf netli
 Review of the drawn core
 ------------------------
 
-The drawn core was read with its extraction in every transistor row, with DC temperature sweeps of both cores at the three corners and both supply ends and single-device operating points of the pair devices at 125 C. Its findings are D1 to D7. D6 and D7 are mended in this tree. D1 to D5 are for the redesign for accuracy and stay open; the model measures D1 to D4 where it can, and the figures below are from the model with parameters from block runs of the extracted core at each corner's own supply (``signoff sim model``, 2026-12-26, nominal devices) unless marked otherwise.
+The drawn core was read with its extraction in every transistor row, with DC temperature sweeps of both cores at the three corners and both supply ends and single-device operating points of the pair devices at 125 C. Its findings are D1 to D7. D6 is mended in this tree, and D7 is open for the ripple bench. D1 to D5 are for the redesign for accuracy and stay open; the model measures D1 to D4 where it can, and the figures below are from the model with parameters from block runs of the extracted core at each corner's own supply (``signoff sim model``, 2026-12-26, nominal devices) unless marked otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -180,3 +180,13 @@ The drawn core was read with its extraction in every transistor row, with DC tem
      - The rings lock to the ripple by 0.73 to 1.44 C at their harmonic crossings (C8); the likely seat is the level buffer drawing its charge through the shared supply at one fixed stage.
      - Open for the redesign. The model does not cover it.
      - ``make ripple-crossings`` (doc/results/ripple_crossings.txt, first stage load, not run again on this circuit).
+   * - D6
+     - medium
+     - The curvature, mismatch, crossing, ripple-crossing and sweep records were made on the first drawn stage load, the sweep at typical only in 20 C steps, and the ring table did not reach every corner's current.
+     - Mended for the sweep and the model. ``make sweep`` runs the whole circuit on the extracted core at 14 temperatures and each corner's own supply, ``make sweep-model`` writes the model's ratio and error after trim in 1 C steps, and ``make mismatch`` the model over 20 samples a corner; the composition of benches/design and its curvature record are retired. The crossing and ripple-crossing records stay marked as of the first stage load until the redesign changes the rings.
+     - doc/results/sweep_*.txt (3.25, 3.98 and 1.51 C after trim at typical, slow and fast, make sweep of 2026-12-26) and sweep_model_*.txt, each naming the circuit's commit and its run.
+   * - D7
+     - medium
+     - CI's wall time: 49.8 minutes on an idle machine, set by the ripple bench with a 60-minute allowance.
+     - Open for the ripple bench. Two cuts were run at typical and neither fits 30 minutes a run. With the trims on the quiet copy alone (alterparam and reset drop the rippled copy), 1.3 us of settling and 1.5 us trims, the runs timed out at 30 minutes twice on a loaded machine. Started from the operating point with the rings kicked, 0.3 us of settling and 0.6 us trims, the 2.3 us rippled run alone took 25 minutes of CPU at -40 C. The cost is set by the 100 ps step limit over two whole circuits for the 2 us window, so the bench keeps its allowance. The model runs on the rings alone, without the cores, which stand still there, which cut a ring point from 73 to 43 s of CPU.
+     - Bench times and CI's wall time in the README.

@@ -26,31 +26,33 @@ The rows of `signoff/anotherm.toml` run on the drawn core, extracted by Magic wi
 | supply shift, 1.08 to 1.32 V at 27 C: typical, slow, fast | 0.04, 1.97, 1.15 C (slow with 0.03 C of margin) | at most 2 C (stretch 0.5 C, met at typical only) | signoff sim supply | extracted core |
 | ripple shift at typical: -40, 27, 125 C | 0.075, 0.027, 0.034 C | at most 0.5 C | signoff sim ripple | extracted core |
 | start-up of both cores, worst: typical, slow, fast | 0.91, 1.22, 1.08 us (slow: PTAT at -40 C) | at most 2 us | signoff sim startup | extracted core |
-| start-up over five mismatch samples, slowest | 1.33 us (slow, -40 C), 0.76 us (fast, 125 C) | at most 2 us | signoff sim startup --samples 5 (doc/results/mismatch.rst) | schematic, first stage load |
+| start-up over five mismatch samples, slowest | 1.33 us (slow, -40 C), 0.76 us (fast, 125 C) | at most 2 us | signoff sim startup --samples 5 (the older doc/results/mismatch.rst, in the history) | schematic, first stage load |
 | PTAT ring frequency, highest of both supply ends | 78.7 MHz (fast, 125 C, 1.08 V) | at most 100 MHz | signoff sim ring_frequency --corner fast | extracted core |
 | ring frequencies at typical, 27 C, 1.08 and 1.32 V: PTAT, reference | 53.1 and 44.5 MHz, 23.4 and 19.6 MHz | (window of 2^11 reference cycles near 100 us: 87 to 104 us) | signoff sim ring_frequency --corner typical | extracted core |
 | analog power, typical, 27 C | 55.0 uW | at most 100 uW | signoff sim power | extracted core |
 | wiring on each ring stage output | 8.1 to 8.6 fF (schematic estimate 7 fF) | | signoff extract, doc/design_notes.rst (Ring wiring load) | extracted core |
-| curvature after two-point trim at 0 and 100 C, worst over both supply ends: typical, slow, fast | 2.49, 4.97, 1.73 C | 1.5 C budget of the 3 C trim row (review C2), missed | make curvature (composed) | schematic, first stage load |
-| the same on the whole circuit, each corner at its own supply, 14 temperatures: typical, slow, fast | 3.25, 3.98, 1.51 C (at 125, 125, -40 C) | as above | make sweep | extracted core |
+| error after two-point trim at 0 and 100 C, -40 to 125 C, nominal devices: typical, slow, fast | 3.33, 4.01, 1.49 C; the cores' current ratio leaves 1.88, 3.05, 1.21 C and the rings add 1.61, 0.96, 1.20 C | at most 3 C (stretch 1.5 C), missed at typical and slow | make sweep-model (doc/results/sweep_model_*.txt) | model of the extracted core |
+| noise of one conversion from 10 Hz: typical, slow, fast | 0.123, 0.103, 0.152 C rms (from 1 mHz, an estimate from .noise: 0.191, 0.160, 0.238) | at most 0.1 C rms, missed | make sweep-model | model of the extracted core |
+| least rise of the code between 1 C steps at 1.08 and 1.32 V, typical | 20.9, 22.3 LSB | at least 0.5 LSB | signoff sim model --corner typical | model of the extracted core |
+| model against the whole circuit on transistors at -25, 45 and 100 C, slow | 0.04 C | at most 0.5 C | signoff sim agreement --corner slow | model; extracted core |
+| error after trim on the whole circuit, each corner at its own supply, 14 temperatures: typical, slow, fast | 3.25, 3.98, 1.51 C (at 125, 125, -40 C) | as above | make sweep | extracted core |
 | code slope at N = 11, least from -40 to 125 C: typical, slow, fast | 21.7, 21.4, 21.1 LSB/C | at least 10 LSB/C (budget of the monotonic row) | make sweep | extracted core |
-| error after each mismatch sample's own trim, worst of 20: typical, slow, fast | 3.21, 4.16, 2.53 C | 3 C row, on the model (not built) | make mismatch (composed) | schematic, first stage load |
 | corner crossings (slow and cold with fast passives, fast and hot at 1.08 V, each process with the opposite passives) | every block works, start-up and ring frequency met in all five | rows met | make crossings (doc/results/crossings.rst) | schematic, first stage load |
 | ring lock to the ripple at its four crossings, typical | 0.73 to 1.44 C | at most 0.5 C (review C8), missed | make ripple-crossings | schematic, first stage load |
 | headroom of the core devices, lowest: typical, slow, fast | -3.5, -2.8, -4.0 thermal voltages | at least 4 (review C7), missed | make review, ptat_temp | schematic |
 | DRC, LVS of anotherm_core | 0 errors, match | 0, match | signoff run signoff/anotherm_core.toml | layout |
-| planted faults: PTAT injectors held off; ring stage drawn without its load | caught by startup_ptat; caught by LVS | caught | CI | extracted core; layout |
+| planted faults: PTAT injectors held off; PTAT mirror at minimum length; ring stage drawn without its load | caught by startup_ptat; caught by monotonic; caught by LVS | caught | CI | extracted core; model; layout |
 | CI wall time, fresh clone, 8 cores | 58 min (3471 s, commit dbe9c23, schematic rows, with three other workers' simulations on the machine) | aim 30 min, over: the ripple bench sets it | CI | |
 
 "First stage load" marks records made before the ring stage was redrawn, on the schematic with a stage wire estimate of 3 fF, where the rings ran about 40% faster than the drawn ones (48.4 and 21.7 MHz at typical, 1.08 V, 27 C), so their crossings sit at other temperatures. They have not been run again on this circuit.
 
-The ripple bench is the longest: about 35 minutes a temperature on a loaded machine, and its three temperatures run side by side, so it sets CI's wall time with the fault reruns after it (about 8 minutes). The supply bench takes about 15 minutes a corner, the conversion bench about 8 minutes, the start-up and ring_frequency benches 3 to 5 minutes a run. `make sweep` runs each of its 42 points (three corners, 14 temperatures) as one signoff sim with its own extraction of the core. A point took 256 to 478 s of CPU, and the 42 points took 15,966 s of CPU and 76 minutes of wall time four at a time on a shared machine (2026-12-26), so the sweep does not fit a CI run.
+Bench times, CPU of one run: ripple 37 minutes on an idle machine and 57 minutes with other simulations beside it (one temperature, 2026-12-26), so it keeps a 60-minute allowance; supply about 15 minutes, conversion about 8, model about 8 (its 12 ring points take all but a few seconds), agreement about 20 over three ngspice jobs, start-up and ring_frequency 3 to 5. CI runs the benches of signoff/anotherm.toml side by side on 8 cores, among them 24 model runs (five mismatch samples, the nominal and both supply ends at each corner), 3 agreement runs, then the reruns of its two faults (6 model runs for the monotonic row), and then signoff/anotherm_core.toml (about 6.5 minutes). Its wall time is over the 30-minute aim and is set by the CPU of the model runs and by the three ripple runs. `make sweep` runs each of its 42 points (three corners, 14 temperatures) as one signoff sim with its own extraction of the core. A point took 256 to 478 s of CPU, and the 42 points took 15,966 s of CPU and 76 minutes of wall time four at a time on a shared machine (2026-12-26), so the sweep does not fit a CI run. `make sweep-model` takes about 8 minutes, its three corners side by side, and `make mismatch` 60 model runs, about 8 CPU hours.
 
 The layout of the core (`make layout-png`):
 
 ![anotherm_core](doc/layout.png)
 
-Of the review of the first circuit, C1, C3, C4 and C5 are mended; C2, C6, C7 and C8 are measured and open (`doc/design_review.rst`). The rows of the model (trim error, noise, monotonic code, agreement), the logic bench and the OpenROAD flow have no bench yet. They stand in `signoff/pending` with the parts not built yet and the measured misses, and CI prints that list.
+Of the review of the first circuit, C1, C3, C4 and C5 are mended; C2, C6, C7 and C8 are measured and open. Of the review of the drawn core, D6 is mended, D7 is open for the ripple bench, and D1 to D5 are measured by the model and open for the redesign for accuracy (`doc/design_review.rst`). The trim and noise rows of the model are measured misses; the logic bench and the OpenROAD flow have no bench yet. They stand in `signoff/pending` with the parts not built yet, and CI prints that list.
 
 ## Blocks
 
@@ -96,4 +98,4 @@ The tests (pytest, then `signoff run` on each configuration in `signoff/`):
 
 Both commands install the Python packages and build the netlists, the logic image and the package into `build/` first. `bash .ci/run` does the same as CI, with the system packages too, and prints `signoff/pending`. Its wall time on 8 cores is given under Results.
 
-The measurement code is the Python package `anotherm` (`python3 -m anotherm ratio|conversion|shift|trim`). It reads ngspice raw files, finds interpolated ring edges, computes the ratio over a window and applies the two-point trim. The design benches of the review findings run with `make review` and write to `doc/results/`. The review table is in `doc/design_review.rst`, and each design failure met so far is in `doc/design_notes.rst`.
+The measurement code and the sensor model are the Python package `anotherm` (`python3 -m anotherm ratio|conversion|shift|trim|sweep|model|agreement|model-sweep|mismatch`). It reads ngspice raw files, finds interpolated ring edges, computes the ratio over a window and applies the two-point trim. The model (`anotherm/model.py`) composes the reading from block runs of the extracted core at the bench's corner, sample and supply (`anotherm/modelbench.py`, decks in `benches/model/`): DC temperature sweeps of both cores, .noise of their output currents, and each ring's frequency at three currents and four temperatures. `make sweep`, `make sweep-model` and `make mismatch` write their records in `doc/results/`. The design benches of the review findings run with `make review` and write to `doc/results/`. The review table is in `doc/design_review.rst`, and each design failure met so far is in `doc/design_notes.rst`.
