@@ -259,7 +259,7 @@ Tie vias on the stage edges
 Model
 -----
 
-The model (anotherm/model.py) composes the reading from block runs of the extracted core at the bench's corner, sample and supply (anotherm/modelbench.py, decks in benches/model/): a DC temperature sweep of both cores, each into its ring input, from 130 down to -40 C in 1 C steps; .noise of each core's output current; and each ring's frequency at three input currents and four temperatures. Both rings run in one transient, so the time grid's error is common to their ratio. One model run takes about 10 minutes of CPU, of which the 12 ring points take all but a few seconds (signoff sim model, 2026-12-26).
+The model (anotherm/model.py) composes the reading from block runs of the extracted core at the bench's corner, sample and supply (anotherm/modelbench.py, decks in benches/model/): a DC temperature sweep of both cores, each into its ring input, from 130 down to -40 C in 1 C steps; .noise of each core's output current; and each ring's frequency at three input currents and four temperatures. Both rings run in one transient, so the time grid's error is common to their ratio. One model run takes about 8 minutes of CPU, of which the 12 ring points take all but a few seconds (signoff sim model, 2026-12-26).
 
 Ring points from an operating point
    A ring started by its enable left the ring bias nodes settling for some 400 ns, and the periods wandered by 2% in a 0.35 us run. A fresh operating point with the enable high failed at -40 C at some currents, and .nodeset did not help. Each ring point now runs twice: a DC sweep walks the circuit down from 130 C to the point's temperature and writes every node, and the transient holds those nodes as .ic (without uic) and starts the rings with a 2 ns current kick. The rings settle in two to three periods.
@@ -278,3 +278,14 @@ Falling reading in the model's trim
 
 Settling tail of the PTAT core
    The first agreement runs read the model's ratio 0.07, 0.16 and 0.03% above the whole circuit at typical, slow and fast, 0.19, 0.48 and 0.09 C at the trimmed slope (signoff sim agreement, 2026-12-26, window from 1.5 to 2.5 us). A run of the whole circuit at slow, 100 C with meters on the core outputs averaged the PTAT current to 2.9506 uA from 1.5 to 2 us, 2.9570 uA from 2 to 2.5 us and 2.9592 uA from 3 to 4 us, against 2.9590 uA in the DC sweep, while the constant current was within 0.02% throughout and the ring input node within 0.2 mV of its DC value. The PTAT core meets the start-up row (1% by 1.3 us) but reads 0.29% low from 1.5 to 2 us and 0.07% low from 2 to 2.5 us, so the whole-circuit run, not the model, was off. The agreement bench now reads its window from 3 to 4 us. The sweep, supply and conversion benches still read from 1.5 us, so the whole-circuit sweep records carry up to about 0.2% of ratio (0.5 C) from this tail at slow and hot. Over a conversion window of about 100 us the tail averages to a few thousandths of a percent.
+
+Ring points without the cores
+   The ring points feed the rings ideal currents, so the cores stand still in them, yet their devices were solved at every step. The ring points now run on the rings alone: every device joined to a core's nets is left out, and a wiring capacitor from a ring net to a core net goes to vss. One ring point at typical, 27 C took 43 s of CPU against 73 s, with the ratio 9e-6 apart (0.002 C), and the model's error after trim at typical moved from 3.326 to 3.328 C (signoff sim model, 2026-12-26).
+
+Ripple bench cost
+   The ripple bench takes 37 minutes a run on an idle machine and 57 minutes of CPU beside other simulations (one temperature, typical, 2026-12-26), over the default 30 minutes, so it keeps a 60-minute allowance. Two cuts were run, three temperatures side by side at typical on a loaded machine, and are not in this tree:
+
+   1. The trims on the quiet copy alone, the rippled copy dropped by alterparam and reset (a .if on a parameter, which reset rebuilds without it), 1.3 us of settling and trims of 1.5 us: every run timed out at 30 minutes, twice. The 3.3 us rippled run alone took about 28 minutes.
+   2. A start from the operating point, with the enable high and a 2 ns pulse into each ring, 0.3 us of settling and trims of 0.6 us: the 2.3 us rippled run alone took 25 minutes of CPU at -40 C, and the run was stopped.
+
+   The cost is set by the 100 ps step limit over two whole circuits for the 2 us window that the row names. A larger step limit moves the figure (C8).
