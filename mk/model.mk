@@ -15,7 +15,7 @@ model_circuit = core as drawn and extracted by Magic (capacitance only), level b
   circuit sources xschem, spice and layout of commit $$(git log -1 --format=%h -- xschem spice layout) \
   $$(git status --porcelain -- xschem spice layout | grep -q . && echo with || echo without) uncommitted changes there
 
-.PHONY: sweep-model mismatch
+.PHONY: sweep-model mismatch mismatch-record
 
 # the three corners run side by side
 sweep-model: all
@@ -41,34 +41,42 @@ sweep-model: all
 	  head -12 $(RESULTS)/sweep_model_$$corner.txt; \
 	done; exit $$failed
 
-# 20 samples a corner at about 10 minutes of cpu each; the corners run side by side,
+# 20 samples a corner at about 8 minutes of cpu each; the corners run side by side,
 # each with MISMATCH_JOBS samples at once
 mismatch: all
-	@mkdir -p $(RESULTS) $(MODEL_OUT)
+	@mkdir -p $(MODEL_OUT)
 	for corner in $(MODEL_CORNERS); do \
 	  out=$(MODEL_OUT)/mismatch_$$corner; rm -rf $$out; \
 	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner --samples $(MISMATCH_SAMPLES) --at vdd=$(call supply_of,$$corner) \
 	    -j $(MISMATCH_JOBS) --out $$out > $$out.log 2>&1 & \
 	done; wait
+	$(MAKE) --no-print-directory mismatch-record
+
+# the record from the sample runs of the model bench under MISMATCH_RUNS, which can also
+# be the spec folder of a signoff run (its trim_error row runs five samples a corner)
+MISMATCH_RUNS ?= $(MODEL_CORNERS:%=$(MODEL_OUT)/mismatch_%/spec/model)
+MISMATCH_FROM ?= signoff sim model --samples $(MISMATCH_SAMPLES), each corner at its own supply
+
+mismatch-record:
+	@mkdir -p $(RESULTS)
 	failed=0; record=$(RESULTS)/mismatch.rst; \
 	{ echo "Mismatch of the sensor model"; \
 	  echo "============================"; \
 	  echo; \
-	  echo "Written by make mismatch (mk/model.mk) on $$(date -u '+%Y-%m-%d %H:%M UTC') from the bench model"; \
-	  echo "(signoff sim model --samples $(MISMATCH_SAMPLES), the kit's mismatch models, fixed seeds), each corner at its"; \
-	  echo "own supply, $(model_circuit)."; \
+	  echo "Written by make mismatch-record (mk/model.mk) on $$(date -u '+%Y-%m-%d %H:%M UTC') from the sample runs of"; \
+	  echo "the bench model in $(MISMATCH_RUNS) ($(MISMATCH_FROM), the kit's mismatch"; \
+	  echo "models, fixed seeds), $(model_circuit)."; \
 	  echo "Each sample's cores and rings are run as blocks, composed by the model and trimmed at 0 and 100 C on their own."; \
 	  echo "Currents, ratio and slope are read at 27 C; slope is the code's rise a degree at N = 11; cores and rings"; \
 	  echo "give the largest error after trim of the cores' current ratio alone and the rest, which the rings add."; \
 	  echo; } > $$record; \
 	for corner in $(MODEL_CORNERS); do \
-	  out=$(MODEL_OUT)/mismatch_$$corner; \
-	  runs=$$(grep -l -E '^\* .*sample [0-9]+' $$out/spec/model/*/header.spice | xargs -r -n1 dirname \
-	    | xargs -r -n1 sh -c 'test -f $$0/model_sweep.txt && echo $$0'); \
+	  runs=$$(for dir in $(MISMATCH_RUNS); do grep -l -E "^\* $$corner( .*)? sample [0-9]+" $$dir/*/header.spice 2>/dev/null; done \
+	    | xargs -r -n1 dirname | xargs -r -n1 sh -c 'test -f $$0/model_sweep.txt && echo $$0'); \
 	  count=$$(echo $$runs | wc -w); [ $$count -eq $(MISMATCH_SAMPLES) ] || failed=1; \
 	  { python3 -m anotherm mismatch --corner $$corner $$runs 2>&1 || failed=1; \
 	    echo; \
-	    echo "$$count of $(MISMATCH_SAMPLES) samples ran (run folders $$out/spec/model, log $$out.log)."; \
+	    echo "$$count of $(MISMATCH_SAMPLES) samples ran."; \
 	    echo; } >> $$record; \
 	done; \
 	cat $$record; exit $$failed
