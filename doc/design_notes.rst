@@ -285,7 +285,7 @@ Ring points without the cores
 Ripple bench cost
    The ripple bench takes 37 minutes a run on an idle machine and 57 minutes of CPU beside other simulations (one temperature, typical, 2026-12-26), over the default 30 minutes, so it keeps a 60-minute allowance. Two cuts were run, three temperatures side by side at typical on a loaded machine, and are not in this tree:
 
-   1. The trims on the quiet copy alone, the rippled copy dropped by alterparam and reset (a .if on a parameter, which reset rebuilds without it), 1.3 us of settling and trims of 1.5 us: every run timed out at 30 minutes, twice. The 3.3 us rippled run alone took about 28 minutes.
+   1. The trims on the quiet copy alone, the rippled copy dropped by alterparam and reset (a .if on a parameter, which reset rebuilds without it; the trims then solve 1563 circuit equations instead of 3123), 1.3 us of settling and trims of 1.5 us, with the rippled copy's lines in their old places so that the rippled run repeats the old time grid. The shift read 0.080, 0.022 and 0.045 C at -40, 27 and 125 C against 0.075, 0.027 and 0.034 C, and a run took 2612 s of CPU and 43.7 minutes with three side by side against 3411 s for the old bench at 27 C alone (signoff sim ripple, 2026-12-26). The rippled run alone took 33 minutes, so the bench still needs its allowance. Two earlier tries of this cut without the allowance timed out at 30 minutes. It stands on branch ripple-cost (commit c9973e3) and is not taken, because it was not run in CI.
    2. A start from the operating point, with the enable high and a 2 ns pulse into each ring, 0.3 us of settling and trims of 0.6 us: the 2.3 us rippled run alone took 25 minutes of CPU at -40 C, and the run was stopped.
 
    The cost is set by the 100 ps step limit over two whole circuits for the 2 us window that the row names. A larger step limit moves the figure (C8).

@@ -188,5 +188,5 @@ The drawn core was read with its extraction in every transistor row, with DC tem
    * - D7
      - medium
      - CI's wall time: 49.8 minutes on an idle machine, set by the ripple bench with a 60-minute allowance.
-     - Open for the ripple bench. Two cuts were run at typical and neither fits 30 minutes a run. With the trims on the quiet copy alone (alterparam and reset drop the rippled copy), 1.3 us of settling and 1.5 us trims, the runs timed out at 30 minutes twice on a loaded machine. Started from the operating point with the rings kicked, 0.3 us of settling and 0.6 us trims, the 2.3 us rippled run alone took 25 minutes of CPU at -40 C. The cost is set by the 100 ps step limit over two whole circuits for the 2 us window, so the bench keeps its allowance. The model runs on the rings alone, without the cores, which stand still there, which cut a ring point from 73 to 43 s of CPU.
+     - Open for the ripple bench. Two cuts were run at typical and neither fits 30 minutes a run (doc/design_notes.rst, Ripple bench cost). The trims on the quiet copy alone with 1.3 us of settling cut the CPU to about 0.56 of the old bench with the shift within 0.011 C, but a run still took 43.7 minutes with three side by side, the rippled run alone 33 minutes. Started from the operating point with the rings kicked, 0.3 us of settling and 0.6 us trims, the 2.3 us rippled run alone took 25 minutes of CPU at -40 C. The cost is set by the 100 ps step limit over two whole circuits for the 2 us window, so the bench keeps its allowance. The model runs on the rings alone, without the cores, which stand still there, which cut a ring point from 73 to 43 s of CPU.
      - Bench times and CI's wall time in the README.
