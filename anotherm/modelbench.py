@@ -34,8 +34,9 @@ RING_POINTS = 3
 RING_MARGIN = 0.02
 RING_SKIP = 0.1e-6
 
-# the sweep of the cores goes 5 C past the hot end to start where it converges
-CORE_SWEEP_TOP = 130.0
+# every dc walk starts past the hot end, where the operating point converges; a mismatch
+# sample whose first point fails at one start is tried at the next
+WALK_STARTS = (130.0, 127.0, 135.0, 140.0)
 
 NOISE_LOW_HZ = 10.0
 NOISE_LOWEST_HZ = 1e-3
@@ -95,10 +96,13 @@ class Runner:
         for file_name, text in (files or {}).items():
             (folder / file_name).write_text(text)
         log = folder / f"{Path(deck).stem}.log"
+        offset = log.stat().st_size if log.exists() else 0
         with log.open("a") as stream:
             status = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=self.environ,
                                     stdout=stream, stderr=subprocess.STDOUT).returncode
-        text = log.read_text(errors="replace")
+        with log.open("rb") as stream:
+            stream.seek(offset)
+            text = stream.read().decode(errors="replace")
         errors = [line.strip() for line in text.splitlines() if re.match(r"\s*Error\b", line)]
         if status != 0 or errors:
             detail = errors[0] if errors else f"exit status {status}"
@@ -175,11 +179,23 @@ def initial_conditions(raw):
     return "\n".join(lines) + "\n"
 
 
+def walked(run, what):
+    """The first of the walk starts at which run(start) succeeds."""
+    errors = []
+    for start in WALK_STARTS:
+        try:
+            return run(start)
+        except ModelError as error:
+            errors.append(f"{start:g} C: {error}")
+    raise ModelError(f"{what} failed from every start of its dc walk; " + "; ".join(errors))
+
+
 def from_dc_walk(runner, name, deck, params, stem):
     """Two passes of a deck: a dc walk down to the point's temperature, then a transient from its nodes."""
-    runner.run(name, deck, {**params, f"{stem}_pass": 0}, (f"{stem}_dc.raw",), {f"{stem}_ic.spice": ""})
+    walked(lambda start: runner.run(name, deck, {**params, f"{stem}_pass": 0, "walk_start": start},
+                                    (f"{stem}_dc.raw",), {f"{stem}_ic.spice": ""}), f"{deck} {name}")
     folder = runner.work / name
-    return runner.run(name, deck, {**params, f"{stem}_pass": 1}, (f"{stem}.raw",),
+    return runner.run(name, deck, {**params, f"{stem}_pass": 1, "walk_start": WALK_STARTS[0]}, (f"{stem}.raw",),
                       {f"{stem}_ic.spice": initial_conditions(folder / f"{stem}_dc.raw")})
 
 
@@ -249,11 +265,14 @@ def noise_operating_point(folder, cores, temp, tolerance=0.01):
 def build_model(setting, runner=None):
     runner = Runner(setting) if runner is None else runner
     jobs = [
-        ("core_dc", "core_dc.sp", None, ("core_dc.txt", "pair_dc.txt")),
         ("core_noise", "core_noise.sp", None, ("noise_ptat.txt", "noise_const.txt")),
         ("resistor_noise", "resistor_noise.sp", None, ("noise_ppd.txt", "noise_sil.txt")),
     ]
-    dc, noise, resistors = runner.run_all(jobs)
+    with ThreadPoolExecutor(max_workers=setting.jobs) as pool:
+        dc = pool.submit(walked, lambda start: runner.run("core_dc", "core_dc.sp", {"walk_start": start},
+                                                          ("core_dc.txt", "pair_dc.txt")), "core_dc.sp")
+        noise, resistors = runner.run_all(jobs)
+        dc = dc.result()
     cores = core_currents(dc)
     noise_operating_point(noise, cores, setting.temp)
     ptat_ring, ref_ring = ring_tables(runner, cores)

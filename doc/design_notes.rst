@@ -289,3 +289,6 @@ Ripple bench cost
    2. A start from the operating point, with the enable high and a 2 ns pulse into each ring, 0.3 us of settling and trims of 0.6 us: the 2.3 us rippled run alone took 25 minutes of CPU at -40 C, and the run was stopped.
 
    The cost is set by the 100 ps step limit over two whole circuits for the 2 us window that the row names. A larger step limit moves the figure (C8).
+
+Start of the dc walk
+   In CI two of the fifteen mismatch samples stopped the model: the first operating point of a dc walk at 130 C failed with 'trouble with node vdda' (typical sample 2 in its ring point at -40 C, fast sample 5 in its core sweep; signoff run of 2026-12-26), so their trim_error items had no figure. Every walk now tries 130, 127, 135 and 140 C in turn, and each run reads only its own part of the log, where an earlier try's error stays. Both cases ran from a later start on the headers of those samples.

@@ -6,6 +6,8 @@ from anotherm.modelbench import (
     core_currents,
     initial_conditions,
     noise_operating_point,
+    walked,
+    WALK_STARTS,
     pair_shares,
     read_columns,
     resistor_check,
@@ -138,3 +140,25 @@ def test_noise_run_without_its_currents_fails(tmp_path):
     (tmp_path / "core_noise.log").write_text("op_ptat = 2.27e-06\n")
     with pytest.raises(ModelError, match="printed no op_const"):
         noise_operating_point(tmp_path, sweep_cores(tmp_path), 27.0)
+
+
+def test_walk_takes_the_first_start_that_runs():
+    tried = []
+
+    def run(start):
+        tried.append(start)
+        if len(tried) < 2:
+            raise ModelError("Transient op failed")
+        return start
+
+    assert walked(run, "core_dc.sp") == WALK_STARTS[1]
+    assert tried == list(WALK_STARTS[:2])
+
+
+def test_walk_that_fails_from_every_start_says_so():
+    def run(start):
+        raise ModelError(f"no operating point at {start:g} C")
+
+    with pytest.raises(ModelError, match="every start") as caught:
+        walked(run, "ring_point.sp ring_-40_1")
+    assert all(f"{start:g} C" in str(caught.value) for start in WALK_STARTS)

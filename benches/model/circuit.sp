@@ -22,16 +22,17 @@ ikick_ref 0 ring_ref pulse(0 100u 1n 100p 100p 2n 1)
 
 .csparam circuit_temp = {circuit_temp}
 .csparam circuit_pass = {circuit_pass}
+.csparam walk_start = {walk_start}
 .option reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
 
-* pass 0: a dc sweep walks down from 130 C and writes every node. A start by the enable
+* pass 0: a dc sweep walks down from past the hot end and writes every node. A start by the enable
 * leaves the PTAT core 0.3% low from 1.5 to 2 us (slow, 100 C), so pass 1 starts from
 * these nodes (.ic) with the cores at their dc current and the rings to be kicked.
 if circuit_pass = 0
-  let step = (circuit_temp - 130) / 10
-  dc temp 130 $&circuit_temp $&step
+  let step = (circuit_temp - walk_start) / 10
+  dc temp $&walk_start $&circuit_temp $&step
   write circuit_dc.raw all
   quit
 end

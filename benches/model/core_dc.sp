@@ -2,6 +2,7 @@ anotherm model, bias core output currents from -40 to 125 C, each into its ring 
 
 .include header.spice
 .include probed.spice
+.include core_dc.spice
 
 vsup vsup 0 {vdd}
 rsup vsup vdda 5
@@ -26,12 +27,13 @@ vbulk1_const vdda const_pair1_bulk 0
 vbulk2_const vdda const_pair2_bulk 0
 
 * the rings sit at their dc balance point, which loads the cores as a running ring does
+.csparam walk_start = {walk_start}
 .option rshunt=1e12
 .control
 set num_threads=1
 
 * each point starts from the last; a fresh operating point fails at some cold points
-dc temp 130 -40 -1
+dc temp $&walk_start -40 -1
 wrdata core_dc.txt i(vout_ptat) i(vout_const)
 wrdata pair_dc.txt i(vbranch_ptat) i(vbulk1_ptat) i(vbulk2_ptat) i(vbranch_const) i(vbulk1_const) i(vbulk2_const)
 .endc

@@ -37,15 +37,16 @@ ikick_ref 0 ring_ref pulse(0 100u 1n 100p 100p 2n 1)
 
 .csparam ring_temp = {ring_temp}
 .csparam ring_pass = {ring_pass}
+.csparam walk_start = {walk_start}
 .option reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
 
-* pass 0: a fresh operating point fails at cold points, so a dc sweep walks down from 130 C
+* pass 0: a fresh operating point fails at cold points, so a dc sweep walks down from past the hot end
 * and writes every node; pass 1 holds the nodes there through its operating point (.ic)
 if ring_pass = 0
-  let step = (ring_temp - 130) / 10
-  dc temp 130 $&ring_temp $&step
+  let step = (ring_temp - walk_start) / 10
+  dc temp $&walk_start $&ring_temp $&step
   write ring_dc.raw all
   quit
 end
