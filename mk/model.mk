@@ -77,6 +77,9 @@ mismatch-record:
 	  { python3 -m anotherm mismatch --corner $$corner $$runs 2>&1 || failed=1; \
 	    echo; \
 	    echo "$$count of $(MISMATCH_SAMPLES) samples ran."; \
+	    for dir in $(MISMATCH_RUNS); do grep -l -E "^\* $$corner( .*)? sample [0-9]+" $$dir/*/header.spice 2>/dev/null; done \
+	      | xargs -r -n1 dirname | while read run; do test -f $$run/model_sweep.txt \
+	      || echo "Did not run: $$run, $$(grep -h -m1 'error' $$run/command.log 2>/dev/null | cut -c1-160)"; done; \
 	    echo; } >> $$record; \
 	done; \
 	cat $$record; exit $$failed

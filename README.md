@@ -32,6 +32,7 @@ The rows of `signoff/anotherm.toml` run on the drawn core, extracted by Magic wi
 | analog power, typical, 27 C | 55.0 uW | at most 100 uW | signoff sim power | extracted core |
 | wiring on each ring stage output | 8.1 to 8.6 fF (schematic estimate 7 fF) | | signoff extract, doc/design_notes.rst (Ring wiring load) | extracted core |
 | error after two-point trim at 0 and 100 C, -40 to 125 C, nominal devices: typical, slow, fast | 3.33, 4.01, 1.49 C; the cores' current ratio leaves 1.88, 3.05, 1.21 C and the rings add 1.61, 0.96, 1.20 C | at most 3 C (stretch 1.5 C), missed at typical and slow | make sweep-model (doc/results/sweep_model_*.txt) | model of the extracted core |
+| error after each mismatch sample's own trim, five samples a corner: typical, slow, fast | 2.31 to 4.59 C (4 samples ran), 3.84 to 4.42 C, 1.54 to 3.81 C (4 samples ran) | at most 3 C, missed | CI of commit b6fcdcc, trim_error row (doc/results/mismatch.rst, make mismatch-record) | model of the extracted core |
 | noise of one conversion from 10 Hz: typical, slow, fast | 0.123, 0.103, 0.152 C rms (from 1 mHz, an estimate from .noise: 0.191, 0.160, 0.238) | at most 0.1 C rms, missed | make sweep-model | model of the extracted core |
 | least rise of the code between 1 C steps at 1.08 and 1.32 V, typical | 20.9, 22.3 LSB | at least 0.5 LSB | signoff sim model --corner typical | model of the extracted core |
 | model against the whole circuit on transistors at -25, 45 and 100 C, slow | 0.04 C | at most 0.5 C | signoff sim agreement --corner slow | model; extracted core |
@@ -42,11 +43,11 @@ The rows of `signoff/anotherm.toml` run on the drawn core, extracted by Magic wi
 | headroom of the core devices, lowest: typical, slow, fast | -3.5, -2.8, -4.0 thermal voltages | at least 4 (review C7), missed | make review, ptat_temp | schematic |
 | DRC, LVS of anotherm_core | 0 errors, match | 0, match | signoff run signoff/anotherm_core.toml | layout |
 | planted faults: PTAT injectors held off; PTAT mirror at minimum length; ring stage drawn without its load | caught by startup_ptat; caught by monotonic; caught by LVS | caught | CI | extracted core; model; layout |
-| CI wall time, fresh clone, 8 cores | 58 min (3471 s, commit dbe9c23, schematic rows, with three other workers' simulations on the machine) | aim 30 min, over: the ripple bench sets it | CI | |
+| CI, fresh clone, 8 cores | not green: at commit b6fcdcc (2026-12-26) the supply bench at fast timed out at 30 minutes with 26.6 minutes of CPU (with three further simulations on the machine), and at commit 6b83ddd the conversion bench at fast the same way (20.6 minutes of CPU); the last green run took 58 min (commit dbe9c23, before the model benches) | aim 30 min, limit 120 min; every run at most 30 min except ripple (60) | CI | |
 
 "First stage load" marks records made before the ring stage was redrawn, on the schematic with a stage wire estimate of 3 fF, where the rings ran about 40% faster than the drawn ones (48.4 and 21.7 MHz at typical, 1.08 V, 27 C), so their crossings sit at other temperatures. They have not been run again on this circuit.
 
-Bench times, CPU of one run: ripple 37 minutes on an idle machine and 57 minutes with other simulations beside it (one temperature, 2026-12-26), so it keeps a 60-minute allowance; supply about 15 minutes, conversion about 8, model about 8 (its 12 ring points take all but a few seconds), agreement about 20 over three ngspice jobs, start-up and ring_frequency 3 to 5. CI runs the benches of signoff/anotherm.toml side by side on 8 cores, among them 24 model runs (five mismatch samples, the nominal and both supply ends at each corner), 3 agreement runs, then the reruns of its two faults (6 model runs for the monotonic row), and then signoff/anotherm_core.toml (about 6.5 minutes). Its wall time is over the 30-minute aim and is set by the CPU of the model runs and by the three ripple runs. `make sweep` runs each of its 42 points (three corners, 14 temperatures) as one signoff sim with its own extraction of the core. A point took 256 to 478 s of CPU, and the 42 points took 15,966 s of CPU and 76 minutes of wall time four at a time on a shared machine (2026-12-26), so the sweep does not fit a CI run. `make sweep-model` takes about 8 minutes, its three corners side by side, and `make mismatch` 60 model runs, about 8 CPU hours.
+Bench times, CPU of one run: ripple 37 minutes on an idle machine and 57 minutes with other simulations beside it (one temperature, 2026-12-26), so it keeps a 60-minute allowance; model about 8 minutes (its 12 ring points take all but a few seconds), agreement about 20 over two ngspice jobs, start-up and ring_frequency 3 to 5; supply about 15 and conversion about 8 on a quiet machine. CI runs the benches of signoff/anotherm.toml side by side on 8 cores, among them 24 model runs (five mismatch samples, the nominal and both supply ends at each corner), 3 agreement runs, then the reruns of its two faults (6 model runs for the monotonic row), and then signoff/anotherm_core.toml (about 6.5 minutes). With the model runs beside them, the whole-circuit benches took far more CPU than on a quiet machine: conversion at fast 20.6 minutes by its 30-minute time-out, supply at fast 26.6 minutes by its time-out, the ripple runs over 31 minutes after 34 (CI runs of 2026-12-26). CI's wall time is then set by the CPU of the model runs and by the three ripple runs, and is over the 30-minute aim. `make sweep` runs each of its 42 points (three corners, 14 temperatures) as one signoff sim with its own extraction of the core. A point took 256 to 478 s of CPU, and the 42 points took 15,966 s of CPU and 76 minutes of wall time four at a time on a shared machine (2026-12-26), so the sweep does not fit a CI run. `make sweep-model` takes about 8 minutes, its three corners side by side, and `make mismatch` 60 model runs, about 8 CPU hours; it has not been run, and doc/results/mismatch.rst holds the five samples a corner of a CI run (`make mismatch-record`).
 
 The layout of the core (`make layout-png`):
 
