@@ -31,11 +31,11 @@ The rows of `signoff/anotherm.toml` run on the drawn core, extracted by Magic wi
 | ring frequencies at typical, 27 C, 1.08 and 1.32 V: PTAT, reference | 53.1 and 44.5 MHz, 23.4 and 19.6 MHz | (window of 2^11 reference cycles near 100 us: 87 to 104 us) | signoff sim ring_frequency --corner typical | extracted core |
 | analog power, typical, 27 C | 55.0 uW | at most 100 uW | signoff sim power | extracted core |
 | wiring on each ring stage output | 8.1 to 8.6 fF (schematic estimate 7 fF) | | signoff extract, doc/design_notes.rst (Ring wiring load) | extracted core |
-| error after two-point trim at 0 and 100 C, -40 to 125 C, nominal devices: typical, slow, fast | 3.33, 4.01, 1.49 C; the cores' current ratio leaves 1.88, 3.05, 1.21 C and the rings add 1.61, 0.96, 1.20 C | at most 3 C (stretch 1.5 C), missed at typical and slow | make sweep-model (doc/results/sweep_model_*.txt) | model of the extracted core |
+| error after two-point trim at 0 and 100 C, -40 to 125 C, nominal devices: typical, slow, fast | 3.33, 4.01, 1.49 C; the cores' current ratio leaves 1.88, 3.05, 1.21 C and the rings add 1.61, 0.96, 1.20 C | at most 3 C (stretch 1.5 C), missed at typical and slow; at the other supply end 3.07 C (typical, 1.08 V), 5.53 C (slow, 1.32 V), 2.16 C (fast, 1.08 V) | make sweep-model (doc/results/sweep_model_*.txt) | model of the extracted core |
 | error after each mismatch sample's own trim, five samples a corner: typical, slow, fast | 2.31 to 4.59 C (4 samples ran), 3.84 to 4.42 C, 1.54 to 3.81 C (4 samples ran) | at most 3 C, missed | CI of commit b6fcdcc, trim_error row (doc/results/mismatch.rst, make mismatch-record) | model of the extracted core |
 | noise of one conversion from 10 Hz: typical, slow, fast | 0.123, 0.103, 0.152 C rms (from 1 mHz, an estimate from .noise: 0.191, 0.160, 0.238) | at most 0.1 C rms, missed | make sweep-model | model of the extracted core |
-| least rise of the code between 1 C steps at 1.08 and 1.32 V, typical | 20.9, 22.3 LSB | at least 0.5 LSB | signoff sim model --corner typical | model of the extracted core |
-| model against the whole circuit on transistors at -25, 45 and 100 C, slow | 0.04 C | at most 0.5 C | signoff sim agreement --corner slow | model; extracted core |
+| least rise of the code between 1 C steps at 1.08 and 1.32 V: typical, slow, fast | 20.9 and 22.3, 21.2 and 22.9, 20.1 and 20.8 LSB | at least 0.5 LSB | CI of commit b6fcdcc, model bench | model of the extracted core |
+| model against the whole circuit on transistors at -25, 45 and 100 C: typical, slow, fast | 0.058, 0.039, 0.018 C | at most 0.5 C | CI of commit b6fcdcc, agreement bench | model; extracted core |
 | error after trim on the whole circuit, each corner at its own supply, 14 temperatures: typical, slow, fast | 3.25, 3.98, 1.51 C (at 125, 125, -40 C) | as above | make sweep | extracted core |
 | code slope at N = 11, least from -40 to 125 C: typical, slow, fast | 21.7, 21.4, 21.1 LSB/C | at least 10 LSB/C (budget of the monotonic row) | make sweep | extracted core |
 | corner crossings (slow and cold with fast passives, fast and hot at 1.08 V, each process with the opposite passives) | every block works, start-up and ring frequency met in all five | rows met | make crossings (doc/results/crossings.rst) | schematic, first stage load |
