@@ -158,7 +158,7 @@ The drawn core was read with its extraction in every transistor row, with DC tem
    * - D1
      - high
      - Error after trim at 125 C at every corner. The PTAT pair device MP2 (256 um wide) leaks into its bulk, and in the kit's model this leak scales with width, so the 8:1 pair leaks 8:1 and the loop reads it as a PTAT error.
-     - Open. Both branches should see the same leaking width at the same drain-bulk voltage, and the curvature is then nulled again. Bulk current as a share of its branch at 125 C (model): MP2 of the PTAT core 1.55, 1.41 and 1.65% at typical, slow and fast, MP1 0.055, 0.066 and 0.045%; the constant core's pair 0.12, 0.12 and 0.11% (MP2) and 0.014, 0.016 and 0.011% (MP1).
+     - Open. Both branches should see the same leaking width at the same drain-bulk voltage, and the curvature is then nulled again. Bulk current as a share of its branch at 125 C (model): MP2 of the PTAT core 1.55, 1.41 and 1.65% at typical, slow and fast, MP1 0.055, 0.066 and 0.045%; the constant core's pair 0.12, 0.12 and 0.11% (MP2) and 0.014, 0.016 and 0.011% (MP1). At slow the error after trim reads 4.01 C at 1.08 V and 5.53 C at 1.32 V (model, CI of commit b6fcdcc).
      - The model bench prints each pair device's bulk share (``bulk_share_*``); trim_error rows.
    * - D2
      - high
