@@ -42,8 +42,8 @@ The rows of `signoff/anotherm.toml` run on the drawn core, extracted by Magic wi
 | ring lock to the ripple at its four crossings, typical | 0.73 to 1.44 C | at most 0.5 C (review C8), missed | make ripple-crossings | schematic, first stage load |
 | headroom of the core devices, lowest: typical, slow, fast | -3.5, -2.8, -4.0 thermal voltages | at least 4 (review C7), missed | make review, ptat_temp | schematic |
 | DRC, LVS of anotherm_core | 0 errors, match | 0, match | signoff run signoff/anotherm_core.toml | layout |
-| planted faults: PTAT injectors held off; PTAT mirror at minimum length; ring stage drawn without its load | caught by startup_ptat; caught by monotonic; caught by LVS | caught | CI | extracted core; model; layout |
-| CI, fresh clone, 8 cores | not green: at commit b6fcdcc (2026-12-26) the spec check of signoff/anotherm.toml took 4511 s and ended in ERROR, because the supply bench at fast timed out at 30 minutes with 26.6 minutes of CPU (with three further simulations on the machine) and two trim_error samples stopped the model at their first dc point (mended since, doc/design_notes.rst, Start of the dc walk), and at commit 6b83ddd the conversion bench at fast the same way (20.6 minutes of CPU); the last green run took 58 min (commit dbe9c23, before the model benches) | aim 30 min, limit 120 min; every run at most 30 min except ripple (60) | CI | |
+| planted faults: PTAT injectors held off; PTAT mirror at minimum length; ring stage drawn without its load | caught by startup_ptat; caught by monotonic; caught by LVS | caught | CI (the first two in the run of commit b6fcdcc) | extracted core; model; layout |
+| CI, fresh clone, 8 cores | not green: at commit b6fcdcc (2026-12-26) the run took 5191 s and ended SIGNOFF FAIL before signoff/anotherm_core.toml: the spec check took 4511 s and ended in ERROR (its two planted faults were caught, 644 s), because the supply bench at fast timed out at 30 minutes with 26.6 minutes of CPU (with three further simulations on the machine) and two trim_error samples stopped the model at their first dc point (mended since, doc/design_notes.rst, Start of the dc walk), and at commit 6b83ddd the conversion bench at fast the same way (20.6 minutes of CPU); the last green run took 58 min (commit dbe9c23, before the model benches) | aim 30 min, limit 120 min; every run at most 30 min except ripple (60) | CI | |
 
 "First stage load" marks records made before the ring stage was redrawn, on the schematic with a stage wire estimate of 3 fF, where the rings ran about 40% faster than the drawn ones (48.4 and 21.7 MHz at typical, 1.08 V, 27 C), so their crossings sit at other temperatures. They have not been run again on this circuit.
 
