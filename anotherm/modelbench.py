@@ -112,11 +112,6 @@ class Runner:
                 raise ModelError(f"{deck} in {folder}: wrote no {output}")
         return folder
 
-    def run_all(self, jobs):
-        with ThreadPoolExecutor(max_workers=self.setting.jobs) as pool:
-            futures = [pool.submit(self.run, *job) for job in jobs]
-            return [future.result() for future in futures]
-
 
 def read_columns(path, count):
     """A wrdata file of `count` vectors: the scale, then each vector after its own copy of the scale."""
@@ -264,15 +259,12 @@ def noise_operating_point(folder, cores, temp, tolerance=0.01):
 
 def build_model(setting, runner=None):
     runner = Runner(setting) if runner is None else runner
-    jobs = [
-        ("core_noise", "core_noise.sp", None, ("noise_ptat.txt", "noise_const.txt")),
-        ("resistor_noise", "resistor_noise.sp", None, ("noise_ppd.txt", "noise_sil.txt")),
-    ]
     with ThreadPoolExecutor(max_workers=setting.jobs) as pool:
         dc = pool.submit(walked, lambda start: runner.run("core_dc", "core_dc.sp", {"walk_start": start},
                                                           ("core_dc.txt", "pair_dc.txt")), "core_dc.sp")
-        noise, resistors = runner.run_all(jobs)
-        dc = dc.result()
+        noise = pool.submit(runner.run, "core_noise", "core_noise.sp", None, ("noise_ptat.txt", "noise_const.txt"))
+        resistors = pool.submit(runner.run, "resistor_noise", "resistor_noise.sp", None, ("noise_ppd.txt", "noise_sil.txt"))
+        dc, noise, resistors = dc.result(), noise.result(), resistors.result()
     cores = core_currents(dc)
     noise_operating_point(noise, cores, setting.temp)
     ptat_ring, ref_ring = ring_tables(runner, cores)

@@ -11,9 +11,7 @@ MISMATCH_JOBS ?= 3
 SUPPLIES := slow=1.08 typical=1.2 fast=1.32
 supply_of = $$(echo $(SUPPLIES) | tr ' ' '\n' | sed -n "s/^$(1)=//p")
 
-model_circuit = core as drawn and extracted by Magic (capacitance only), level buffers as schematic, \
-  circuit sources xschem, spice and layout of commit $$(git log -1 --format=%h -- xschem spice layout) \
-  $$(git status --porcelain -- xschem spice layout | grep -q . && echo with || echo without) uncommitted changes there
+# circuit comes from mk/sweeps.mk, which is included first
 
 .PHONY: sweep-model mismatch mismatch-record
 
@@ -28,7 +26,7 @@ sweep-model: all
 	failed=0; for corner in $(MODEL_CORNERS); do \
 	  run=$$(ls -d $(MODEL_OUT)/model_$$corner/spec/model/*/ | head -1); \
 	  { echo "Ratio of the sensor model from -40 to 125 C at the $$corner corner and $(call supply_of,$$corner) V, nominal devices,"; \
-	    echo "$(model_circuit)."; \
+	    echo "$(circuit)."; \
 	    echo "Written by make sweep-model (mk/model.mk) on $$(date -u '+%Y-%m-%d %H:%M UTC') from the bench model"; \
 	    echo "(signoff sim model --corner $$corner --samples 0 --at vdd=$(call supply_of,$$corner)), run folder $${run%/}."; \
 	    echo "The ratio is the model's, with parameters from block runs of the extracted core; error_c is the"; \
@@ -65,21 +63,22 @@ mismatch-record:
 	  echo; \
 	  echo "Written by make mismatch-record (mk/model.mk) on $$(date -u '+%Y-%m-%d %H:%M UTC') from the sample runs of"; \
 	  echo "the bench model in $(MISMATCH_RUNS) ($(MISMATCH_FROM), the kit's mismatch"; \
-	  echo "models, fixed seeds), $(model_circuit)."; \
+	  echo "models, fixed seeds), $(circuit)."; \
 	  echo "Each sample's cores and rings are run as blocks, composed by the model and trimmed at 0 and 100 C on their own."; \
 	  echo "Currents, ratio and slope are read at 27 C; slope is the code's rise a degree at N = 11; cores and rings"; \
 	  echo "give the largest error after trim of the cores' current ratio alone and the rest, which the rings add."; \
 	  echo; } > $$record; \
 	for corner in $(MODEL_CORNERS); do \
-	  runs=$$(for dir in $(MISMATCH_RUNS); do grep -l -E "^\* $$corner( .*)? sample [0-9]+" $$dir/*/header.spice 2>/dev/null; done \
-	    | xargs -r -n1 dirname | xargs -r -n1 sh -c 'test -f $$0/model_sweep.txt && echo $$0'); \
+	  samples=$$(for dir in $(MISMATCH_RUNS); do grep -l -E "^\* $$corner( .*)? sample [0-9]+" $$dir/*/header.spice 2>/dev/null; done \
+	    | xargs -r -n1 dirname); \
+	  runs=; missing=; for run in $$samples; do \
+	    if [ -f $$run/model_sweep.txt ]; then runs="$$runs $$run"; else missing="$$missing $$run"; fi; done; \
 	  count=$$(echo $$runs | wc -w); [ $$count -eq $(MISMATCH_SAMPLES) ] || failed=1; \
 	  { python3 -m anotherm mismatch --corner $$corner $$runs 2>&1 || failed=1; \
 	    echo; \
 	    echo "$$count of $(MISMATCH_SAMPLES) samples ran."; \
-	    for dir in $(MISMATCH_RUNS); do grep -l -E "^\* $$corner( .*)? sample [0-9]+" $$dir/*/header.spice 2>/dev/null; done \
-	      | xargs -r -n1 dirname | while read run; do test -f $$run/model_sweep.txt \
-	      || echo "Did not run: $$run, $$(grep -h -m1 'error' $$run/command.log 2>/dev/null | cut -c1-160)"; done; \
+	    for run in $$missing; do \
+	      echo "Did not run: $$run, $$(grep -h -m1 'error' $$run/command.log 2>/dev/null | cut -c1-160)"; done; \
 	    echo; } >> $$record; \
 	done; \
 	cat $$record; exit $$failed
