@@ -2,6 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
+from .circuitbench import ripple_figures, supply_figures
 from .measure import MeasureError, check_conversion, read_pair
 from .model import ModelError
 from .modelbench import Setting, agreement_figures, model_figures
@@ -153,6 +154,14 @@ def run_agreement(args):
     return agreement_figures(setting_of(args))
 
 
+def run_ripple(args):
+    return ripple_figures(setting_of(args))
+
+
+def run_supply(args):
+    return supply_figures(setting_of(args))
+
+
 def add_bench(parser):
     parser.add_argument("--header", required=True, help="models, corner and supply, as $SIGNOFF_HEADER")
     parser.add_argument("--netlist", required=True, help="cells with the extracted anotherm_core, as $SIGNOFF_NETLIST")
@@ -234,6 +243,14 @@ def build_parser():
     agreement = commands.add_parser("agreement", help="model ratio against the whole circuit on transistors")
     add_bench(agreement)
     agreement.set_defaults(run=run_agreement)
+
+    ripple = commands.add_parser("ripple", help="reading shift of the whole circuit under supply ripple")
+    add_bench(ripple)
+    ripple.set_defaults(run=run_ripple)
+
+    supply = commands.add_parser("supply", help="reading shift of the whole circuit between the supply ends")
+    add_bench(supply)
+    supply.set_defaults(run=run_supply)
 
     model_sweep = commands.add_parser("model-sweep", help="the model's ratio and error after trim, one line a degree")
     model_sweep.add_argument("file", help="model_sweep.txt of a model bench run")

@@ -320,25 +320,30 @@ def write_sweep(path, sensor, trim):
     path.write_text("\n".join(lines) + "\n")
 
 
-# whole-circuit runs of the agreement bench, away from the ring table's temperatures,
-# read over 1 us after the rings have settled from their kick
+# whole-circuit runs are read over a window that starts once the rings have settled from their kick;
+# the agreement bench's are away from the ring table's temperatures
 AGREEMENT_TEMPS = (-25.0, 45.0, 100.0)
 CIRCUIT_SKIP = 0.35e-6
+CIRCUIT_WINDOW = 1e-6
 
 
-def circuit_ratio(runner, temp):
-    folder = from_dc_walk(runner, f"circuit_{temp:g}", "circuit.sp", {"circuit_temp": temp}, "circuit")
+def circuit_ratio(runner, name, temp, vdd, window=CIRCUIT_WINDOW, ripple=None, skip=CIRCUIT_SKIP):
+    """Ring ratio of the whole analog circuit, started from its dc walk, over `window` after `skip`.
+    A ripple amplitude, zero too, puts the ripple source in series with the supply."""
+    params = {"circuit_temp": temp, "circuit_vdd": vdd, "circuit_stop": skip + window,
+              "ripple_edges": int(ripple is not None), "ripple_v": ripple or 0.0}
+    folder = from_dc_walk(runner, name, "circuit.sp", params, "circuit")
     try:
-        return read_pair(folder / "circuit.raw", "clk_ptat", "clk_ref", CIRCUIT_SKIP).ratio
+        return read_pair(folder / "circuit.raw", "clk_ptat", "clk_ref", skip).ratio
     except (MeasureError, WaveformError) as error:
-        raise ModelError(f"whole circuit at {temp:g} C: {error}") from None
+        raise ModelError(f"whole circuit {name}: {error}") from None
 
 
 def agreement_figures(setting, temps=AGREEMENT_TEMPS):
     runner = Runner(setting)
     # the circuits take one pool of jobs and the block runs another, side by side
     with ThreadPoolExecutor(max_workers=setting.jobs) as pool:
-        transistors = [pool.submit(circuit_ratio, runner, temp) for temp in temps]
+        transistors = [pool.submit(circuit_ratio, runner, f"circuit_{temp:g}", temp, setting.vdd) for temp in temps]
         sensor, _ = build_model(setting, runner)
         transistors = np.array([future.result() for future in transistors])
     trim = two_point_trim(sensor)

@@ -1,4 +1,4 @@
-anotherm ring ratio under supply ripple, the ripple bench at a step limit of its own
+anotherm ring ratio under supply ripple, a rippled and a quiet copy in one run at a step limit of its own
 
 .include ../spice/anotherm_analog.sp
 

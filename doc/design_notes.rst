@@ -40,7 +40,7 @@ Run time of the conversion bench
    An 8 us whole-circuit run at reltol 1e-4 took about 18 minutes, which does not fit the CI aim. The code is compared with the ratio of the very edges that the logic saw, so the bench runs at reltol 1e-3.
 
 Benches at the 200 ps and 50 ps steps
-   The supply bench at fast stopped with 'timestep too small' at 1.89 us of the 0 C trim run (node vdda) with a 200 ps step limit. At 100 ps it runs (263 s on a loaded machine). The supply ends at 100 ps and at 25 ps agree to 0.01% of the ratio (fast, 27 C: ratio change -1.64% in both), so the step does not set the figure. The ripple bench first took separate rippled and quiet runs. At 20 ps each took about 13 minutes; at 200 ps and reltol 1e-3 the shift at 27 C moved from -0.14 to +0.24 C, so the step error was larger than the effect. It now simulates a rippled and a quiet copy in one run, which share one time grid so that most of the step error cancels in the shift. At 50 ps that run took over 30 minutes on a loaded machine, so the step limit went to 100 ps. At 27 C, typical, the shift then reads -0.11 C (a run of the deck without its trims, scaled by the slope of the 50 ps run) against -0.13 C at 50 ps and -0.14 C from the separate 20 ps runs, and the rippled run took 573 s with seven other simulations on the machine. Holding the rippled copy disabled during the trim runs, through a 1e12 ohm enable resistor, left the trim figures unchanged (slope 93.558 against 93.556 C per unit ratio) but made their operating points converge only by ngspice's transient fallback, so both copies run in the trims.
+   The supply bench at fast stopped with 'timestep too small' at 1.89 us of the 0 C trim run (node vdda) with a 200 ps step limit. At 100 ps it runs (263 s on a loaded machine). The supply ends at 100 ps and at 25 ps agree to 0.01% of the ratio (fast, 27 C: ratio change -1.64% in both), so the step does not set the figure. The ripple bench first took separate rippled and quiet runs. At 20 ps each took about 13 minutes; at 200 ps and reltol 1e-3 the shift at 27 C moved from -0.14 to +0.24 C, so the step error was larger than the effect. It then simulated a rippled and a quiet copy in one run, which share one time grid so that most of the step error cancels in the shift (since replaced, see Ripple bench cost). At 50 ps that run took over 30 minutes on a loaded machine, so the step limit went to 100 ps. At 27 C, typical, the shift then reads -0.11 C (a run of the deck without its trims, scaled by the slope of the 50 ps run) against -0.13 C at 50 ps and -0.14 C from the separate 20 ps runs, and the rippled run took 573 s with seven other simulations on the machine. Holding the rippled copy disabled during the trim runs, through a 1e12 ohm enable resistor, left the trim figures unchanged (slope 93.558 against 93.556 C per unit ratio) but made their operating points converge only by ngspice's transient fallback, so both copies run in the trims.
 
 First planted fault
    The first planted circuit fault swapped en and its inverse on the start-up injectors. The injectors then fought the enable shunts, but the core still started (0.47 us at fast), and at typical, -40 C the operating point failed, so the fault did not show as a clean start-up failure. It was replaced by series devices of the PTAT injectors held off, which a wrong rail label makes. The PTAT core then leaves zero current by leakage only; the start-up bench reads the whole run (3.0 us at -40 and 27 C, 2.95 us at 125 C, typical, against at most 2 us).
@@ -277,18 +277,24 @@ Falling reading in the model's trim
    A trim as the host applies it needs only unequal readings at 0 and 100 C. The model first used the trim of the measured sweeps, which stops on a reading that does not rise. With the planted short PTAT mirror, DC sweeps of the cores at slow gave a current ratio that falls from 0 to 100 C, so that trim would have stopped the model before the monotonic row could read it. The model's trim now takes a negative slope, and that fault reads -40.9 LSB of least rise at slow, 1.08 V (signoff sim model on the patched copy, 2026-12-26).
 
 Settling tail of the PTAT core
-   The first agreement runs read the model's ratio 0.07, 0.16 and 0.03% above the whole circuit at typical, slow and fast, 0.19, 0.48 and 0.09 C at the trimmed slope (signoff sim agreement, 2026-12-26, window from 1.5 to 2.5 us). A run of the whole circuit at slow, 100 C with meters on the core outputs averaged the PTAT current to 2.9506 uA from 1.5 to 2 us, 2.9570 uA from 2 to 2.5 us and 2.9592 uA from 3 to 4 us, against 2.9590 uA in the DC sweep, while the constant current was within 0.02% throughout and the ring input node within 0.2 mV of its DC value. The PTAT core meets the start-up row (1% by 1.3 us) but reads 0.29% low from 1.5 to 2 us and 0.07% low from 2 to 2.5 us, so the whole-circuit run, not the model, was off. The agreement bench now reads its window from 3 to 4 us. The sweep, supply and conversion benches still read from 1.5 us, so the whole-circuit sweep records carry up to about 0.2% of ratio (0.5 C) from this tail at slow and hot. Over a conversion window of about 100 us the tail averages to a few thousandths of a percent.
+   The first agreement runs read the model's ratio 0.07, 0.16 and 0.03% above the whole circuit at typical, slow and fast, 0.19, 0.48 and 0.09 C at the trimmed slope (signoff sim agreement, 2026-12-26, window from 1.5 to 2.5 us). A run of the whole circuit at slow, 100 C with meters on the core outputs averaged the PTAT current to 2.9506 uA from 1.5 to 2 us, 2.9570 uA from 2 to 2.5 us and 2.9592 uA from 3 to 4 us, against 2.9590 uA in the DC sweep, while the constant current was within 0.02% throughout and the ring input node within 0.2 mV of its DC value. The PTAT core meets the start-up row (1% by 1.3 us) but reads 0.29% low from 1.5 to 2 us and 0.07% low from 2 to 2.5 us, so the whole-circuit run, not the model, was off. The agreement bench then read its window from 3 to 4 us; it now starts the whole circuit from its dc walk, as the supply and ripple benches do (Ripple bench cost), so no start-up tail is left in their windows. The sweep and conversion benches still read from 1.5 us, so the whole-circuit sweep records carry up to about 0.2% of ratio (0.5 C) from this tail at slow and hot. Over a conversion window of about 100 us the tail averages to a few thousandths of a percent.
 
 Ring points without the cores
    The ring points feed the rings ideal currents, so the cores stand still in them, yet their devices were solved at every step. The ring points now run on the rings alone: every device joined to a core's nets is left out, and a wiring capacitor from a ring net to a core net goes to vss. One ring point at typical, 27 C took 43 s of CPU against 73 s, with the ratio 9e-6 apart (0.002 C), and the model's error after trim at typical moved from 3.326 to 3.328 C (signoff sim model, 2026-12-26).
 
 Ripple bench cost
-   The ripple bench takes 37 minutes a run on an idle machine and 57 minutes of CPU beside other simulations (one temperature, typical, 2026-12-26), over the default 30 minutes, so it keeps a 60-minute allowance. Two cuts were run, three temperatures side by side at typical on a loaded machine, and are not in this tree:
+   The ripple bench simulated a rippled and a quiet copy of the whole circuit in one run from the enable, with 1.5 us of settling before its 2 us window, then trims at 0 and 100 C with both copies. It took 37 minutes a run on an idle machine and 57 minutes of CPU beside other simulations (one temperature, typical, 2026-12-26), over the default 30 minutes, so it kept a 60-minute allowance. Three cuts were run:
 
-   1. The trims on the quiet copy alone, the rippled copy dropped by alterparam and reset (a .if on a parameter, which reset rebuilds without it; the trims then solve 1563 circuit equations instead of 3123), 1.3 us of settling and trims of 1.5 us, with the rippled copy's lines in their old places so that the rippled run repeats the old time grid. The shift read 0.080, 0.022 and 0.045 C at -40, 27 and 125 C against 0.075, 0.027 and 0.034 C, and a run took 2612 s of CPU and 43.7 minutes with three side by side against 3411 s for the old bench at 27 C alone (signoff sim ripple, 2026-12-26). The rippled run alone took 33 minutes, so the bench still needs its allowance. Two earlier tries of this cut without the allowance timed out at 30 minutes. It stands on branch ripple-cost (commit c9973e3) and is not taken, because it was not run in CI.
-   2. A start from the operating point, with the enable high and a 2 ns pulse into each ring, 0.3 us of settling and trims of 0.6 us: the 2.3 us rippled run alone took 25 minutes of CPU at -40 C, and the run was stopped.
+   1. The trims on the quiet copy alone, the rippled copy dropped by alterparam and reset (a .if on a parameter, which reset rebuilds without it; the trims then solve 1563 circuit equations instead of 3123), 1.3 us of settling and trims of 1.5 us, with the rippled copy's lines in their old places so that the rippled run repeats the old time grid. The shift read 0.080, 0.022 and 0.045 C at -40, 27 and 125 C against 0.075, 0.027 and 0.034 C, and a run took 2612 s of CPU and 43.7 minutes with three side by side against 3411 s for the old bench at 27 C alone (signoff sim ripple, 2026-12-26). The rippled run alone took 33 minutes, so the bench still needed its allowance. It stands on branch ripple-cost (commit c9973e3) and is not taken.
+   2. A start from the operating point, with the enable high and a 2 ns pulse into each ring, 0.3 us of settling and trims of 0.6 us: the 2.3 us run of both copies took 25 minutes of CPU at -40 C, and the run was stopped.
+   3. Taken. The bench is a command (``python3 -m anotherm ripple``, anotherm/circuitbench.py) that runs four single circuits side by side, each started from its dc walk with the rings kicked, as the agreement bench does (benches/model/circuit.sp): the rippled circuit and a quiet one, each read over 2 us after 1 us of settling, and the trims at 0 and 100 C over 1 us after 0.35 us. One circuit alone costs far less than the two copies in one matrix. A run took 8.0 to 8.2 minutes and 17.8 to 18.3 minutes of CPU, the three temperatures side by side (twelve simulations on eight cores), and the shift reads 0.027, 0.069 and 0.086 C at -40, 27 and 125 C (signoff sim ripple at typical, extracted core, 2026-12-26) against 0.075, 0.027 and 0.034 C from the old bench.
 
-   The cost is set by the 100 ps step limit over two whole circuits for the 2 us window that the row names. A larger step limit moves the figure (C8).
+   The two copies shared one time grid so that its error cancelled in the shift (Benches at the 200 ps and 50 ps steps). Apart, the step error was checked at typical, 27 C: the same pair of runs at a 50 ps step limit read a shift 0.008 C below the 100 ps pair, and the quiet run at 50 and 100 ps differed by 0.001 C. The quiet run keeps the ripple source at zero amplitude, so that both runs place time points at its edges; this moved its ratio by 1e-6 only.
+
+   The supply bench is built the same way (``python3 -m anotherm supply``): the trims at the corner's supply and both supply ends at 27 C, four circuits side by side over 1 us windows, each with its enable driven at its own supply. It read 0.033, 1.903 and 1.136 C at typical, slow and fast against 0.04, 1.97 and 1.15 C from the old deck, and took 2.7 to 3.4 minutes a run and 8 to 10 minutes of CPU (signoff sim supply, 2026-12-26, two corners side by side with three ripple runs).
+
+Start of the rippled run
+   The rippled circuit's dc walk first took the ripple source at its first level, 15 mV above the mean supply. A copy of that run with 1 nV of ripple read 0.088 C below the quiet circuit over 0.35 to 2.35 us (typical, 27 C), more than the ripple's own shift: the rippled reading then sat 0.024 C below the quiet one, and from the mean supply it sits 0.067 C above it. The source now has a dc value of zero, so the walk settles at the mean supply. Read over four 0.5 us parts from 0.35 us, the shift then fell from 0.055 to 0.006 C at -40 C and from 0.102 to 0.074 C at 27 C, while the quiet circuit stayed within 0.007 C: the cores take about 1 us to settle under ripple, so both circuits are read from 1 us.
 
 Start of the dc walk
    In CI two of the fifteen mismatch samples stopped the model: the first operating point of a dc walk at 130 C failed with 'trouble with node vdda' (typical sample 2 in its ring point at -40 C, fast sample 5 in its core sweep; signoff run of 2026-12-26), so their trim_error items had no figure. Every walk now tries 130, 127, 135 and 140 C in turn, and each run reads only its own part of the log, where an earlier try's error stays. Both cases ran from a later start on the headers of those samples.

@@ -104,7 +104,7 @@ The first circuit was read as a designer reads it at a design review: leaf netli
      - high
      - Supply shift at fast, 27 C: 3.13 C against at most 2 C. The PMOS starve devices were not current sources near the switching point, and each ring's PMOS bias followed vdda through an uncascoded mirror device, which cancels only at equal ring currents.
      - Starve devices at L = 0.5 um and a lower saturation voltage (PMOS 4/0.5 um, NMOS 1.5/0.5 um), the NMOS-to-PMOS bias mirror of each ring cascoded from two stacked diodes on a quarter copy of the ring current. The first circuit's cores are kept.
-     - Covered now: supply_shift at every corner on the extracted core, 0.04, 1.97 and 1.15 C at typical, slow and fast (``signoff sim supply``, 2026-12-25; 0.51, 0.94 and 0.52 C on the schematic with the first stage load). The stretch row (0.5 C) is met at typical only. The ring-pair diagnostic is benches/block/ring_pair_supply.sp (``make blocks``).
+     - Covered now: supply_shift at every corner on the extracted core, 0.033, 1.903 and 1.136 C at typical, slow and fast (``signoff sim supply``, 2026-12-26, circuits from their dc walk; 0.04, 1.97 and 1.15 C from the enable, 2026-12-25; 0.51, 0.94 and 0.52 C on the schematic with the first stage load). The stretch row (0.5 C) is met at typical only. The ring-pair diagnostic is benches/block/ring_pair_supply.sp (``make blocks``).
    * - C2
      - high
      - Curvature after two-point trim: +1.47 C at -40 C (typical), -3.00 C at -40 C and +1.87 C at 60 C (slow), +1.32 C at -40 C (fast). The PTAT core bent 2.4 to 4.7% off a line.
@@ -144,7 +144,7 @@ The first circuit was read as a designer reads it at a design review: leaf netli
 Review of the drawn core
 ------------------------
 
-The drawn core was read with its extraction in every transistor row, with DC temperature sweeps of both cores at the three corners and both supply ends and single-device operating points of the pair devices at 125 C. Its findings are D1 to D7. D6 is mended in this tree, and D7 is open for the ripple bench. D1 to D5 are for the redesign for accuracy and stay open; the model measures D1 to D4 where it can, and the figures below are from the model with parameters from block runs of the extracted core at each corner's own supply (``signoff sim model``, 2026-12-26, nominal devices) unless marked otherwise.
+The drawn core was read with its extraction in every transistor row, with DC temperature sweeps of both cores at the three corners and both supply ends and single-device operating points of the pair devices at 125 C. Its findings are D1 to D7. D6 and D7 are mended in this tree. D1 to D5 are for the redesign for accuracy and stay open; the model measures D1 to D4 where it can, and the figures below are from the model with parameters from block runs of the extracted core at each corner's own supply (``signoff sim model``, 2026-12-26, nominal devices) unless marked otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -174,7 +174,7 @@ The drawn core was read with its extraction in every transistor row, with DC tem
      - medium
      - supply_shift at slow, 27 C reads 1.97 C against 2.0 C.
      - Open for the redesign (starve devices wider at the same length, core currents equal at 27 C). The model reads the error after trim at both supply ends of typical as 3.07 C at 1.08 V and 3.54 C at 1.32 V.
-     - supply_shift and supply_shift_stretch at every corner (1.97 C at slow, ``signoff sim supply``, 2026-12-25, extracted core).
+     - supply_shift and supply_shift_stretch at every corner (1.97 C at slow, ``signoff sim supply``, 2026-12-25, extracted core; 1.90 C from the dc walk, 2026-12-26).
    * - D5
      - medium
      - The rings lock to the ripple by 0.73 to 1.44 C at their harmonic crossings (C8); the likely seat is the level buffer drawing its charge through the shared supply at one fixed stage.
@@ -188,5 +188,5 @@ The drawn core was read with its extraction in every transistor row, with DC tem
    * - D7
      - medium
      - CI's wall time: 49.8 minutes on an idle machine, set by the ripple bench with a 60-minute allowance.
-     - Open for the ripple bench. Two cuts were run at typical and neither fits 30 minutes a run (doc/design_notes.rst, Ripple bench cost). The trims on the quiet copy alone with 1.3 us of settling cut the CPU to about 0.56 of the old bench with the shift within 0.011 C, but a run still took 43.7 minutes with three side by side, the rippled run alone 33 minutes. Started from the operating point with the rings kicked, 0.3 us of settling and 0.6 us trims, the 2.3 us rippled run alone took 25 minutes of CPU at -40 C. The cost is set by the 100 ps step limit over two whole circuits for the 2 us window, so the bench keeps its allowance. The model runs on the rings alone, without the cores, which stand still there, which cut a ring point from 73 to 43 s of CPU.
+     - Mended. The ripple and supply benches run single whole circuits side by side, each from its dc walk, instead of two copies or four runs in one simulation (doc/design_notes.rst, Ripple bench cost, third cut). A ripple run took 8.0 to 8.2 minutes and 18 minutes of CPU, three side by side, against 37 minutes on an idle machine, so it keeps signoff's default 30 minutes and its 60-minute allowance is gone; a supply run 2.7 to 3.4 minutes. The shift reads 0.027, 0.069 and 0.086 C at -40, 27 and 125 C, and the supply shift 0.033, 1.903 and 1.136 C at typical, slow and fast (signoff sim, 2026-12-26). The model runs on the rings alone, without the cores, which stand still there, which cut a ring point from 73 to 43 s of CPU.
      - Bench times and CI's wall time in the README.

@@ -23,8 +23,8 @@ The rows of `signoff/anotherm.toml` run on the drawn core, extracted by Magic wi
 | Figure | Value | Limit | Run | View |
 |---|---|---|---|---|
 | conversion: code error at typical, slow, fast | 0.35, 0.14, 0.37 LSB | within 2 LSB | signoff sim conversion | extracted core |
-| supply shift, 1.08 to 1.32 V at 27 C: typical, slow, fast | 0.04, 1.97, 1.15 C (slow with 0.03 C of margin) | at most 2 C (stretch 0.5 C, met at typical only) | signoff sim supply | extracted core |
-| ripple shift at typical: -40, 27, 125 C | 0.075, 0.027, 0.034 C | at most 0.5 C | signoff sim ripple | extracted core |
+| supply shift, 1.08 to 1.32 V at 27 C: typical, slow, fast | 0.033, 1.903, 1.136 C (slow with 0.10 C of margin) | at most 2 C (stretch 0.5 C, met at typical only) | signoff sim supply (2026-12-26) | extracted core |
+| ripple shift at typical: -40, 27, 125 C | 0.027, 0.069, 0.086 C | at most 0.5 C | signoff sim ripple (2026-12-26) | extracted core |
 | start-up of both cores, worst: typical, slow, fast | 0.91, 1.22, 1.08 us (slow: PTAT at -40 C) | at most 2 us | signoff sim startup | extracted core |
 | start-up over five mismatch samples, slowest | 1.33 us (slow, -40 C), 0.76 us (fast, 125 C) | at most 2 us | signoff sim startup --samples 5 (the older doc/results/mismatch.rst, in the history) | schematic, first stage load |
 | PTAT ring frequency, highest of both supply ends | 78.7 MHz (fast, 125 C, 1.08 V) | at most 100 MHz | signoff sim ring_frequency --corner fast | extracted core |
@@ -43,17 +43,17 @@ The rows of `signoff/anotherm.toml` run on the drawn core, extracted by Magic wi
 | headroom of the core devices, lowest: typical, slow, fast | -3.5, -2.8, -4.0 thermal voltages | at least 4 (review C7), missed | make review, ptat_temp | schematic |
 | DRC, LVS of anotherm_core | 0 errors, match | 0, match | signoff run signoff/anotherm_core.toml | layout |
 | planted faults: PTAT injectors held off; PTAT mirror at minimum length; ring stage drawn without its load | caught by startup_ptat; caught by monotonic; caught by LVS | caught | CI (the first two in the run of commit b6fcdcc) | extracted core; model; layout |
-| CI, fresh clone, 8 cores | not green: at commit b6fcdcc (2026-12-26) the run took 5191 s and ended SIGNOFF FAIL before signoff/anotherm_core.toml: the spec check took 4511 s and ended in ERROR (its two planted faults were caught, 644 s), because the supply bench at fast timed out at 30 minutes with 26.6 minutes of CPU (with three further simulations on the machine) and two trim_error samples stopped the model at their first dc point (mended since, doc/design_notes.rst, Start of the dc walk), and at commit 6b83ddd the conversion bench at fast the same way (20.6 minutes of CPU); the last green run took 58 min (commit dbe9c23, before the model benches) | aim 30 min, limit 120 min; every run at most 30 min except ripple (60) | CI | |
+| CI, fresh clone, 8 cores | green in 4412 s, 73.5 min (CI of commit 1ef998b, 2026-12-26, before the ripple and supply benches ran from the dc walk) | aim 30 min, limit 120 min; every run at most 30 min | CI | |
 
 "First stage load" marks records made before the ring stage was redrawn, on the schematic with a stage wire estimate of 3 fF, where the rings ran about 40% faster than the drawn ones (48.4 and 21.7 MHz at typical, 1.08 V, 27 C), so their crossings sit at other temperatures. They have not been run again on this circuit.
 
-Bench times, CPU of one run: ripple 37 minutes on an idle machine and 57 minutes with other simulations beside it (one temperature, 2026-12-26), so it keeps a 60-minute allowance; model about 8 minutes (its 12 ring points take all but a few seconds), agreement about 20 over two ngspice jobs, start-up and ring_frequency 3 to 5; supply about 15 and conversion about 8 on a quiet machine. CI runs the benches of signoff/anotherm.toml side by side on 8 cores, among them 24 model runs (five mismatch samples, the nominal and both supply ends at each corner), 3 agreement runs, then the reruns of its two faults (6 model runs for the monotonic row), and then signoff/anotherm_core.toml (about 6.5 minutes). With the model runs beside them, the whole-circuit benches took far more CPU than on a quiet machine: conversion at fast 20.6 minutes by its 30-minute time-out, supply at fast 26.6 minutes by its time-out, the ripple runs over 31 minutes after 34 (CI runs of 2026-12-26). CI's wall time is then set by the CPU of the model runs and by the three ripple runs, and is over the 30-minute aim. `make sweep` runs each of its 42 points (three corners, 14 temperatures) as one signoff sim with its own extraction of the core. A point took 256 to 478 s of CPU, and the 42 points took 15,966 s of CPU and 76 minutes of wall time four at a time on a shared machine (2026-12-26), so the sweep does not fit a CI run. `make sweep-model` takes about 8 minutes, its three corners side by side, and `make mismatch` 60 model runs, about 8 CPU hours; it has not been run, and doc/results/mismatch.rst holds the five samples a corner of a CI run (`make mismatch-record`).
+Bench times, CPU of one run: model about 8 minutes (its 12 ring points take all but a few seconds); agreement about 20 over two ngspice jobs; ripple 18 minutes over four jobs, 8 minutes of wall time with its three temperatures side by side; supply 8 to 10 minutes over four jobs, about 3 minutes of wall time; conversion about 8 minutes on a quiet machine and 20.6 minutes by its time-out beside the model runs (CI of commit 6b83ddd); start-up and ring_frequency 3 to 5 (signoff sim, 2026-12-26). Every bench keeps signoff's default 30 minutes a run. CI runs the benches of signoff/anotherm.toml side by side on 8 cores, among them 24 model runs (five mismatch samples, the nominal and both supply ends at each corner) and 3 agreement runs, then the reruns of its two faults (6 model runs for the monotonic row), and then signoff/anotherm_core.toml (about 6.5 minutes). CI's wall time is set by the CPU of the model runs, about 200 minutes of the spec check's, and is over the 30-minute aim. `make sweep` runs each of its 42 points (three corners, 14 temperatures) as one signoff sim with its own extraction of the core. A point took 256 to 478 s of CPU, and the 42 points took 15,966 s of CPU and 76 minutes of wall time four at a time on a shared machine (2026-12-26), so the sweep does not fit a CI run. `make sweep-model` takes about 8 minutes, its three corners side by side, and `make mismatch` 60 model runs, about 8 CPU hours; it has not been run, and doc/results/mismatch.rst holds the five samples a corner of a CI run (`make mismatch-record`).
 
 The layout of the core (`make layout-png`):
 
 ![anotherm_core](doc/layout.png)
 
-Of the review of the first circuit, C1, C3, C4 and C5 are mended; C2, C6, C7 and C8 are measured and open. Of the review of the drawn core, D6 is mended, D7 is open for the ripple bench, and D1 to D5 are measured by the model and open for the redesign for accuracy (`doc/design_review.rst`). The trim and noise rows of the model are measured misses; the logic bench and the OpenROAD flow have no bench yet. They stand in `signoff/pending` with the parts not built yet, and CI prints that list.
+Of the review of the first circuit, C1, C3, C4 and C5 are mended; C2, C6, C7 and C8 are measured and open. Of the review of the drawn core, D6 and D7 are mended, and D1 to D5 are measured by the model and open for the redesign for accuracy (`doc/design_review.rst`). The trim and noise rows of the model are measured misses; the logic bench and the OpenROAD flow have no bench yet. They stand in `signoff/pending` with the parts not built yet, and CI prints that list.
 
 ## Blocks
 
@@ -99,4 +99,4 @@ The tests (pytest, then `signoff run` on each configuration in `signoff/`):
 
 Both commands install the Python packages and build the netlists, the logic image and the package into `build/` first. `bash .ci/run` does the same as CI, with the system packages too, and prints `signoff/pending`. Its wall time on 8 cores is given under Results.
 
-The measurement code and the sensor model are the Python package `anotherm` (`python3 -m anotherm ratio|conversion|shift|trim|sweep|model|agreement|model-sweep|mismatch`). It reads ngspice raw files, finds interpolated ring edges, computes the ratio over a window and applies the two-point trim. The model (`anotherm/model.py`) composes the reading from block runs of the extracted core at the bench's corner, sample and supply (`anotherm/modelbench.py`, decks in `benches/model/`): DC temperature sweeps of both cores, .noise of their output currents, and each ring's frequency at three currents and four temperatures. `make sweep`, `make sweep-model` and `make mismatch` write their records in `doc/results/`. The design benches of the review findings run with `make review` and write to `doc/results/`. The review table is in `doc/design_review.rst`, and each design failure met so far is in `doc/design_notes.rst`.
+The measurement code and the sensor model are the Python package `anotherm` (`python3 -m anotherm ratio|conversion|shift|trim|sweep|model|agreement|ripple|supply|model-sweep|mismatch`). It reads ngspice raw files, finds interpolated ring edges, computes the ratio over a window and applies the two-point trim. The model (`anotherm/model.py`) composes the reading from block runs of the extracted core at the bench's corner, sample and supply (`anotherm/modelbench.py`, decks in `benches/model/`): DC temperature sweeps of both cores, .noise of their output currents, and each ring's frequency at three currents and four temperatures. `make sweep`, `make sweep-model` and `make mismatch` write their records in `doc/results/`. The design benches of the review findings run with `make review` and write to `doc/results/`. The review table is in `doc/design_review.rst`, and each design failure met so far is in `doc/design_notes.rst`. The agreement, ripple and supply benches run whole analog circuits side by side, each started from its dc walk with the rings kicked (`benches/model/circuit.sp`; `anotherm/circuitbench.py`).
