@@ -6,7 +6,7 @@ import numpy as np
 
 from .model import BITS, ModelError
 
-SWEEP_COLUMNS = ("temp_c", "ratio", "error_c", "cores_c", "rings_c", "i_ptat_ua", "i_const_ua")
+SWEEP_COLUMNS = ("temp_c", "ratio", "error_c", "cores_c", "rings_c", "i_ptat_ua", "i_const_ua", "f_ptat_mhz", "f_ref_mhz")
 READ_AT_C = 27.0
 TRIM_LIMIT_C = 3.0
 STRETCH_LIMIT_C = 1.5
@@ -91,10 +91,11 @@ def sample_of(folder, bits=BITS):
 
 
 def sweep_lines(columns):
-    """The model's nominal ratio and its error after trim, one line a temperature."""
-    lines = [f"{'temp_c':>7} {'ratio':>10} {'error_c':>8}"]
-    for temp, ratio, error in zip(columns["temp_c"], columns["ratio"], columns["error_c"]):
-        lines.append(f"{temp:7.1f} {ratio:10.6f} {error:+8.3f}")
+    """The model's nominal ratio, its error after trim and both ring frequencies, one line a temperature."""
+    lines = [f"{'temp_c':>7} {'ratio':>10} {'error_c':>8} {'f_ptat_mhz':>10} {'f_ref_mhz':>10}"]
+    names = ("temp_c", "ratio", "error_c", "f_ptat_mhz", "f_ref_mhz")
+    for temp, ratio, error, f_ptat, f_ref in zip(*(columns[name] for name in names)):
+        lines.append(f"{temp:7.1f} {ratio:10.6f} {error:+8.3f} {f_ptat:10.4f} {f_ref:10.4f}")
     return lines
 
 

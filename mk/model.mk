@@ -30,7 +30,8 @@ sweep-model: all
 	    echo "Written by make sweep-model (mk/model.mk) on $$(date -u '+%Y-%m-%d %H:%M UTC') from the bench model"; \
 	    echo "(signoff sim model --corner $$corner --samples 0 --at vdd=$(call supply_of,$$corner)), run folder $${run%/}."; \
 	    echo "The ratio is the model's, with parameters from block runs of the extracted core; error_c is the"; \
-	    echo "reading error after this corner's own two-point trim at 0 and 100 C."; \
+	    echo "reading error after this corner's own two-point trim at 0 and 100 C; f_ptat_mhz and f_ref_mhz are the"; \
+	    echo "model's ring frequencies."; \
 	    echo; \
 	    grep -h -E '^[a-z_0-9]+ = ' $$run/command.log; \
 	    echo; \

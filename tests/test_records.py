@@ -54,7 +54,8 @@ def test_one_sample_is_no_spread(tmp_path):
 
 def test_sweep_lines_keep_every_degree(tmp_path):
     lines = sweep_lines(read_model_sweep(write_run(tmp_path / "run") / "model_sweep.txt"))
-    assert lines[0].split() == ["temp_c", "ratio", "error_c"]
+    assert lines[0].split() == ["temp_c", "ratio", "error_c", "f_ptat_mhz", "f_ref_mhz"]
+    assert lines[1].split()[3:] == ["40.0000", "20.0000"]
     assert len(lines) == 167
 
 
