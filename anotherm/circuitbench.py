@@ -56,3 +56,30 @@ def supply_figures(setting):
     low, high = SUPPLY_ENDS
     runs = trim_runs(setting.vdd) + [(f"supply_{low:g}", SUPPLY_TEMP, low), (f"supply_{high:g}", SUPPLY_TEMP, high)]
     return shift_figures(setting, runs, ("low", "high"))
+
+
+# record of the reading against supply at 27 C, outside CI
+SUPPLY_STEPS = (1.08, 1.14, 1.20, 1.26, 1.32)
+
+
+def supply_sweep_figures(setting):
+    """Reading in C at each supply step at 27 C, on the trim of the corner's own supply."""
+    runs = trim_runs(setting.vdd) + [(f"supply_{vdd:g}", SUPPLY_TEMP, vdd) for vdd in SUPPLY_STEPS]
+    runner = Runner(setting)
+    with ThreadPoolExecutor(max_workers=setting.jobs) as pool:
+        ratios = [future.result() for future in [pool.submit(circuit_ratio, runner, *run) for run in runs]]
+    lines, figures = supply_table(ratios[:2], SUPPLY_STEPS, ratios[2:])
+    (setting.folder / "supply_sweep.txt").write_text("\n".join(lines) + "\n")
+    return figures
+
+
+def supply_table(trims, supplies, ratios):
+    try:
+        trim = two_point(*trims)
+    except TrimError as error:
+        raise ModelError(f"trim points at {TRIM_TEMPS[0]:g} and {TRIM_TEMPS[1]:g} C: {error}") from None
+    readings = trim.temperature(ratios)
+    lines = [f"{'vdd_v':>6} {'ratio':>10} {'reading_c':>9}"]
+    lines += [f"{vdd:6.2f} {ratio:10.6f} {reading:9.3f}" for vdd, ratio, reading in zip(supplies, ratios, readings)]
+    figures = [("reading_span_c", float(readings.max() - readings.min())), ("slope_c_per_ratio", trim.slope)]
+    return lines, figures

@@ -2,11 +2,11 @@ import argparse
 import sys
 from pathlib import Path
 
-from .circuitbench import ripple_figures, supply_figures
+from .circuitbench import ripple_figures, supply_figures, supply_sweep_figures
 from .measure import MeasureError, check_conversion, read_pair
 from .model import ModelError
 from .modelbench import Setting, agreement_figures, model_figures
-from .records import mismatch_lines, read_model_sweep, sample_of, sweep_lines
+from .records import error_lines, mismatch_lines, read_model_sweep, sample_of, sweep_lines
 from .crossing import crossing_pull, find_crossings, read_points, read_pull
 from .crossing import table as crossing_table
 from .pull import check_pull
@@ -142,6 +142,11 @@ def run_mismatch(args):
     return []
 
 
+def run_mismatch_errors(args):
+    print("\n".join(error_lines(args.runs)))
+    return []
+
+
 def setting_of(args):
     return Setting(Path(args.header), Path(args.netlist), Path(args.dir), args.temp, args.vdd, args.jobs)
 
@@ -160,6 +165,10 @@ def run_ripple(args):
 
 def run_supply(args):
     return supply_figures(setting_of(args))
+
+
+def run_supply_sweep(args):
+    return supply_sweep_figures(setting_of(args))
 
 
 def add_bench(parser):
@@ -252,6 +261,10 @@ def build_parser():
     add_bench(supply)
     supply.set_defaults(run=run_supply)
 
+    supply_sweep = commands.add_parser("supply-sweep", help="reading of the whole circuit at supply steps at 27 C")
+    add_bench(supply_sweep)
+    supply_sweep.set_defaults(run=run_supply_sweep)
+
     model_sweep = commands.add_parser("model-sweep", help="the model's ratio and error after trim, one line a degree")
     model_sweep.add_argument("file", help="model_sweep.txt of a model bench run")
     model_sweep.set_defaults(run=run_model_sweep)
@@ -260,6 +273,10 @@ def build_parser():
     mismatch.add_argument("runs", nargs="+", help="run folders of the model bench, one a sample")
     mismatch.add_argument("--corner", required=True, help="corner name for the table")
     mismatch.set_defaults(run=run_mismatch)
+
+    mismatch_errors = commands.add_parser("mismatch-errors", help="each sample's error after trim, one line a degree")
+    mismatch_errors.add_argument("runs", nargs="+", help="run folders of the model bench, one a sample")
+    mismatch_errors.set_defaults(run=run_mismatch_errors)
     return parser
 
 

@@ -90,6 +90,21 @@ def sample_of(folder, bits=BITS):
     )
 
 
+def error_lines(folders):
+    """Each sample's error after its own trim, one column a sample, one line a temperature."""
+    samples = sorted((sample_seed(folder), read_model_sweep(Path(folder) / "model_sweep.txt")) for folder in folders)
+    if not samples:
+        raise ModelError("no sample runs given")
+    temps = samples[0][1]["temp_c"]
+    for seed, columns in samples:
+        if not np.array_equal(columns["temp_c"], temps):
+            raise ModelError(f"sample {seed} has other temperatures than sample {samples[0][0]}")
+    lines = [f"{'temp_c':>7} " + " ".join(f"{'seed_' + str(seed):>8}" for seed, _ in samples)]
+    for k, temp in enumerate(temps):
+        lines.append(f"{temp:7.1f} " + " ".join(f"{columns['error_c'][k]:+8.3f}" for _, columns in samples))
+    return lines
+
+
 def sweep_lines(columns):
     """The model's nominal ratio, its error after trim and both ring frequencies, one line a temperature."""
     lines = [f"{'temp_c':>7} {'ratio':>10} {'error_c':>8} {'f_ptat_mhz':>10} {'f_ref_mhz':>10}"]

@@ -75,6 +75,9 @@ mismatch-record:
 	  runs=; missing=; for run in $$samples; do \
 	    if [ -f $$run/model_sweep.txt ]; then runs="$$runs $$run"; else missing="$$missing $$run"; fi; done; \
 	  count=$$(echo $$runs | wc -w); [ $$count -eq $(MISMATCH_SAMPLES) ] || failed=1; \
+	  { echo "Error after each mismatch sample's own trim at 0 and 100 C, model, $$corner corner at its own supply."; \
+	    echo "Written by make mismatch-record (mk/model.mk) with mismatch.rst, from the same runs ($(MISMATCH_FROM))."; \
+	    echo; python3 -m anotherm mismatch-errors $$runs 2>&1 || failed=1; } > $(RESULTS)/mismatch_errors_$$corner.txt; \
 	  { python3 -m anotherm mismatch --corner $$corner $$runs 2>&1 || failed=1; \
 	    echo; \
 	    echo "$$count of $(MISMATCH_SAMPLES) samples ran."; \

@@ -20,7 +20,7 @@ cpu_seconds = $$(cat $(1) | grep -v '^Command' | paste -sd+ | bc)
 CIRCUIT_FILES := $(CELLS:%=$(NETLIST)/%.spice) $(wildcard spice/*.sp) $(LAYOUT)/anotherm_core.mag \
   $(LAYOUT)/anotherm_core.spice $(CONFIG)
 
-.PHONY: sweep ripple-crossings crossings
+.PHONY: sweep supply-sweep ripple-crossings crossings
 
 SWEEP_CORNERS ?= slow typical fast
 SWEEP_TEMPS   ?= -40 -25 -10 0 5 20 35 50 65 80 95 100 110 125
@@ -208,3 +208,25 @@ crossings: all
 	    grep -vE '^(Not a sign-off|\s*$$)' $(SIM_OUT)/crossings_$$corner.log | sed 's/^/   /'; \
 	  done; exit $$failed; } > $(RESULTS)/crossings.rst; \
 	status=$$?; cat $(RESULTS)/crossings.rst; exit $$status
+
+# the reading against supply at 27 C, each corner trimmed at its own supply; corners side by side
+SUPPLY_CORNERS ?= slow typical fast
+
+supply-sweep: all
+	@mkdir -p $(RESULTS) $(SIM_OUT)
+	for corner in $(SUPPLY_CORNERS); do \
+	  rm -rf $(SIM_OUT)/supply_sweep_$$corner; \
+	  $(SIGNOFF) sim $(CONFIG) supply_sweep --corner $$corner --out $(SIM_OUT)/supply_sweep_$$corner \
+	    > $(SIM_OUT)/supply_sweep_$$corner.log 2>&1 & \
+	done; wait
+	failed=0; record=$(RESULTS)/supply_sweep.txt; \
+	{ echo "Reading of anotherm_analog against supply at 27 C, corners $(SUPPLY_CORNERS), $(circuit)."; \
+	  echo "Written by make supply-sweep (mk/sweeps.mk) on $$(date -u '+%Y-%m-%d %H:%M UTC') from the bench supply_sweep"; \
+	  echo "(python3 -m anotherm supply-sweep): whole circuits on transistors, each from its dc walk, ratio over 1 us,"; \
+	  echo "read in C on the two-point trim at 0 and 100 C at the corner's own supply."; } > $$record; \
+	for corner in $(SUPPLY_CORNERS); do \
+	  run=$$(ls -d $(SIM_OUT)/supply_sweep_$$corner/spec/supply_sweep/*/ 2>/dev/null | head -1); \
+	  echo >> $$record; echo "$$corner, run folder $${run%/}:" >> $$record; \
+	  if [ -f "$$run/supply_sweep.txt" ]; then grep -h -E '^[a-z_0-9]+ = ' $$run/command.log >> $$record; cat $$run/supply_sweep.txt >> $$record; \
+	  else failed=1; echo "no table, see $(SIM_OUT)/supply_sweep_$$corner.log" >> $$record; fi; \
+	done; cat $$record; exit $$failed

@@ -1,6 +1,6 @@
 import pytest
 
-from anotherm.circuitbench import shift_from
+from anotherm.circuitbench import shift_from, supply_table
 from anotherm.model import ModelError
 
 
@@ -21,3 +21,10 @@ def test_shift_is_the_same_in_both_orders():
 def test_trim_points_that_do_not_rise_fail(trims):
     with pytest.raises(ModelError, match="trim points at 0 and 100 C"):
         shift_from([*trims, 1.05, 1.05], ("low", "high"))
+
+
+def test_supply_table_reads_on_the_trim():
+    lines, figures = supply_table([1.0, 1.1], [1.08, 1.32], [1.027, 1.0272])
+    assert lines[0].split() == ["vdd_v", "ratio", "reading_c"]
+    assert lines[1].split() == ["1.08", "1.027000", "27.000"]
+    assert dict(figures)["reading_span_c"] == pytest.approx(0.2)

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from anotherm.model import ModelError
-from anotherm.records import mismatch_lines, read_model_sweep, sample_of, sweep_lines
+from anotherm.records import error_lines, mismatch_lines, read_model_sweep, sample_of, sweep_lines
 
 
 def write_run(folder, seed=7, curvature=1e-4, errors=None):
@@ -79,3 +79,16 @@ def test_run_without_sweep_or_seed_fails(tmp_path):
     (run / "header.spice").write_text("* typical\n.option seed=1\n")
     with pytest.raises(ModelError, match="names no mismatch sample"):
         sample_of(run)
+
+
+def test_error_lines_one_column_a_sample_in_seed_order(tmp_path):
+    temps = np.arange(-40.0, 126.0)
+    runs = [write_run(tmp_path / "b", seed=9, errors=temps / 100), write_run(tmp_path / "a", seed=3)]
+    lines = error_lines(runs)
+    assert lines[0].split() == ["temp_c", "seed_3", "seed_9"]
+    assert lines[-1].split() == ["125.0", "+0.000", "+1.250"]
+
+
+def test_error_lines_without_runs_fail():
+    with pytest.raises(ModelError, match="no sample runs"):
+        error_lines([])
