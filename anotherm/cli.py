@@ -9,6 +9,7 @@ from .modelbench import Setting, agreement_figures, model_figures
 from .records import mismatch_lines, read_model_sweep, sample_of, sweep_lines
 from .crossing import crossing_pull, find_crossings, read_points, read_pull
 from .crossing import table as crossing_table
+from .logicbench import RECORDS, STEP_C, LogicBenchError, logic_figures
 from .pull import check_pull
 from .startup import CORES, check_startup
 from .sweep import SweepError, read_point, sweep_by_supply, table
@@ -162,6 +163,10 @@ def run_supply(args):
     return supply_figures(setting_of(args))
 
 
+def run_logic(args):
+    return logic_figures(Path(args.dir), args.records, args.step)
+
+
 def add_bench(parser):
     parser.add_argument("--header", required=True, help="models, corner and supply, as $SIGNOFF_HEADER")
     parser.add_argument("--netlist", required=True, help="cells with the extracted anotherm_core, as $SIGNOFF_NETLIST")
@@ -252,6 +257,12 @@ def build_parser():
     add_bench(supply)
     supply.set_defaults(run=run_supply)
 
+    logic = commands.add_parser("logic", help="control logic in Icarus with ring clocks from the model's records")
+    logic.add_argument("--dir", required=True, help="run folder, as $SIGNOFF_DIR")
+    logic.add_argument("--records", default=RECORDS, help="model record of each corner, {corner} in the path, glob allowed")
+    logic.add_argument("--step", type=float, default=STEP_C, help="temperature step in C from -40 to 125")
+    logic.set_defaults(run=run_logic)
+
     model_sweep = commands.add_parser("model-sweep", help="the model's ratio and error after trim, one line a degree")
     model_sweep.add_argument("file", help="model_sweep.txt of a model bench run")
     model_sweep.set_defaults(run=run_model_sweep)
@@ -269,7 +280,7 @@ def main(argv=None):
         figures = args.run(args)
     except UsageError as error:
         message, status = str(error), 2
-    except (WaveformError, MeasureError, TrimError, SweepError, ModelError) as error:
+    except (WaveformError, MeasureError, TrimError, SweepError, ModelError, LogicBenchError) as error:
         message, status = f"anotherm: error: {error}", 1
     except Exception as error:
         message, status = f"anotherm: internal error, {type(error).__name__}: {error}", 3
