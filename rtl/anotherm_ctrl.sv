@@ -17,8 +17,14 @@ module anotherm_ctrl #(
   localparam int WINDOW_CYCLES = 2 ** N;
   localparam int STEP_BITS     = (N > 6) ? N : 6;
 
-  typedef enum logic [1:0] {IDLE, CLEAR, REQUEST, MEASURE} ctrl_state_t;
-  typedef enum logic [1:0] {REF_IDLE, REF_GUARD, REF_OPEN, REF_CLOSED} ref_state_t;
+  // above N = 13 the window outlasts the watchdog (2^16 clk cycles) at clk 100 MHz
+  // with the slowest reference ring
+  if (N < 1 || N > 13) begin : gen_n_range
+    $fatal(1, "anotherm_ctrl: N must lie in 1 to 13");
+  end
+
+  typedef enum logic [1:0] {IDLE, CLEAR, REQUEST, MEASURE} ctrl_state_e;
+  typedef enum logic [1:0] {REF_IDLE, REF_GUARD, REF_OPEN, REF_CLOSED} ref_state_e;
 
   logic                 clk_rst_n;
   logic                 enable_clear_n;
@@ -29,7 +35,7 @@ module anotherm_ctrl #(
   logic                 request;
   logic                 run;
   logic [15:0]          watchdog;
-  ctrl_state_t          state;
+  ctrl_state_e          state;
   logic [1:0]           clk_reset_pipe;
   logic [1:0]           enable_pipe;
   logic [1:0]           acknowledge_sync;
@@ -39,7 +45,7 @@ module anotherm_ctrl #(
   logic                 ref_rst_n;
   logic [1:0]           ref_reset_pipe;
   logic [1:0]           request_sync;
-  ref_state_t           ref_state;
+  ref_state_e           ref_state;
   logic [STEP_BITS-1:0] ref_steps;
   logic                 acknowledge;
   logic                 window;
@@ -58,33 +64,53 @@ module anotherm_ctrl #(
   assign enable_clear_n = rst_n & en;
   assign ring_clear_n   = enable_clear_n & run;
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) clk_reset_pipe <= 2'b00;
-    else        clk_reset_pipe <= {clk_reset_pipe[0], 1'b1};
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      clk_reset_pipe <= 2'b00;
+    end else begin
+      clk_reset_pipe <= {clk_reset_pipe[0], 1'b1};
+    end
+  end
   assign clk_rst_n = clk_reset_pipe[1];
 
   // en low clears this pipe directly to catch drops shorter than a clk cycle
-  always_ff @(posedge clk or negedge enable_clear_n)
-    if (!enable_clear_n) enable_pipe <= 2'b00;
-    else                 enable_pipe <= {enable_pipe[0], 1'b1};
+  always_ff @(posedge clk or negedge enable_clear_n) begin
+    if (!enable_clear_n) begin
+      enable_pipe <= 2'b00;
+    end else begin
+      enable_pipe <= {enable_pipe[0], 1'b1};
+    end
+  end
   assign enable_ok = enable_pipe[1];
 
-  always_ff @(posedge clk_ref or negedge ring_clear_n)
-    if (!ring_clear_n) ref_reset_pipe <= 2'b00;
-    else               ref_reset_pipe <= {ref_reset_pipe[0], 1'b1};
+  always_ff @(posedge clk_ref or negedge ring_clear_n) begin
+    if (!ring_clear_n) begin
+      ref_reset_pipe <= 2'b00;
+    end else begin
+      ref_reset_pipe <= {ref_reset_pipe[0], 1'b1};
+    end
+  end
   assign ref_rst_n = ref_reset_pipe[1];
 
-  always_ff @(posedge clk_ptat or negedge ring_clear_n)
-    if (!ring_clear_n) ptat_reset_pipe <= 2'b00;
-    else               ptat_reset_pipe <= {ptat_reset_pipe[0], 1'b1};
+  always_ff @(posedge clk_ptat or negedge ring_clear_n) begin
+    if (!ring_clear_n) begin
+      ptat_reset_pipe <= 2'b00;
+    end else begin
+      ptat_reset_pipe <= {ptat_reset_pipe[0], 1'b1};
+    end
+  end
   assign ptat_rst_n = ptat_reset_pipe[1];
 
   // reference domain
-  always_ff @(posedge clk_ref or negedge ref_rst_n)
-    if (!ref_rst_n) request_sync <= 2'b00;
-    else            request_sync <= {request_sync[0], request};
+  always_ff @(posedge clk_ref or negedge ref_rst_n) begin
+    if (!ref_rst_n) begin
+      request_sync <= 2'b00;
+    end else begin
+      request_sync <= {request_sync[0], request};
+    end
+  end
 
-  always_ff @(posedge clk_ref or negedge ref_rst_n)
+  always_ff @(posedge clk_ref or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
       ref_state     <= REF_IDLE;
       ref_steps     <= '0;
@@ -92,13 +118,14 @@ module anotherm_ctrl #(
       window        <= 1'b0;
       window_closed <= 1'b0;
     end else begin
-      case (ref_state)
-        REF_IDLE:
+      unique case (ref_state)
+        REF_IDLE: begin
           if (request_sync[1]) begin
             ref_state   <= REF_GUARD;
             acknowledge <= 1'b1;
           end
-        REF_GUARD:
+        end
+        REF_GUARD: begin
           if (ref_steps == STEP_BITS'(GUARD_CYCLES - 1)) begin
             ref_state <= REF_OPEN;
             ref_steps <= '0;
@@ -106,7 +133,8 @@ module anotherm_ctrl #(
           end else begin
             ref_steps <= ref_steps + 1'b1;
           end
-        REF_OPEN:
+        end
+        REF_OPEN: begin
           if (ref_steps == STEP_BITS'(WINDOW_CYCLES - 1)) begin
             ref_state     <= REF_CLOSED;
             ref_steps     <= '0;
@@ -115,14 +143,16 @@ module anotherm_ctrl #(
           end else begin
             ref_steps <= ref_steps + 1'b1;
           end
+        end
         default: ;
       endcase
     end
+  end
 
   // ptat domain
   // a dead ptat ring never releases ptat_rst_n and count_closed stays low,
   // the watchdog then ends the conversion with code 0
-  always_ff @(posedge clk_ptat or negedge ptat_rst_n)
+  always_ff @(posedge clk_ptat or negedge ptat_rst_n) begin
     if (!ptat_rst_n) begin
       window_sync  <= 2'b00;
       window_seen  <= 1'b0;
@@ -132,12 +162,14 @@ module anotherm_ctrl #(
       window_sync  <= {window_sync[0], window};
       window_seen  <= window_seen | window_sync[1];
       count_closed <= window_seen & ~window_sync[1];
-      if (window_sync[1] && count != 14'h3fff)
+      if (window_sync[1] && count != 14'h3fff) begin
         count <= count + 1'b1;
+      end
     end
+  end
 
   // clk domain
-  always_ff @(posedge clk or negedge clk_rst_n)
+  always_ff @(posedge clk or negedge clk_rst_n) begin
     if (!clk_rst_n) begin
       acknowledge_sync   <= 2'b00;
       window_closed_sync <= 2'b00;
@@ -147,9 +179,10 @@ module anotherm_ctrl #(
       window_closed_sync <= {window_closed_sync[0], window_closed};
       count_closed_sync  <= {count_closed_sync[0], count_closed};
     end
+  end
 
   // conversion sequencer
-  always_ff @(posedge clk or negedge clk_rst_n)
+  always_ff @(posedge clk or negedge clk_rst_n) begin
     if (!clk_rst_n) begin
       state       <= IDLE;
       start_prev  <= 1'b1;  // a start held over reset release is no edge
@@ -183,27 +216,31 @@ module anotherm_ctrl #(
         done    <= 1'b1;
       end else begin
         watchdog <= watchdog + 1'b1;
-        case (state)
+        unique case (state)
           // wait for the flags of the last conversion to leave the synchronisers
-          CLEAR:
+          CLEAR: begin
             if (!acknowledge_sync[1] && !window_closed_sync[1] && !count_closed_sync[1]) begin
               state   <= REQUEST;
               request <= 1'b1;
             end
-          REQUEST:
+          end
+          REQUEST: begin
             if (acknowledge_sync[1]) begin
               state   <= MEASURE;
               request <= 1'b0;
             end
-          MEASURE:
+          end
+          MEASURE: begin
             if (window_closed_sync[1] && count_closed_sync[1]) begin
               state <= IDLE;
               code  <= count;
               done  <= 1'b1;
             end
+          end
           default: ;
         endcase
       end
     end
+  end
 
 endmodule
