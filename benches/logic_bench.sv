@@ -96,17 +96,17 @@ module logic_bench;
   always @(code or done or posedge clk or negedge clk)
     if (watching) begin
       samples = samples + 1;
-      if ($isunknown({code, done}))
-        for (int bit_index = 0; bit_index < 14; bit_index++) begin
+      if ($isunknown({code, done})) begin
+        for (int bit_index = 0; bit_index < 14; bit_index++)
           if ($isunknown(code[bit_index])) unknown_bits = unknown_bits + 1;
-          if (bit_index == 0 && $isunknown(done)) unknown_bits = unknown_bits + 1;
-        end
+        if ($isunknown(done)) unknown_bits = unknown_bits + 1;
+      end
     end
 
   // checks
   task automatic check(input logic condition, input string what);
     checks = checks + 1;
-    if (!condition) fail($sformatf("%s: %s", label, what));
+    if (condition !== 1'b1) fail($sformatf("%s: %s", label, what));
   endtask
 
   task automatic expect_cleared(input string what);
