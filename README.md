@@ -41,19 +41,20 @@ The rows of `signoff/anotherm.toml` run on the drawn core, extracted by Magic wi
 | corner crossings (slow and cold with fast passives, fast and hot at 1.08 V, each process with the opposite passives) | every block works, start-up and ring frequency met in all five | rows met | make crossings (doc/results/crossings.rst) | schematic, first stage load |
 | ring lock to the ripple at its four crossings, typical | 0.73 to 1.44 C | at most 0.5 C (review C8), missed | make ripple-crossings | schematic, first stage load |
 | headroom of the core devices, lowest: typical, slow, fast | -3.5, -2.8, -4.0 thermal voltages | at least 4 (review C7), missed | make review, ptat_temp | schematic |
+| logic bench at N = 11: failed checks, unknown output bits | 0, 0 (220 codes over two runs, and the reset test) | 0, 0 | python3 -m anotherm logic (2026-12-26) on the model_sweep.txt tables of the make sweep-model runs; the committed records do not carry the ring frequencies yet, and signoff sim logic stops on them | RTL, ring clocks from the model of the extracted core |
 | DRC, LVS of anotherm_core | 0 errors, match | 0, match | signoff run signoff/anotherm_core.toml | layout |
-| planted faults: PTAT injectors held off; PTAT mirror at minimum length; ring stage drawn without its load | caught by startup_ptat; caught by monotonic; caught by LVS | caught | CI (the first two in the run of commit b6fcdcc) | extracted core; model; layout |
+| planted faults: PTAT injectors held off; PTAT mirror at minimum length; ring stage drawn without its load; logic window counter compared with 2^N | caught by startup_ptat; caught by monotonic; caught by LVS; caught by logic_bench (924 failed checks) | caught | CI (the first two in the run of commit b6fcdcc); the logic fault by python3 -m anotherm logic in a patched copy (2026-12-26), not yet in CI | extracted core; model; layout; RTL |
 | CI, fresh clone, 8 cores | green in 4412 s, 73.5 min (CI of commit 1ef998b, 2026-12-26, before the ripple and supply benches ran from the dc walk) | aim 30 min, limit 120 min; every run at most 30 min | CI | |
 
 "First stage load" marks records made before the ring stage was redrawn, on the schematic with a stage wire estimate of 3 fF, where the rings ran about 40% faster than the drawn ones (48.4 and 21.7 MHz at typical, 1.08 V, 27 C), so their crossings sit at other temperatures. They have not been run again on this circuit.
 
-Bench times, CPU of one run: model about 8 minutes (its 12 ring points take all but a few seconds); agreement about 20 over two ngspice jobs; ripple 18 minutes over four jobs, 8 minutes of wall time with its three temperatures side by side; supply 8 to 10 minutes over four jobs, about 3 minutes of wall time; conversion about 8 minutes on a quiet machine and 20.6 minutes by its time-out beside the model runs (CI of commit 6b83ddd); start-up and ring_frequency 3 to 5 (signoff sim, 2026-12-26). Every bench keeps signoff's default 30 minutes a run. CI runs the benches of signoff/anotherm.toml side by side on 8 cores, among them 24 model runs (five mismatch samples, the nominal and both supply ends at each corner) and 3 agreement runs, then the reruns of its two faults (6 model runs for the monotonic row), and then signoff/anotherm_core.toml (about 6.5 minutes). CI's wall time is set by the CPU of the model runs, about 200 minutes of the spec check's, and is over the 30-minute aim. `make sweep` runs each of its 42 points (three corners, 14 temperatures) as one signoff sim with its own extraction of the core. A point took 256 to 478 s of CPU, and the 42 points took 15,966 s of CPU and 76 minutes of wall time four at a time on a shared machine (2026-12-26), so the sweep does not fit a CI run. `make sweep-model` takes about 8 minutes, its three corners side by side, and `make mismatch` 60 model runs, about 8 CPU hours; it has not been run, and doc/results/mismatch.rst holds the five samples a corner of a CI run (`make mismatch-record`).
+Bench times, CPU of one run: model about 8 minutes (its 12 ring points take all but a few seconds); agreement about 20 over two ngspice jobs; ripple 18 minutes over four jobs, 8 minutes of wall time with its three temperatures side by side; supply 8 to 10 minutes over four jobs, about 3 minutes of wall time; conversion about 8 minutes on a quiet machine and 20.6 minutes by its time-out beside the model runs (CI of commit 6b83ddd); start-up and ring_frequency 3 to 5 (signoff sim, 2026-12-26); logic 34 s of one core (python3 -m anotherm logic, 2026-12-26). Every bench keeps signoff's default 30 minutes a run. CI runs the benches of signoff/anotherm.toml side by side on 8 cores, among them 24 model runs (five mismatch samples, the nominal and both supply ends at each corner) and 3 agreement runs, then the reruns of its two faults (6 model runs for the monotonic row), and then signoff/anotherm_core.toml (about 6.5 minutes). CI's wall time is set by the CPU of the model runs, about 200 minutes of the spec check's, and is over the 30-minute aim. `make sweep` runs each of its 42 points (three corners, 14 temperatures) as one signoff sim with its own extraction of the core. A point took 256 to 478 s of CPU, and the 42 points took 15,966 s of CPU and 76 minutes of wall time four at a time on a shared machine (2026-12-26), so the sweep does not fit a CI run. `make sweep-model` takes about 8 minutes, its three corners side by side, and `make mismatch` 60 model runs, about 8 CPU hours; it has not been run, and doc/results/mismatch.rst holds the five samples a corner of a CI run (`make mismatch-record`).
 
 The layout of the core (`make layout-png`):
 
 ![anotherm_core](doc/layout.png)
 
-Of the review of the first circuit, C1, C3, C4 and C5 are mended; C2, C6, C7 and C8 are measured and open. Of the review of the drawn core, D6 and D7 are mended, and D1 to D5 are measured by the model and open for the redesign for accuracy (`doc/design_review.rst`). The trim and noise rows of the model are measured misses; the logic bench and the OpenROAD flow have no bench yet. They stand in `signoff/pending` with the parts not built yet, and CI prints that list.
+Of the review of the first circuit, C1, C3, C4 and C5 are mended; C2, C6, C7 and C8 are measured and open. Of the review of the drawn core, D6 and D7 are mended, and D1 to D5 are measured by the model and open for the redesign for accuracy (`doc/design_review.rst`). The trim and noise rows of the model are measured misses. The OpenROAD flow has no script yet, and the logic bench waits for model records that carry both ring frequencies. They stand in `signoff/pending` with the parts not built yet, and CI prints that list.
 
 ## Blocks
 
@@ -99,4 +100,21 @@ The tests (pytest, then `signoff run` on each configuration in `signoff/`):
 
 Both commands install the Python packages and build the netlists, the logic image and the package into `build/` first. `bash .ci/run` does the same as CI, with the system packages too, and prints `signoff/pending`. Its wall time on 8 cores is given under Results.
 
-The measurement code and the sensor model are the Python package `anotherm` (`python3 -m anotherm ratio|conversion|shift|trim|sweep|model|agreement|ripple|supply|model-sweep|mismatch`). It reads ngspice raw files, finds interpolated ring edges, computes the ratio over a window and applies the two-point trim. The model (`anotherm/model.py`) composes the reading from block runs of the extracted core at the bench's corner, sample and supply (`anotherm/modelbench.py`, decks in `benches/model/`): DC temperature sweeps of both cores, .noise of their output currents, and each ring's frequency at three currents and four temperatures. `make sweep`, `make sweep-model` and `make mismatch` write their records in `doc/results/`. The design benches of the review findings run with `make review` and write to `doc/results/`. The review table is in `doc/design_review.rst`, and each design failure met so far is in `doc/design_notes.rst`. The agreement, ripple and supply benches run whole analog circuits side by side, each started from its dc walk with the rings kicked (`benches/model/circuit.sp`; `anotherm/circuitbench.py`).
+The measurement code and the sensor model are the Python package `anotherm` (`python3 -m anotherm ratio|conversion|shift|trim|sweep|model|agreement|ripple|supply|logic|model-sweep|mismatch`). It reads ngspice raw files, finds interpolated ring edges, computes the ratio over a window and applies the two-point trim. The model (`anotherm/model.py`) composes the reading from block runs of the extracted core at the bench's corner, sample and supply (`anotherm/modelbench.py`, decks in `benches/model/`): DC temperature sweeps of both cores, .noise of their output currents, and each ring's frequency at three currents and four temperatures. `make sweep`, `make sweep-model` and `make mismatch` write their records in `doc/results/`. The design benches of the review findings run with `make review` and write to `doc/results/`. The review table is in `doc/design_review.rst`, and each design failure met so far is in `doc/design_notes.rst`. The agreement, ripple and supply benches run whole analog circuits side by side, each started from its dc walk with the rings kicked (`benches/model/circuit.sp`; `anotherm/circuitbench.py`).
+
+## Logic bench
+
+The bench `logic` of `signoff/anotherm.toml` runs anotherm_ctrl at N = 11 in Icarus (`benches/logic_bench.sv`, driven by `anotherm/logicbench.py`). Its ring clocks are the model's ring frequencies, read by column name (f_ptat_mhz, f_ref_mhz) from `doc/results/sweep_model_CORNER.txt` at the typical, slow and fast corners, from -40 to 125 C in 5 C steps (34 points a corner). Each ring period carries 0.5% rms of Gaussian jitter from a seeded generator, which moves every edge against clk and the other ring. A missing record, column or temperature stops the bench with an error. The 5 C step spans every ratio of the range at each corner, and a finer step adds codes but no new logic case.
+
+| Run | clk | Seed | Content |
+|---|---|---|---|
+| logic_bench | 100 MHz | 1 | a conversion at each of the 102 points, 28 handshake sequences spread over them |
+| logic_bench | 10 MHz | 2 | the same points and sequences |
+| tests/logic/tb_reset.sv | 100 MHz | none (fixed ring periods) | the reset test at N = 11 |
+
+Every code must lie within one edge of the PTAT edges that the bench generated between the reference edge that opens the window and the 2^N-th reference edge after it. The window must open 64 reference edges after the acknowledge, and done must rise within four PTAT periods and five clk periods of the window's end. The edge count must agree with 2^N times the model's ratio within its jitter spread. The sequences are en low in the window (300 ns, 20 us, 1.5 ns) and in the guard, reset in the window, reset with start held over its release, start held over a conversion, starts during a conversion, en low while idle, back-to-back starts, a dead PTAT or reference ring from the start and one that stops in the window (watchdog of 2^16 clk cycles, code 0). Code and done are sampled at every change and clk edge from the first reset on, and each unknown bit counts.
+
+| Figure | Content |
+|---|---|
+| failures | failed checks of both runs and the reset test |
+| reset_unknowns | unknown bits of code and done from the first reset on, in both runs and the reset test |
