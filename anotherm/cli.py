@@ -9,6 +9,7 @@ from .modelbench import Setting, agreement_figures, model_figures
 from .records import mismatch_lines, read_model_sweep, sample_of, sweep_lines
 from .crossing import crossing_pull, find_crossings, read_points, read_pull
 from .crossing import table as crossing_table
+from .flowreport import FlowReportError, route_violations, worst_slacks
 from .pull import check_pull
 from .startup import CORES, check_startup
 from .sweep import SweepError, read_point, sweep_by_supply, table
@@ -162,6 +163,15 @@ def run_supply(args):
     return supply_figures(setting_of(args))
 
 
+def run_flow(args):
+    figures = []
+    for corner, path in (("slow", args.slow), ("fast", args.fast)):
+        setup, hold = worst_slacks(path)
+        figures += [(f"setup_slack_{corner}_ns", setup), (f"hold_slack_{corner}_ns", hold)]
+    figures.append(("route_violations", route_violations(args.drc, args.route_log)))
+    return figures
+
+
 def add_bench(parser):
     parser.add_argument("--header", required=True, help="models, corner and supply, as $SIGNOFF_HEADER")
     parser.add_argument("--netlist", required=True, help="cells with the extracted anotherm_core, as $SIGNOFF_NETLIST")
@@ -260,6 +270,13 @@ def build_parser():
     mismatch.add_argument("runs", nargs="+", help="run folders of the model bench, one a sample")
     mismatch.add_argument("--corner", required=True, help="corner name for the table")
     mismatch.set_defaults(run=run_mismatch)
+
+    flow = commands.add_parser("flow", help="slack at both corners and router violations of the OpenROAD flow")
+    flow.add_argument("--slow", required=True, help="timing report of flow/slack.tcl at the slow corner")
+    flow.add_argument("--fast", required=True, help="timing report of flow/slack.tcl at the fast corner")
+    flow.add_argument("--drc", required=True, help="violation report of the detailed router")
+    flow.add_argument("--route-log", required=True, help="log of the detailed routing step")
+    flow.set_defaults(run=run_flow)
     return parser
 
 
@@ -269,7 +286,7 @@ def main(argv=None):
         figures = args.run(args)
     except UsageError as error:
         message, status = str(error), 2
-    except (WaveformError, MeasureError, TrimError, SweepError, ModelError) as error:
+    except (WaveformError, MeasureError, TrimError, SweepError, ModelError, FlowReportError) as error:
         message, status = f"anotherm: error: {error}", 1
     except Exception as error:
         message, status = f"anotherm: internal error, {type(error).__name__}: {error}", 3
