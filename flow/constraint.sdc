@@ -12,8 +12,10 @@ create_clock -name clk_ptat -period 10.0 [get_ports clk_ptat]
 create_clock -name clk_ref -period 28.0 [get_ports clk_ref]
 set_input_transition 0.2 [get_ports {clk_ptat clk_ref}]
 
-# every crossing between the three clocks passes a two-flop synchroniser or an
-# asynchronous clear, so no path between them is timed
+# no path between the clocks is timed: flags cross through two-flop
+# synchronisers, the ring domains are cleared asynchronously, and clk samples
+# the count bus only after the ptat domain has stopped and said so through a
+# synchroniser
 set_clock_groups -asynchronous -group clk -group clk_ptat -group clk_ref
 
 set_timing_derate -early 0.95

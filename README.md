@@ -41,19 +41,22 @@ The rows of `signoff/anotherm.toml` run on the drawn core, extracted by Magic wi
 | corner crossings (slow and cold with fast passives, fast and hot at 1.08 V, each process with the opposite passives) | every block works, start-up and ring frequency met in all five | rows met | make crossings (doc/results/crossings.rst) | schematic, first stage load |
 | ring lock to the ripple at its four crossings, typical | 0.73 to 1.44 C | at most 0.5 C (review C8), missed | make ripple-crossings | schematic, first stage load |
 | headroom of the core devices, lowest: typical, slow, fast | -3.5, -2.8, -4.0 thermal voltages | at least 4 (review C7), missed | make review, ptat_temp | schematic |
+| worst slack of the routed logic, 5% derate: setup at slow, fast | 5.659, 6.454 ns | at least 0 | signoff sim flow (2026-12-26) | anotherm_ctrl as routed, OpenRCX extraction |
+| worst slack of the routed logic, 5% derate: hold at slow, fast | 0.272, 0.115 ns | at least 0 | signoff sim flow (2026-12-26) | anotherm_ctrl as routed, OpenRCX extraction |
+| violations left by the detailed router | 0 | 0 | signoff sim flow (2026-12-26) | anotherm_ctrl as routed |
 | DRC, LVS of anotherm_core | 0 errors, match | 0, match | signoff run signoff/anotherm_core.toml | layout |
 | planted faults: PTAT injectors held off; PTAT mirror at minimum length; ring stage drawn without its load | caught by startup_ptat; caught by monotonic; caught by LVS | caught | CI (the first two in the run of commit b6fcdcc) | extracted core; model; layout |
 | CI, fresh clone, 8 cores | green in 4412 s, 73.5 min (CI of commit 1ef998b, 2026-12-26, before the ripple and supply benches ran from the dc walk) | aim 30 min, limit 120 min; every run at most 30 min | CI | |
 
 "First stage load" marks records made before the ring stage was redrawn, on the schematic with a stage wire estimate of 3 fF, where the rings ran about 40% faster than the drawn ones (48.4 and 21.7 MHz at typical, 1.08 V, 27 C), so their crossings sit at other temperatures. They have not been run again on this circuit.
 
-Bench times, CPU of one run: model about 8 minutes (its 12 ring points take all but a few seconds); agreement about 20 over two ngspice jobs; ripple 18 minutes over four jobs, 8 minutes of wall time with its three temperatures side by side; supply 8 to 10 minutes over four jobs, about 3 minutes of wall time; conversion about 8 minutes on a quiet machine and 20.6 minutes by its time-out beside the model runs (CI of commit 6b83ddd); start-up and ring_frequency 3 to 5 (signoff sim, 2026-12-26). Every bench keeps signoff's default 30 minutes a run. CI runs the benches of signoff/anotherm.toml side by side on 8 cores, among them 24 model runs (five mismatch samples, the nominal and both supply ends at each corner) and 3 agreement runs, then the reruns of its two faults (6 model runs for the monotonic row), and then signoff/anotherm_core.toml (about 6.5 minutes). CI's wall time is set by the CPU of the model runs, about 200 minutes of the spec check's, and is over the 30-minute aim. `make sweep` runs each of its 42 points (three corners, 14 temperatures) as one signoff sim with its own extraction of the core. A point took 256 to 478 s of CPU, and the 42 points took 15,966 s of CPU and 76 minutes of wall time four at a time on a shared machine (2026-12-26), so the sweep does not fit a CI run. `make sweep-model` takes about 8 minutes, its three corners side by side, and `make mismatch` 60 model runs, about 8 CPU hours; it has not been run, and doc/results/mismatch.rst holds the five samples a corner of a CI run (`make mismatch-record`).
+Bench times, CPU of one run: model about 8 minutes (its 12 ring points take all but a few seconds); agreement about 20 over two ngspice jobs; ripple 18 minutes over four jobs, 8 minutes of wall time with its three temperatures side by side; supply 8 to 10 minutes over four jobs, about 3 minutes of wall time; conversion about 8 minutes on a quiet machine and 20.6 minutes by its time-out beside the model runs (CI of commit 6b83ddd); start-up and ring_frequency 3 to 5 (signoff sim, 2026-12-26); the OpenROAD flow 135 to 154 s of wall time and 130 to 149 s of CPU on one core (two runs of signoff sim flow, 2026-12-26, beside other jobs). Every bench keeps signoff's default 30 minutes a run. CI runs the benches of signoff/anotherm.toml side by side on 8 cores, among them 24 model runs (five mismatch samples, the nominal and both supply ends at each corner) and 3 agreement runs, then the reruns of its two faults (6 model runs for the monotonic row), and then signoff/anotherm_core.toml (about 6.5 minutes). CI's wall time is set by the CPU of the model runs, about 200 minutes of the spec check's, and is over the 30-minute aim. `make sweep` runs each of its 42 points (three corners, 14 temperatures) as one signoff sim with its own extraction of the core. A point took 256 to 478 s of CPU, and the 42 points took 15,966 s of CPU and 76 minutes of wall time four at a time on a shared machine (2026-12-26), so the sweep does not fit a CI run. `make sweep-model` takes about 8 minutes, its three corners side by side, and `make mismatch` 60 model runs, about 8 CPU hours; it has not been run, and doc/results/mismatch.rst holds the five samples a corner of a CI run (`make mismatch-record`).
 
 The layout of the core (`make layout-png`):
 
 ![anotherm_core](doc/layout.png)
 
-Of the review of the first circuit, C1, C3, C4 and C5 are mended; C2, C6, C7 and C8 are measured and open. Of the review of the drawn core, D6 and D7 are mended, and D1 to D5 are measured by the model and open for the redesign for accuracy (`doc/design_review.rst`). The trim and noise rows of the model are measured misses; the logic bench and the OpenROAD flow have no bench yet. They stand in `signoff/pending` with the parts not built yet, and CI prints that list.
+Of the review of the first circuit, C1, C3, C4 and C5 are mended; C2, C6, C7 and C8 are measured and open. Of the review of the drawn core, D6 and D7 are mended, and D1 to D5 are measured by the model and open for the redesign for accuracy (`doc/design_review.rst`). The trim and noise rows of the model are measured misses; the logic bench is not built yet. They stand in `signoff/pending` with the parts not built yet, and CI prints that list.
 
 ## Blocks
 
@@ -87,7 +90,7 @@ The text of level_buffer.sch was first written out by a short script, which was 
 
 ## Use
 
-The project needs the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice with XSPICE and d_cosim, xschem, Magic, KLayout (its Python module, for the layout plot), Icarus Verilog, Python 3.11 with pip, and `signoff`, the project's sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
+The project needs the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice with XSPICE and d_cosim, xschem, Magic, KLayout (its Python module, for the layout plot), Icarus Verilog, OpenROAD-flow-scripts with OpenROAD, Yosys and KLayout (`FLOW_HOME` set to its flow folder), Python 3.11 with pip, and `signoff`, the project's sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
 One whole-circuit conversion at typical (N = 4, clk at 100 MHz), which prints the code, the expected code and the ring ratio:
 
@@ -99,4 +102,18 @@ The tests (pytest, then `signoff run` on each configuration in `signoff/`):
 
 Both commands install the Python packages and build the netlists, the logic image and the package into `build/` first. `bash .ci/run` does the same as CI, with the system packages too, and prints `signoff/pending`. Its wall time on 8 cores is given under Results.
 
-The measurement code and the sensor model are the Python package `anotherm` (`python3 -m anotherm ratio|conversion|shift|trim|sweep|model|agreement|ripple|supply|model-sweep|mismatch`). It reads ngspice raw files, finds interpolated ring edges, computes the ratio over a window and applies the two-point trim. The model (`anotherm/model.py`) composes the reading from block runs of the extracted core at the bench's corner, sample and supply (`anotherm/modelbench.py`, decks in `benches/model/`): DC temperature sweeps of both cores, .noise of their output currents, and each ring's frequency at three currents and four temperatures. `make sweep`, `make sweep-model` and `make mismatch` write their records in `doc/results/`. The design benches of the review findings run with `make review` and write to `doc/results/`. The review table is in `doc/design_review.rst`, and each design failure met so far is in `doc/design_notes.rst`. The agreement, ripple and supply benches run whole analog circuits side by side, each started from its dc walk with the rings kicked (`benches/model/circuit.sp`; `anotherm/circuitbench.py`).
+The measurement code and the sensor model are the Python package `anotherm` (`python3 -m anotherm ratio|conversion|shift|trim|sweep|model|agreement|ripple|supply|model-sweep|mismatch|flow`). It reads ngspice raw files, finds interpolated ring edges, computes the ratio over a window and applies the two-point trim. The model (`anotherm/model.py`) composes the reading from block runs of the extracted core at the bench's corner, sample and supply (`anotherm/modelbench.py`, decks in `benches/model/`): DC temperature sweeps of both cores, .noise of their output currents, and each ring's frequency at three currents and four temperatures. `make sweep`, `make sweep-model` and `make mismatch` write their records in `doc/results/`. The design benches of the review findings run with `make review` and write to `doc/results/`. The review table is in `doc/design_review.rst`, and each design failure met so far is in `doc/design_notes.rst`. The agreement, ripple and supply benches run whole analog circuits side by side, each started from its dc walk with the rings kicked (`benches/model/circuit.sp`; `anotherm/circuitbench.py`).
+
+## Logic flow
+
+anotherm_ctrl (N = 11) goes through the stock OpenROAD flow on the platform ihp-sg13g2 with `flow/run.sh`, which the `flow` bench runs. The script empties `build/flow` (or the folder given as its argument), runs the flow to the routed and filled layout on one core, and prints the five figures of the flow rows. `flow/config.mk` reads the RTL with read_slang and repairs at the slow and fast Liberty corners with a hold margin of 0.1 ns. `flow/constraint.sdc` holds the clocks and port delays.
+
+| Clock | Period | Source |
+|---|---|---|
+| clk | 10 ns | host clock, 10 to 100 MHz |
+| clk_ptat | 10 ns | PTAT ring, 78.7 MHz at most on the extracted core and 100 MHz by the specification |
+| clk_ref | 28 ns | reference ring, 27.9 MHz at most on the extracted core (make sweep, fast, -40 C, 1.32 V) |
+
+The three clocks are asynchronous groups. Flags cross through two-flop synchronisers, the ring domains are cleared asynchronously, and clk samples the count bus only after the PTAT domain has stopped counting and its flag has passed a synchroniser. Cell and net delays are derated by 5% early and late. After the flow, `flow/slack.tcl` times `6_final.odb` again with one corner loaded at a time, the SDC and the flow's own OpenRCX extraction. The extraction has a single nominal RC corner, which serves both Liberty corners. The violation count is the number of markers in the detailed router's report, and it must agree with the router's last pass in its log. `python3 -m anotherm flow` reads both and fails on a missing or unreadable report.
+
+The platform's routing tracks miss the cells' grid, and pin access on them alone took 96 s of the flow's 255 s of stage time (a run of 2026-12-26). `flow/make_tracks.tcl` puts Metal1 to Metal5 on the cells' grid (0.48 by 0.42 um) instead, and `flow/fastroute.tcl` lowers the capacity of each layer by 30% for global routing. With both, the stages took 94 s. The fill uses plain fill cells without the platform's decap cells. The flow's own `make lvs` fails as installed and is not run.
