@@ -161,13 +161,18 @@ def ring_grid(currents, points=RING_POINTS, margin=RING_MARGIN):
     return np.geomspace(low, high, points)
 
 
-def initial_conditions(raw):
-    """.ic lines that hold every circuit node at the last point of a dc sweep."""
+def initial_conditions(raw, directive=".ic", temp=None):
+    """.ic (or .nodeset) lines that put every circuit node at the last point of a dc sweep, or at `temp`."""
     try:
         sweep = read_raw(raw, scale="temp-sweep")
     except WaveformError as error:
         raise ModelError(str(error)) from None
-    lines = [f".ic {name}={vector[-1]:.9g}" for name, vector in sweep.vectors.items()
+    index = -1
+    if temp is not None:
+        index = int(np.argmin(np.abs(sweep.time - temp)))
+        if abs(sweep.time[index] - temp) > 1e-6:
+            raise ModelError(f"{raw}: no point at {temp:g} C")
+    lines = [f"{directive} {name}={vector[index]:.9g}" for name, vector in sweep.vectors.items()
              if name.startswith("v(") and "#" not in name]
     if not lines:
         raise ModelError(f"{raw}: no node voltages")
@@ -260,11 +265,13 @@ def noise_operating_point(folder, cores, temp, tolerance=0.01):
 def build_model(setting, runner=None):
     runner = Runner(setting) if runner is None else runner
     with ThreadPoolExecutor(max_workers=setting.jobs) as pool:
-        dc = pool.submit(walked, lambda start: runner.run("core_dc", "core_dc.sp", {"walk_start": start},
-                                                          ("core_dc.txt", "pair_dc.txt")), "core_dc.sp")
-        noise = pool.submit(runner.run, "core_noise", "core_noise.sp", None, ("noise_ptat.txt", "noise_const.txt"))
         resistors = pool.submit(runner.run, "resistor_noise", "resistor_noise.sp", None, ("noise_ppd.txt", "noise_sil.txt"))
-        dc, noise, resistors = dc.result(), noise.result(), resistors.result()
+        dc = walked(lambda start: runner.run("core_dc", "core_dc.sp", {"walk_start": start},
+                                             ("core_dc.txt", "pair_dc.txt", "core_dc.raw")), "core_dc.sp")
+        nodes = initial_conditions(dc / "core_dc.raw", ".nodeset", setting.temp)
+        noise = pool.submit(runner.run, "core_noise", "core_noise.sp", None, ("noise_ptat.txt", "noise_const.txt"),
+                            {"noise_ic.spice": nodes})
+        noise, resistors = noise.result(), resistors.result()
     cores = core_currents(dc)
     noise_operating_point(noise, cores, setting.temp)
     ptat_ring, ref_ring = ring_tables(runner, cores)

@@ -162,3 +162,11 @@ def test_walk_that_fails_from_every_start_says_so():
     with pytest.raises(ModelError, match="every start") as caught:
         walked(run, "ring_point.sp ring_-40_1")
     assert all(f"{start:g} C" in str(caught.value) for start in WALK_STARTS)
+
+
+def test_initial_conditions_as_nodesets(tmp_path):
+    raw = tmp_path / "core_dc.raw"
+    write_raw(raw, np.array([130.0, 125.0, 124.0]), {"v(a)": [0.5, 0.6, 0.7]}, scale="temp-sweep")
+    assert initial_conditions(raw, ".nodeset", 125.0) == ".nodeset v(a)=0.6\n"
+    with pytest.raises(ModelError, match="no point at 27 C"):
+        initial_conditions(raw, ".nodeset", 27.0)

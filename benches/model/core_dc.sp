@@ -35,6 +35,7 @@ set num_threads=1
 * each point starts from the last; a fresh operating point fails at some cold points
 dc temp $&walk_start -40 -1
 wrdata core_dc.txt i(vout_ptat) i(vout_const)
+write core_dc.raw all
 wrdata pair_dc.txt i(vbranch_ptat) i(vbulk1_ptat) i(vbulk2_ptat) i(vbranch_const) i(vbulk1_const) i(vbulk2_const)
 .endc
 .end

@@ -2,6 +2,7 @@ anotherm model, noise of each bias core's output current into its ring input
 
 .include header.spice
 .include probed.spice
+.include noise_ic.spice
 
 vsup vsup 0 dc {vdd} ac 1
 rsup vsup vdda 5
@@ -28,7 +29,8 @@ vbulk2_const vdda const_pair2_bulk 0
 hsense_ptat sense_ptat 0 vout_ptat 1
 hsense_const sense_const 0 vout_const 1
 
-* the default sparse solver: KLU breaks .noise
+* the default sparse solver: KLU breaks .noise. A fresh operating point failed for a mismatch
+* sample at fast, 125 C, so it starts from the nodes of the dc sweep at this temperature (.nodeset)
 .option rshunt=1e12
 .control
 set num_threads=1
