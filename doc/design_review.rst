@@ -183,7 +183,7 @@ The drawn core was read with its extraction in every transistor row, with DC tem
    * - D6
      - medium
      - The curvature, mismatch, crossing, ripple-crossing and sweep records were made on the first drawn stage load, the sweep at typical only in 20 C steps, and the ring table did not reach every corner's current.
-     - Mended for the sweep and the model. ``make sweep`` runs the whole circuit on the extracted core at 14 temperatures and each corner's own supply, ``make sweep-model`` writes the model's ratio and error after trim in 1 C steps, and ``make mismatch`` the model over 20 samples a corner (not run yet; doc/results/mismatch.rst holds the five samples a corner of a CI run, 13 of 15 of which ran); the composition of benches/design and its curvature record are retired. The crossing and ripple-crossing records stay marked as of the first stage load until the redesign changes the rings.
+     - Mended for the sweep and the model. ``make sweep`` runs the whole circuit on the extracted core at 14 temperatures and each corner's own supply, ``make sweep-model`` writes the model's ratio and error after trim in 1 C steps, and ``make mismatch`` the model over 20 samples a corner (not run yet; doc/results/mismatch.rst holds the five samples a corner of the CI run of commit 4fe9d10, 14 of 15 of which ran); the composition of benches/design and its curvature record are retired. The crossing and ripple-crossing records stay marked as of the first stage load until the redesign changes the rings.
      - doc/results/sweep_*.txt (3.25, 3.98 and 1.51 C after trim at typical, slow and fast, make sweep of 2026-12-26) and sweep_model_*.txt, each naming the circuit's commit and its run.
    * - D7
      - medium

@@ -1,8 +1,8 @@
 Mismatch of the sensor model
 ============================
 
-Written by make mismatch-record (mk/model.mk) on 2026-12-26 07:54 UTC from the sample runs of
-the bench model in /tmp/ci.cH4w/p/build/signoff/anotherm/spec/model (the trim_error row of signoff run signoff/anotherm.toml in CI of commit b6fcdcc on a fresh clone, five samples a corner at its own supply; make mismatch with 20 samples a corner was not run, the kit's mismatch
+Written by make mismatch-record (mk/model.mk) on 2026-12-26 11:46 UTC from the sample runs of
+the bench model in /tmp/ci.uR4F/p/build/signoff/anotherm/spec/model (the trim_error row of signoff run signoff/anotherm.toml in CI of commit 4fe9d10 on a fresh clone, five samples a corner at its own supply; make mismatch with 20 samples a corner was not run, the kit's mismatch
 models, fixed seeds), core as drawn and extracted by Magic (capacitance only), level buffers as schematic, circuit sources xschem, spice and layout of commit 95f0fc6 without uncommitted changes there.
 Each sample's cores and rings are run as blocks, composed by the model and trimmed at 0 and 100 C on their own.
 Currents, ratio and slope are read at 27 C; slope is the code's rise a degree at N = 11; cores and rings
@@ -40,25 +40,25 @@ Typical corner
 ============= ====== ====== ========= ====== =======
 at 27 C       mean   sigma  sigma (%) least  largest
 ============= ====== ====== ========= ====== =======
-  I PTAT (uA) 2.6658 0.0448     1.681 2.6174   2.712
- I const (uA)   2.56  0.116     4.525 2.4388  2.7178
-        ratio 2.3355   0.41    17.560 1.8415  2.7338
-slope (LSB/C) 24.151   2.12     8.760 21.907  25.994
+  I PTAT (uA)  2.645 0.0605     2.288  2.562   2.712
+ I const (uA) 2.5649  0.101     3.934 2.4388  2.7178
+        ratio 2.2729  0.382    16.795 1.8415  2.7338
+slope (LSB/C) 23.929    1.9     7.932 21.907  25.994
 ============= ====== ====== ========= ====== =======
 
-Error after each sample's own trim: worst 4.58 C, mean of the worst 3.29 C, 2 of 4 samples over 3 C and 4 over 1.5 C.
+Error after each sample's own trim: worst 4.58 C, mean of the worst 3.43 C, 3 of 5 samples over 3 C and 5 over 1.5 C.
 
 ==== =========== ============ ======= ============= ========= ====== ========= =========
 seed I PTAT (uA) I const (uA) ratio   slope (LSB/C) error (C) at (C) cores (C) rings (C)
 ==== =========== ============ ======= ============= ========= ====== ========= =========
    1      2.6947       2.4388 2.73383        25.919    +2.391    125     1.301     1.400
+   2      2.5620       2.5845 2.02267        23.043    +3.957    -40     2.172     2.252
    3      2.6391       2.5420 2.60386        25.994    +2.308    125     1.612     0.698
    4      2.7120       2.5416 1.84146        21.907    +4.585    -40     1.620     3.576
    5      2.6174       2.7178 2.16278        22.784    +3.889    125     2.391     1.498
 ==== =========== ============ ======= ============= ========= ====== ========= =========
 
-4 of 5 samples ran.
-Did not run: /tmp/ci.cH4w/p/build/signoff/anotherm/spec/model/typical_sample_2, anotherm: error: ring_point.sp in /tmp/ci.cH4w/p/build/signoff/anotherm/spec/model/typical_sample_2/model/ring_-40_1: Error: Transient op failed, timestep too s
+5 of 5 samples ran.
 
 Fast corner
 -----------
@@ -84,5 +84,5 @@ seed I PTAT (uA) I const (uA) ratio   slope (LSB/C) error (C) at (C) cores (C) r
 ==== =========== ============ ======= ============= ========= ====== ========= =========
 
 4 of 5 samples ran.
-Did not run: /tmp/ci.cH4w/p/build/signoff/anotherm/spec/model/fast_sample_5, anotherm: error: core_dc.sp in /tmp/ci.cH4w/p/build/signoff/anotherm/spec/model/fast_sample_5/model/core_dc: Error: Transient op failed, timestep too small
+Did not run: /tmp/ci.uR4F/p/build/signoff/anotherm/spec/model/fast_sample_5, anotherm: error: core_noise.sp in /tmp/ci.uR4F/p/build/signoff/anotherm/spec/model/fast_sample_5/model/core_noise: Error: Transient op failed, timestep too smal
 
