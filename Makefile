@@ -8,7 +8,7 @@ NETLIST := build/netlist
 CONFIG  := signoff/anotherm.toml
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists logic package test signoff convert review blocks clean
+.PHONY: all netlists logic package test signoff convert review blocks plots clean
 
 all: netlists layout logic package
 
@@ -29,6 +29,11 @@ logic: $(LOGIC_BUILD)/anotherm_ctrl_n4.vvp
 
 package:
 	python3 -m pip install -q --disable-pip-version-check -e ".[test]"
+
+# datasheet plots from the records in doc/results, and the layout
+plots: layout-png
+	python3 -m pip install -q --disable-pip-version-check -e ".[test,plots]"
+	python3 doc/plots/curves.py doc/plots
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

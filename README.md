@@ -18,6 +18,8 @@ Anotherm is an on-die temperature sensor for IHP SG13G2 at 1.2 V. A ring oscilla
 
 ## Results
 
+The datasheet, `doc/datasheet.rst`, gives every figure of the specification with the run that made it, and its plots in `doc/plots/` are made by `make plots` from the records in `doc/results/`. The table below holds the same figures and more.
+
 The rows of `signoff/anotherm.toml` run on the drawn core, extracted by Magic with its capacitance (`layout/anotherm_core.tcl`, 402 by 184 um, 74,147 um2), with the level buffers and the logic as schematic and RTL; signoff marks those runs "schematic" in its tables because the level buffers are. `signoff/anotherm_core.toml` signs off the drawn core alone with DRC, LVS and its start-up row on the extraction. "signoff sim" names a run of one bench on the final circuit of this tree (2026-12-25, runs in build/sim_ext, not kept); "make X" names the target that wrote a record in `doc/results/`, whose header names the circuit it ran on.
 
 | Figure | Value | Limit | Run | View |
@@ -41,7 +43,7 @@ The rows of `signoff/anotherm.toml` run on the drawn core, extracted by Magic wi
 | corner crossings (slow and cold with fast passives, fast and hot at 1.08 V, each process with the opposite passives) | every block works, start-up and ring frequency met in all five | rows met | make crossings (doc/results/crossings.rst) | schematic, first stage load |
 | ring lock to the ripple at its four crossings, typical | 0.73 to 1.44 C | at most 0.5 C (review C8), missed | make ripple-crossings | schematic, first stage load |
 | headroom of the core devices, lowest: typical, slow, fast | -3.5, -2.8, -4.0 thermal voltages | at least 4 (review C7), missed | make review, ptat_temp | schematic |
-| logic bench at N = 11: failed checks, unknown output bits | 0, 0 (220 codes over two runs, and the reset test) | 0, 0 | python3 -m anotherm logic (2026-12-26) on the model_sweep.txt tables of the make sweep-model runs; the committed records do not carry the ring frequencies yet, and signoff sim logic stops on them | RTL, ring clocks from the model of the extracted core |
+| logic bench at N = 11: failed checks, unknown output bits | 0, 0 (220 codes over two runs, and the reset test) | 0, 0 | signoff sim logic (2026-12-26, 30 s), ring frequencies from doc/results/sweep_model_*.txt (make sweep-model) | RTL, ring clocks from the model of the extracted core |
 | worst slack of the routed logic, 5% derate: setup at slow, fast | 5.659, 6.454 ns | at least 0 | signoff sim flow (2026-12-26) | anotherm_ctrl as routed, OpenRCX extraction |
 | worst slack of the routed logic, 5% derate: hold at slow, fast | 0.272, 0.115 ns | at least 0 | signoff sim flow (2026-12-26) | anotherm_ctrl as routed, OpenRCX extraction |
 | violations left by the detailed router | 0 | 0 | signoff sim flow (2026-12-26) | anotherm_ctrl as routed |
@@ -57,7 +59,7 @@ The layout of the core (`make layout-png`):
 
 ![anotherm_core](doc/layout.png)
 
-Of the review of the first circuit, C1, C3, C4 and C5 are mended; C2, C6, C7 and C8 are measured and open. Of the review of the drawn core, D6 and D7 are mended, and D1 to D5 are measured by the model and open for the redesign for accuracy (`doc/design_review.rst`). The trim and noise rows of the model are measured misses. The logic bench waits for model records that carry both ring frequencies. They stand in `signoff/pending` with the parts not built yet, and CI prints that list.
+Of the review of the first circuit, C1, C3, C4 and C5 are mended; C2, C6, C7 and C8 are measured and open. Of the review of the drawn core, D6 and D7 are mended, and D1 to D5 are measured by the model and open for the redesign for accuracy (`doc/design_review.rst`). The trim and noise rows of the model are measured misses. They stand in `signoff/pending` with their figures, and CI prints that list.
 
 ## Blocks
 
@@ -103,7 +105,7 @@ The tests (pytest, then `signoff run` on each configuration in `signoff/`):
 
 Both commands install the Python packages and build the netlists, the logic image and the package into `build/` first. `bash .ci/run` does the same as CI, with the system packages too, and prints `signoff/pending`. Its wall time on 8 cores is given under Results.
 
-The measurement code and the sensor model are the Python package `anotherm` (`python3 -m anotherm ratio|conversion|shift|trim|sweep|model|agreement|ripple|supply|logic|flow|model-sweep|mismatch|mismatch-errors|supply-sweep`). It reads ngspice raw files, finds interpolated ring edges, computes the ratio over a window and applies the two-point trim. The model (`anotherm/model.py`) composes the reading from block runs of the extracted core at the bench's corner, sample and supply (`anotherm/modelbench.py`, decks in `benches/model/`): DC temperature sweeps of both cores, .noise of their output currents, and each ring's frequency at three currents and four temperatures. `make sweep`, `make sweep-model` and `make mismatch` write their records in `doc/results/`. The design benches of the review findings run with `make review` and write to `doc/results/`. The review table is in `doc/design_review.rst`, and each design failure met so far is in `doc/design_notes.rst`. The agreement, ripple and supply benches run whole analog circuits side by side, each started from its dc walk with the rings kicked (`benches/model/circuit.sp`; `anotherm/circuitbench.py`).
+The measurement code and the sensor model are the Python package `anotherm` (`python3 -m anotherm ratio|conversion|shift|trim|sweep|model|agreement|ripple|supply|logic|flow|model-sweep|mismatch|mismatch-errors|supply-sweep`). It reads ngspice raw files, finds interpolated ring edges, computes the ratio over a window and applies the two-point trim. The model (`anotherm/model.py`) composes the reading from block runs of the extracted core at the bench's corner, sample and supply (`anotherm/modelbench.py`, decks in `benches/model/`): DC temperature sweeps of both cores, .noise of their output currents, and each ring's frequency at three currents and four temperatures. `make sweep`, `make sweep-model`, `make supply-sweep` and `make mismatch` write their records in `doc/results/`, and `make plots` draws the datasheet plots from them. The design benches of the review findings run with `make review` and write to `doc/results/`. The review table is in `doc/design_review.rst`, and each design failure met so far is in `doc/design_notes.rst`. The agreement, ripple and supply benches run whole analog circuits side by side, each started from its dc walk with the rings kicked (`benches/model/circuit.sp`; `anotherm/circuitbench.py`).
 
 ## Logic bench
 
