@@ -298,3 +298,12 @@ Start of the rippled run
 
 Start of the dc walk
    In CI two of the fifteen mismatch samples stopped the model: the first operating point of a dc walk at 130 C failed with 'trouble with node vdda' (typical sample 2 in its ring point at -40 C, fast sample 5 in its core sweep; signoff run of 2026-12-26), so their trim_error items had no figure. Every walk now tries 130, 127, 135 and 140 C in turn, and each run reads only its own part of the log, where an earlier try's error stays. Both cases ran from a later start on the headers of those samples. In the CI run of commit 4fe9d10 fast sample 5 stopped in its noise run instead: the operating point of the noise deck at 125 C failed through gmin stepping, source stepping and the transient fallback, and a dc walk inside that deck failed from all four starts, while the core sweep's walk converged from 127 C. The noise run now takes the core sweep's nodes at its own temperature as .nodeset, and sample 5 then ran (its header from that CI run, 2026-12-26).
+
+Logic
+-----
+
+Routing tracks of the platform
+   The platform's routing tracks do not fall on the cells' pin grid, and pin access alone took 96 s of the flow's 255 s of stage time for anotherm_ctrl (a run of flow/run.sh, 2026-12-26). flow/make_tracks.tcl puts Metal1 to Metal5 on the cells' grid (0.48 by 0.42 um), and flow/fastroute.tcl lowers each layer's capacity by 30% for global routing. The stages then took 94 s, with no router violation.
+
+Count bus between clock domains
+   The three clocks are asynchronous groups in flow/constraint.sdc, which also removes the 14-bit count bus into code from timing. The bus is safe by the handshake alone: code loads the count only after the PTAT domain has stopped counting and its closing flag has crossed a two-flop synchroniser into clk, so the bus has been still for at least two clk cycles. A set_max_delay bound on that bus was not set, and a change of the handshake would not be caught by the flow.
