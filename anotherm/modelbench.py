@@ -262,6 +262,19 @@ def noise_operating_point(folder, cores, temp, tolerance=0.01):
             )
 
 
+def noise_run(runner, nodes):
+    """.noise of both cores. An operating point that fails from scratch is tried again from the dc sweep's
+    nodes; each way failed for some samples where the other converged."""
+    outputs = ("noise_ptat.txt", "noise_const.txt")
+    try:
+        return runner.run("core_noise", "core_noise.sp", None, outputs, {"noise_ic.spice": ""})
+    except ModelError as fresh:
+        try:
+            return runner.run("core_noise", "core_noise.sp", None, outputs, {"noise_ic.spice": nodes})
+        except ModelError as seeded:
+            raise ModelError(f"{fresh}; again from the dc sweep's nodes: {seeded}") from None
+
+
 def build_model(setting, runner=None):
     runner = Runner(setting) if runner is None else runner
     with ThreadPoolExecutor(max_workers=setting.jobs) as pool:
@@ -269,8 +282,7 @@ def build_model(setting, runner=None):
         dc = walked(lambda start: runner.run("core_dc", "core_dc.sp", {"walk_start": start},
                                              ("core_dc.txt", "pair_dc.txt", "core_dc.raw")), "core_dc.sp")
         nodes = initial_conditions(dc / "core_dc.raw", ".nodeset", setting.temp)
-        noise = pool.submit(runner.run, "core_noise", "core_noise.sp", None, ("noise_ptat.txt", "noise_const.txt"),
-                            {"noise_ic.spice": nodes})
+        noise = pool.submit(noise_run, runner, nodes)
         noise, resistors = noise.result(), resistors.result()
     cores = core_currents(dc)
     noise_operating_point(noise, cores, setting.temp)

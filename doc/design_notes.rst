@@ -297,7 +297,7 @@ Start of the rippled run
    The rippled circuit's dc walk first took the ripple source at its first level, 15 mV above the mean supply. A copy of that run with 1 nV of ripple read 0.088 C below the quiet circuit over 0.35 to 2.35 us (typical, 27 C), more than the ripple's own shift: the rippled reading then sat 0.024 C below the quiet one, and from the mean supply it sits 0.067 C above it. The source now has a dc value of zero, so the walk settles at the mean supply. Read over four 0.5 us parts from 0.35 us, the shift then fell from 0.055 to 0.006 C at -40 C and from 0.102 to 0.074 C at 27 C, while the quiet circuit stayed within 0.007 C: the cores take about 1 us to settle under ripple, so both circuits are read from 1 us.
 
 Start of the dc walk
-   In CI two of the fifteen mismatch samples stopped the model: the first operating point of a dc walk at 130 C failed with 'trouble with node vdda' (typical sample 2 in its ring point at -40 C, fast sample 5 in its core sweep; signoff run of 2026-12-26), so their trim_error items had no figure. Every walk now tries 130, 127, 135 and 140 C in turn, and each run reads only its own part of the log, where an earlier try's error stays. Both cases ran from a later start on the headers of those samples. In the CI run of commit 4fe9d10 fast sample 5 stopped in its noise run instead: the operating point of the noise deck at 125 C failed through gmin stepping, source stepping and the transient fallback, and a dc walk inside that deck failed from all four starts, while the core sweep's walk converged from 127 C. The noise run now takes the core sweep's nodes at its own temperature as .nodeset, and sample 5 then ran (its header from that CI run, 2026-12-26).
+   In CI two of the fifteen mismatch samples stopped the model: the first operating point of a dc walk at 130 C failed with 'trouble with node vdda' (typical sample 2 in its ring point at -40 C, fast sample 5 in its core sweep; signoff run of 2026-12-26), so their trim_error items had no figure. Every walk now tries 130, 127, 135 and 140 C in turn, and each run reads only its own part of the log, where an earlier try's error stays. Both cases ran from a later start on the headers of those samples. In the CI run of commit 4fe9d10 fast sample 5 stopped in its noise run instead: the operating point of the noise deck at 125 C failed through gmin stepping, source stepping and the transient fallback, and a dc walk inside that deck failed from all four starts, while the core sweep's walk converged from 127 C. Seeding every noise run with the core sweep's nodes at its temperature (.nodeset) let sample 5 run, but in the CI run of commit b261528 it stopped two others that converge from scratch (slow at 1.32 V and typical sample 3). The noise run now tries a fresh operating point first and, where that fails, runs again from the core sweep's nodes; all three cases then ran (check runs on their headers from those CI runs, 2026-12-26).
 
 Logic
 -----

@@ -29,8 +29,8 @@ vbulk2_const vdda const_pair2_bulk 0
 hsense_ptat sense_ptat 0 vout_ptat 1
 hsense_const sense_const 0 vout_const 1
 
-* the default sparse solver: KLU breaks .noise. A fresh operating point failed for a mismatch
-* sample at fast, 125 C, so it starts from the nodes of the dc sweep at this temperature (.nodeset)
+* the default sparse solver: KLU breaks .noise. Where a fresh operating point fails, the run is
+* repeated from the nodes of the dc sweep at this temperature (.nodeset in noise_ic.spice)
 .option rshunt=1e12
 .control
 set num_threads=1
