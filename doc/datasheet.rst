@@ -10,7 +10,7 @@ The analog part (both bias cores, their start-up circuit and both rings) is draw
 Figures
 -------
 
-Every row is measured from -40 to 125 C at the slow, typical and fast corners, each at its own supply (slow 1.08 V, -40 C; typical 1.2 V, 27 C; fast 1.32 V, 125 C), unless the condition says otherwise. "Extracted core" is the drawn core with its extracted capacitance and the level buffers as schematic. "Model" is the Python model with parameters from block runs of the extracted core at the same corner, sample and supply. "CI of commit 4fe9d10" is the sign-off run of ``make test`` on a fresh clone of that commit (2026-12-26); "signoff sim" names one bench run, and "make X" the target that wrote a record in doc/results.
+Every row is measured from -40 to 125 C at the slow, typical and fast corners, each at its own supply (slow 1.08 V, -40 C; typical 1.2 V, 27 C; fast 1.32 V, 125 C), unless the condition says otherwise. "Extracted core" is the drawn core with its extracted capacitance and the level buffers as schematic. "Model" is the Python model with parameters from block runs of the extracted core at the same corner, sample and supply. "CI of commit X" is the sign-off run of ``make test`` on a fresh clone of that commit (4fe9d10 and 0020d8d, 2026-12-26, with the same circuit and model); "signoff sim" names one bench run, and "make X" the target that wrote a record in doc/results.
 
 .. list-table::
    :header-rows: 1
@@ -47,9 +47,9 @@ Every row is measured from -40 to 125 C at the slow, typical and fast corners, e
      - model
    * - Error after two-point trim
      - five mismatch samples a corner, each trimmed alone: typical, slow, fast
-     - 2.31 to 4.59, 3.84 to 4.42, 1.54 to 3.81 C (fast: 4 of 5 samples ran), missed
+     - 2.31 to 4.59, 3.84 to 4.42, 1.54 to 3.81 C, missed
      - within 3.0 C
-     - CI of commit 4fe9d10, model bench (doc/results/mismatch.rst)
+     - CI of commit 0020d8d, model bench (doc/results/mismatch.rst)
      - model
    * - Error after two-point trim
      - nominal devices, 14 temperatures: typical, slow, fast
@@ -161,16 +161,16 @@ Every row is measured from -40 to 125 C at the slow, typical and fast corners, e
      - routed layout
    * - Logic timing
      - worst slack with a 5% derate, clk at 100 MHz: setup at slow, fast; hold at slow, fast
-     - 5.659, 6.454 ns; 0.272, 0.115 ns
+     - 5.588, 6.425 ns; 0.273, 0.117 ns
      - at least 0
-     - signoff sim flow, 2026-12-26
+     - CI of commit 0020d8d, flow bench
      - routed layout, OpenRCX extraction
 
 The error after trim is set by the curvature of the ratio. The model splits it into the share of the cores' current ratio and the share that the rings add. At typical the cores leave 1.88 C and the rings add 1.61 C (model, CI of commit 4fe9d10). The noise is set by flicker noise of the bias cores. Both are measured misses that the redesign for accuracy addresses (doc/design_review.rst, D1 to D5).
 
 .. image:: plots/trim_error.png
 
-The thin lines are the mismatch samples of the CI run of commit 4fe9d10 (doc/results/mismatch_errors_*.txt), each trimmed alone. The reading against supply below is from whole circuits on transistors at 27 C, each corner trimmed at its own supply.
+The thin lines are the mismatch samples of the CI run of commit 0020d8d (doc/results/mismatch_errors_*.txt), each trimmed alone. The reading against supply below is from whole circuits on transistors at 27 C, each corner trimmed at its own supply.
 
 .. image:: plots/supply.png
 

@@ -1,8 +1,8 @@
 Mismatch of the sensor model
 ============================
 
-Written by make mismatch-record (mk/model.mk) on 2026-12-26 11:46 UTC from the sample runs of
-the bench model in /tmp/ci.uR4F/p/build/signoff/anotherm/spec/model (the trim_error row of signoff run signoff/anotherm.toml in CI of commit 4fe9d10 on a fresh clone, five samples a corner at its own supply; make mismatch with 20 samples a corner was not run, the kit's mismatch
+Written by make mismatch-record (mk/model.mk) on 2026-12-26 13:52 UTC from the sample runs of
+the bench model in /tmp/ci.ubxb/p/build/signoff/anotherm/spec/model (the trim_error row of signoff run signoff/anotherm.toml in CI of commit 0020d8d on a fresh clone, five samples a corner at its own supply; make mismatch with 20 samples a corner was not run, the kit's mismatch
 models, fixed seeds), core as drawn and extracted by Magic (capacitance only), level buffers as schematic, circuit sources xschem, spice and layout of commit 95f0fc6 without uncommitted changes there.
 Each sample's cores and rings are run as blocks, composed by the model and trimmed at 0 and 100 C on their own.
 Currents, ratio and slope are read at 27 C; slope is the code's rise a degree at N = 11; cores and rings
@@ -66,13 +66,13 @@ Fast corner
 ============= ====== ====== ========= ====== =======
 at 27 C       mean   sigma  sigma (%) least  largest
 ============= ====== ====== ========= ====== =======
-  I PTAT (uA) 3.0288 0.0761     2.512 2.9267  3.0953
- I const (uA) 3.2226 0.0753     2.335 3.1161  3.2934
-        ratio 2.0581  0.399    19.370  1.636    2.46
-slope (LSB/C) 22.475   1.77     7.863 20.505  24.054
+  I PTAT (uA) 3.0207 0.0683     2.262 2.9267  3.0953
+ I const (uA) 3.2686  0.122     3.729 3.1161  3.4529
+        ratio 2.0283  0.352    17.334  1.636    2.46
+slope (LSB/C) 22.277   1.59     7.154 20.505  24.054
 ============= ====== ====== ========= ====== =======
 
-Error after each sample's own trim: worst 3.81 C, mean of the worst 2.42 C, 1 of 4 samples over 3 C and 4 over 1.5 C.
+Error after each sample's own trim: worst 3.81 C, mean of the worst 2.38 C, 1 of 5 samples over 3 C and 5 over 1.5 C.
 
 ==== =========== ============ ======= ============= ========= ====== ========= =========
 seed I PTAT (uA) I const (uA) ratio   slope (LSB/C) error (C) at (C) cores (C) rings (C)
@@ -81,8 +81,8 @@ seed I PTAT (uA) I const (uA) ratio   slope (LSB/C) error (C) at (C) cores (C) r
    2      2.9267       3.2934 1.80658        21.463    +2.759    -40     0.975     2.059
    3      3.0157       3.2422 2.32978        23.880    +1.557     61     1.467     0.176
    4      3.0953       3.2385 1.63604        20.505    +3.812    -40     1.441     3.990
+   5      2.9884       3.4529 1.90930        21.482    +2.212    -40     1.092     1.120
 ==== =========== ============ ======= ============= ========= ====== ========= =========
 
-4 of 5 samples ran.
-Did not run: /tmp/ci.uR4F/p/build/signoff/anotherm/spec/model/fast_sample_5, anotherm: error: core_noise.sp in /tmp/ci.uR4F/p/build/signoff/anotherm/spec/model/fast_sample_5/model/core_noise: Error: Transient op failed, timestep too smal
+5 of 5 samples ran.
 

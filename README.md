@@ -34,7 +34,7 @@ The rows of `signoff/anotherm.toml` run on the drawn core, extracted by Magic wi
 | analog power, typical, 27 C | 55.0 uW | at most 100 uW | signoff sim power | extracted core |
 | wiring on each ring stage output | 8.1 to 8.6 fF (schematic estimate 7 fF) | | signoff extract, doc/design_notes.rst (Ring wiring load) | extracted core |
 | error after two-point trim at 0 and 100 C, -40 to 125 C, nominal devices: typical, slow, fast | 3.33, 4.01, 1.49 C; the cores' current ratio leaves 1.88, 3.05, 1.21 C and the rings add 1.61, 0.96, 1.20 C | at most 3 C (stretch 1.5 C), missed at typical and slow; at the other supply end 3.07 C (typical, 1.08 V), 5.53 C (slow, 1.32 V), 2.16 C (fast, 1.08 V) | make sweep-model (doc/results/sweep_model_*.txt) | model of the extracted core |
-| error after each mismatch sample's own trim, five samples a corner: typical, slow, fast | 2.31 to 4.59 C, 3.84 to 4.42 C, 1.54 to 3.81 C (4 samples ran; sample 5 stopped in its noise run, mended since) | at most 3 C, missed | CI of commit 4fe9d10, trim_error row (doc/results/mismatch.rst, make mismatch-record) | model of the extracted core |
+| error after each mismatch sample's own trim, five samples a corner: typical, slow, fast | 2.31 to 4.59 C, 3.84 to 4.42 C, 1.54 to 3.81 C | at most 3 C, missed | CI of commit 0020d8d, trim_error row (doc/results/mismatch.rst, make mismatch-record) | model of the extracted core |
 | noise of one conversion from 10 Hz: typical, slow, fast | 0.123, 0.103, 0.152 C rms (from 1 mHz, an estimate from .noise: 0.191, 0.160, 0.238) | at most 0.1 C rms, missed | make sweep-model | model of the extracted core |
 | least rise of the code between 1 C steps at 1.08 and 1.32 V: typical, slow, fast | 20.9 and 22.3, 21.2 and 22.9, 20.1 and 20.8 LSB | at least 0.5 LSB | CI of commit 4fe9d10, model bench | model of the extracted core |
 | model against the whole circuit on transistors at -25, 45 and 100 C: typical, slow, fast | 0.058, 0.039, 0.018 C | at most 0.5 C | CI of commit 4fe9d10, agreement bench | model; extracted core |
@@ -44,16 +44,16 @@ The rows of `signoff/anotherm.toml` run on the drawn core, extracted by Magic wi
 | ring lock to the ripple at its four crossings, typical | 0.73 to 1.44 C | at most 0.5 C (review C8), missed | make ripple-crossings | schematic, first stage load |
 | headroom of the core devices, lowest: typical, slow, fast | -3.5, -2.8, -4.0 thermal voltages | at least 4 (review C7), missed | make review, ptat_temp | schematic |
 | logic bench at N = 11: failed checks, unknown output bits | 0, 0 (220 codes over two runs, and the reset test) | 0, 0 | signoff sim logic (2026-12-26, 30 s), ring frequencies from doc/results/sweep_model_*.txt (make sweep-model) | RTL, ring clocks from the model of the extracted core |
-| worst slack of the routed logic, 5% derate: setup at slow, fast | 5.659, 6.454 ns | at least 0 | signoff sim flow (2026-12-26) | anotherm_ctrl as routed, OpenRCX extraction |
-| worst slack of the routed logic, 5% derate: hold at slow, fast | 0.272, 0.115 ns | at least 0 | signoff sim flow (2026-12-26) | anotherm_ctrl as routed, OpenRCX extraction |
-| violations left by the detailed router | 0 | 0 | signoff sim flow (2026-12-26) | anotherm_ctrl as routed |
+| worst slack of the routed logic, 5% derate: setup at slow, fast | 5.588, 6.425 ns | at least 0 | CI of commit 0020d8d, flow bench | anotherm_ctrl as routed, OpenRCX extraction |
+| worst slack of the routed logic, 5% derate: hold at slow, fast | 0.273, 0.117 ns | at least 0 | CI of commit 0020d8d, flow bench | anotherm_ctrl as routed, OpenRCX extraction |
+| violations left by the detailed router | 0 | 0 | CI of commit 0020d8d, flow bench | anotherm_ctrl as routed |
 | DRC, LVS of anotherm_core | 0 errors, match | 0, match | signoff run signoff/anotherm_core.toml | layout |
-| planted faults: PTAT injectors held off; PTAT mirror at minimum length; ring stage drawn without its load; logic window counter compared with 2^N | caught by startup_ptat; caught by monotonic; caught by LVS; caught by logic_bench (924 failed checks) | caught | CI (the first two in the run of commit 4fe9d10, 590 s); the logic fault by python3 -m anotherm logic in a patched copy (2026-12-26), not yet in CI | extracted core; model; layout; RTL |
-| CI, fresh clone, 8 cores | green in 4061 s, 67.7 min (commit 4fe9d10, 2026-12-26, with up to two single-core jobs beside it: the logic bench in Icarus and the OpenROAD flow, then not yet in CI); the spec check took 3018 s, its two fault reruns 590 s, signoff/anotherm_core.toml about 6 minutes; 4412 s at commit 1ef998b with the old ripple and supply benches | aim 30 min, limit 120 min; every run at most 30 min | CI | |
+| planted faults: PTAT injectors held off; PTAT mirror at minimum length; ring stage drawn without its load; logic window counter compared with 2^N | caught by startup_ptat; caught by monotonic; caught by LVS; caught by logic_bench (924 failed checks) | caught | CI of commit 0020d8d (the three of signoff/anotherm.toml in 950 s; the logic fault with 924 failed checks in a patched copy by python3 -m anotherm logic, 2026-12-26); the layout fault by signoff/anotherm_core.toml | extracted core; model; layout; RTL |
+| CI, fresh clone, 8 cores | green in 4263 s, 71 min (commit 0020d8d, 2026-12-26, nothing else on the machine): the spec check took 2838 s with only trim_error and noise failing, both pending; its three fault reruns 950 s, all caught; signoff/anotherm_core.toml about 7 minutes, SIGNOFF PASS. 4061 s at commit 4fe9d10 before the logic and flow benches | aim 30 min, limit 120 min; every run at most 30 min | CI | |
 
 "First stage load" marks records made before the ring stage was redrawn, on the schematic with a stage wire estimate of 3 fF, where the rings ran about 40% faster than the drawn ones (48.4 and 21.7 MHz at typical, 1.08 V, 27 C), so their crossings sit at other temperatures. They have not been run again on this circuit.
 
-Bench times, CPU of one run: model about 8 minutes (its 12 ring points take all but a few seconds); agreement about 20 over two ngspice jobs; ripple 18 minutes over four jobs, 8 minutes of wall time with its three temperatures side by side; supply 8 to 10 minutes over four jobs, about 3 minutes of wall time; conversion about 8 minutes on a quiet machine and 20.6 minutes by its time-out beside the model runs (CI of commit 6b83ddd); start-up and ring_frequency 3 to 5 (signoff sim, 2026-12-26); logic 34 s of one core (python3 -m anotherm logic, 2026-12-26); the OpenROAD flow 135 to 154 s of wall time and 130 to 149 s of CPU on one core (two runs of signoff sim flow, 2026-12-26, beside other jobs). Every bench keeps signoff's default 30 minutes a run. CI runs the benches of signoff/anotherm.toml side by side on 8 cores, among them 24 model runs (five mismatch samples, the nominal and both supply ends at each corner) and 3 agreement runs, then the reruns of its two faults (6 model runs for the monotonic row), and then signoff/anotherm_core.toml (about 6.5 minutes). In the CI run of commit 4fe9d10 the longest runs took 13 to 16.6 minutes (conversion), 13.6 (power), 11.4 to 13.1 (ripple), 4.7 to 11.9 (model), 6.7 to 7.6 (agreement) and 5.2 to 6.8 (supply) of wall time, each inside its 30 minutes. CI's wall time, 68 minutes there, is set by the spec check's CPU, most of it the model runs (about 200 CPU minutes), and is over the 30-minute aim. `make sweep` runs each of its 42 points (three corners, 14 temperatures) as one signoff sim with its own extraction of the core. A point took 256 to 478 s of CPU, and the 42 points took 15,966 s of CPU and 76 minutes of wall time four at a time on a shared machine (2026-12-26), so the sweep does not fit a CI run. `make sweep-model` takes about 8 minutes, its three corners side by side, and `make mismatch` 60 model runs, about 8 CPU hours; it has not been run, and doc/results/mismatch.rst holds the five samples a corner of a CI run (`make mismatch-record`).
+Bench times, CPU of one run: model about 8 minutes (its 12 ring points take all but a few seconds); agreement about 20 over two ngspice jobs; ripple 18 minutes over four jobs, 8 minutes of wall time with its three temperatures side by side; supply 8 to 10 minutes over four jobs, about 3 minutes of wall time; conversion about 8 minutes on a quiet machine and 20.6 minutes by its time-out beside the model runs (CI of commit 6b83ddd); start-up and ring_frequency 3 to 5 (signoff sim, 2026-12-26); logic 34 s of one core (python3 -m anotherm logic, 2026-12-26); the OpenROAD flow 135 to 154 s of wall time and 130 to 149 s of CPU on one core (two runs of signoff sim flow, 2026-12-26, beside other jobs), 162 s in CI of commit 0020d8d. Every bench keeps signoff's default 30 minutes a run. CI runs the benches of signoff/anotherm.toml side by side on 8 cores, among them 24 model runs (five mismatch samples, the nominal and both supply ends at each corner) and 3 agreement runs, then the reruns of its two faults (6 model runs for the monotonic row), and then signoff/anotherm_core.toml (about 6.5 minutes). In the CI run of commit 4fe9d10 the longest runs took 13 to 16.6 minutes (conversion), 13.6 (power), 11.4 to 13.1 (ripple), 4.7 to 11.9 (model), 6.7 to 7.6 (agreement) and 5.2 to 6.8 (supply) of wall time, each inside its 30 minutes. CI's wall time, 68 minutes there and 71 with the logic and flow benches (commit 0020d8d), is set by the spec check's CPU, most of it the model runs (about 200 CPU minutes), and is over the 30-minute aim. `make sweep` runs each of its 42 points (three corners, 14 temperatures) as one signoff sim with its own extraction of the core. A point took 256 to 478 s of CPU, and the 42 points took 15,966 s of CPU and 76 minutes of wall time four at a time on a shared machine (2026-12-26), so the sweep does not fit a CI run. `make sweep-model` takes about 8 minutes, its three corners side by side, and `make mismatch` 60 model runs, about 8 CPU hours; it has not been run, and doc/results/mismatch.rst holds the five samples a corner of a CI run (`make mismatch-record`).
 
 The layout of the core (`make layout-png`):
 
