@@ -17,22 +17,30 @@ SUPPLY_TEMP = 27.0
 SUPPLY_ENDS = (1.08, 1.32)
 
 
-def shift_figures(setting, runs, names):
-    """Ratios of `runs` side by side; the first two are the trim points and the last two the pair compared."""
+def circuit_ratios(setting, runs):
+    """Ratios of whole-circuit `runs` (circuit_ratio arguments after the runner), side by side."""
     runner = Runner(setting)
     with ThreadPoolExecutor(max_workers=setting.jobs) as pool:
         futures = [pool.submit(circuit_ratio, runner, *run) for run in runs]
-        ratios = [future.result() for future in futures]
-    return shift_from(ratios, names)
+        return [future.result() for future in futures]
+
+
+def trim_of(trim0, trim100):
+    try:
+        return two_point(trim0, trim100)
+    except TrimError as error:
+        raise ModelError(f"trim points at {TRIM_TEMPS[0]:g} and {TRIM_TEMPS[1]:g} C: {error}") from None
+
+
+def shift_figures(setting, runs, names):
+    """The first two runs are the trim points and the last two the pair compared."""
+    return shift_from(circuit_ratios(setting, runs), names)
 
 
 def shift_from(ratios, names):
     """Shift in C between the last two ratios, on the slope of the first two (the trim points)."""
     trim0, trim100, first, second = ratios
-    try:
-        trim = two_point(trim0, trim100)
-    except TrimError as error:
-        raise ModelError(f"trim points at {TRIM_TEMPS[0]:g} and {TRIM_TEMPS[1]:g} C: {error}") from None
+    trim = trim_of(trim0, trim100)
     return [("shift_c", shift_c(trim, first, second)), ("slope_c_per_ratio", trim.slope),
             (f"ratio_{names[0]}", first), (f"ratio_{names[1]}", second)]
 
@@ -65,19 +73,14 @@ SUPPLY_STEPS = (1.08, 1.14, 1.20, 1.26, 1.32)
 def supply_sweep_figures(setting):
     """Reading in C at each supply step at 27 C, on the trim of the corner's own supply."""
     runs = trim_runs(setting.vdd) + [(f"supply_{vdd:g}", SUPPLY_TEMP, vdd) for vdd in SUPPLY_STEPS]
-    runner = Runner(setting)
-    with ThreadPoolExecutor(max_workers=setting.jobs) as pool:
-        ratios = [future.result() for future in [pool.submit(circuit_ratio, runner, *run) for run in runs]]
+    ratios = circuit_ratios(setting, runs)
     lines, figures = supply_table(ratios[:2], SUPPLY_STEPS, ratios[2:])
     (setting.folder / "supply_sweep.txt").write_text("\n".join(lines) + "\n")
     return figures
 
 
 def supply_table(trims, supplies, ratios):
-    try:
-        trim = two_point(*trims)
-    except TrimError as error:
-        raise ModelError(f"trim points at {TRIM_TEMPS[0]:g} and {TRIM_TEMPS[1]:g} C: {error}") from None
+    trim = trim_of(*trims)
     readings = trim.temperature(ratios)
     lines = [f"{'vdd_v':>6} {'ratio':>10} {'reading_c':>9}"]
     lines += [f"{vdd:6.2f} {ratio:10.6f} {reading:9.3f}" for vdd, ratio, reading in zip(supplies, ratios, readings)]

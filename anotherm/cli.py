@@ -153,24 +153,18 @@ def setting_of(args):
     return Setting(Path(args.header), Path(args.netlist), Path(args.dir), args.temp, args.vdd, args.jobs)
 
 
-def run_model(args):
-    return model_figures(setting_of(args))
+# benches that simulate the extracted core at one corner, sample and supply
+SIMULATION_BENCHES = {
+    "model": (model_figures, "model rows from block runs of the extracted core"),
+    "agreement": (agreement_figures, "model ratio against the whole circuit on transistors"),
+    "ripple": (ripple_figures, "reading shift of the whole circuit under supply ripple"),
+    "supply": (supply_figures, "reading shift of the whole circuit between the supply ends"),
+    "supply-sweep": (supply_sweep_figures, "reading of the whole circuit at supply steps at 27 C"),
+}
 
 
-def run_agreement(args):
-    return agreement_figures(setting_of(args))
-
-
-def run_ripple(args):
-    return ripple_figures(setting_of(args))
-
-
-def run_supply(args):
-    return supply_figures(setting_of(args))
-
-
-def run_supply_sweep(args):
-    return supply_sweep_figures(setting_of(args))
+def run_simulation_bench(args):
+    return SIMULATION_BENCHES[args.command][0](setting_of(args))
 
 
 def run_logic(args):
@@ -260,25 +254,10 @@ def build_parser():
     trim.add_argument("file", help="csv with columns temp_c and reading")
     trim.set_defaults(run=run_trim)
 
-    model = commands.add_parser("model", help="model rows from block runs of the extracted core")
-    add_bench(model)
-    model.set_defaults(run=run_model)
-
-    agreement = commands.add_parser("agreement", help="model ratio against the whole circuit on transistors")
-    add_bench(agreement)
-    agreement.set_defaults(run=run_agreement)
-
-    ripple = commands.add_parser("ripple", help="reading shift of the whole circuit under supply ripple")
-    add_bench(ripple)
-    ripple.set_defaults(run=run_ripple)
-
-    supply = commands.add_parser("supply", help="reading shift of the whole circuit between the supply ends")
-    add_bench(supply)
-    supply.set_defaults(run=run_supply)
-
-    supply_sweep = commands.add_parser("supply-sweep", help="reading of the whole circuit at supply steps at 27 C")
-    add_bench(supply_sweep)
-    supply_sweep.set_defaults(run=run_supply_sweep)
+    for name, (_, text) in SIMULATION_BENCHES.items():
+        bench = commands.add_parser(name, help=text)
+        add_bench(bench)
+        bench.set_defaults(run=run_simulation_bench)
 
     logic = commands.add_parser("logic", help="control logic in Icarus with ring clocks from the model's records")
     logic.add_argument("--dir", required=True, help="run folder, as $SIGNOFF_DIR")

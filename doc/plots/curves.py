@@ -45,6 +45,16 @@ def tables(path, first):
     return found
 
 
+def finish(figure, axes, xlabel, ylabel, title, path):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+
+
 def ratio_plot(out):
     figure, axes = plt.subplots(figsize=(6, 4))
     for corner in CORNERS:
@@ -53,13 +63,7 @@ def ratio_plot(out):
         axes.plot(model["temp_c"], model["ratio"], color=COLOURS[corner], label=f"{corner}, model")
         axes.plot(points["temp_c"], points["ratio"], "o", color=COLOURS[corner], markersize=4,
                   label=f"{corner}, whole circuit")
-    axes.set_xlabel("temperature (C)")
-    axes.set_ylabel("ring frequency ratio")
-    axes.set_title("Ratio, each corner at its own supply, extracted core")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(out / "ratio.png", dpi=110)
+    finish(figure, axes, "temperature (C)", "ring frequency ratio", "Ratio, each corner at its own supply, extracted core", out / "ratio.png")
 
 
 def error_plot(out):
@@ -73,13 +77,7 @@ def error_plot(out):
         axes.plot(nominal["temp_c"], nominal["error_c"], color=COLOURS[corner], linewidth=2, label=f"{corner}, nominal")
     for limit in (-LIMIT_C, LIMIT_C):
         axes.axhline(limit, color="black", linestyle="--", linewidth=0.8)
-    axes.set_xlabel("temperature (C)")
-    axes.set_ylabel("error after two-point trim (C)")
-    axes.set_title("Error after trim, model; thin lines: mismatch samples")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(out / "trim_error.png", dpi=110)
+    finish(figure, axes, "temperature (C)", "error after two-point trim (C)", "Error after trim, model; thin lines: mismatch samples", out / "trim_error.png")
 
 
 def supply_plot(out):
@@ -89,13 +87,7 @@ def supply_plot(out):
     figure, axes = plt.subplots(figsize=(6, 4))
     for corner, sweep in zip(CORNERS, sweeps):
         axes.plot(sweep["vdd_v"], sweep["reading_c"], "o-", color=COLOURS[corner], label=corner)
-    axes.set_xlabel("supply (V)")
-    axes.set_ylabel("reading at 27 C after trim (C)")
-    axes.set_title("Reading against supply, whole circuit, extracted core")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(out / "supply.png", dpi=110)
+    finish(figure, axes, "supply (V)", "reading at 27 C after trim (C)", "Reading against supply, whole circuit, extracted core", out / "supply.png")
 
 
 if __name__ == "__main__":
