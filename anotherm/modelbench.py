@@ -42,8 +42,10 @@ NOISE_LOW_HZ = 10.0
 NOISE_LOWEST_HZ = 1e-3
 HOT_C = 125.0
 
-# a resistor whose .noise gives less than this share of 4kTR is taken as silent
+# a resistor whose .noise gives less than this share of 4kTR is taken as silent; the
+# resistor types of the cores, as resistor_noise.sp names them
 THERMAL_SHARE = 0.9
+RESISTORS = ("high", "sil")
 
 
 @dataclass
@@ -232,7 +234,7 @@ def resistor_check(folder, temp):
     boltzmann = 1.380649e-23
     log = (folder / "resistor_noise.log").read_text()
     shares = {}
-    for name in ("ppd", "sil"):
+    for name in RESISTORS:
         match = re.search(rf"^r_{name} = ([-+0-9.eE]+)", log, re.MULTILINE)
         if not match:
             raise ModelError(f"resistor_noise.sp printed no r_{name}")
@@ -278,7 +280,8 @@ def noise_run(runner, nodes):
 def build_model(setting, runner=None):
     runner = Runner(setting) if runner is None else runner
     with ThreadPoolExecutor(max_workers=setting.jobs) as pool:
-        resistors = pool.submit(runner.run, "resistor_noise", "resistor_noise.sp", None, ("noise_ppd.txt", "noise_sil.txt"))
+        resistors = pool.submit(runner.run, "resistor_noise", "resistor_noise.sp", None,
+                                tuple(f"noise_{name}.txt" for name in RESISTORS))
         dc = walked(lambda start: runner.run("core_dc", "core_dc.sp", {"walk_start": start},
                                              ("core_dc.txt", "pair_dc.txt", "core_dc.raw")), "core_dc.sp")
         nodes = initial_conditions(dc / "core_dc.raw", ".nodeset", setting.temp)

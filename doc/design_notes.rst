@@ -72,6 +72,16 @@ Supply shift at fast
 
    The supply term cancels in the ratio only while both rings run at one current. At fast the two cores differ by 10% at 27 C, and the part of the shift that follows from that difference does not shrink with a larger stage load, so it does not come from the part of the stage delay that the current does not set; the starve devices are the likely seat, which no run here has shown yet. A larger load removes the rest. The fix belongs with the corner work: starve devices whose current does not follow their drain voltage (longer or cascoded), or core currents that stay equal at 27 C over the corners.
 
+Supply shift at slow transistors with fast passives
+   The supply row run at the corner crossings (signoff/anotherm_crossings.toml) read 3.235 C at slow transistors with fast passives (ss with res, cap and hbt at bcs, trimmed at 1.08 V) and 0.369 C at fast transistors with slow passives, against at most 2.0 C (``signoff sim supply``, extracted core, 2026-12-27, first PTAT resistor). The cores' current ratio at 27 C followed the passives' corner: the PTAT current goes as 1/R of its rppd (spread 10%), the constant current about as 1/R^1.66 of its rsil (spread 14%), so PTAT over constant read 1.110 at slow (ss, wcs) and 0.874 at ss with bcs (schematic, operating point at 1.08 V). Two rings fed from fixed currents 13% apart at ss with bcs changed their ratio by -1.30% from 1.08 to 1.32 V, and by 0.00% at equal currents (exploratory decks, schematic). At slow transistors and 1.08 V part of the stage delay is not set by the current (about 2.5 ns of a 17.5 ns period at 3 uA, 1.0 ns at 1.32 V, none at fast), so the frequency rises as I^0.85 at 1.08 V and as I^0.95 at 1.32 V, and the ratio of two rings at unequal currents follows the supply.
+
+   1. Rings whose frequency stays proportional to the current at slow, 1.08 V. With the same fixed currents (schematic, exploratory decks) the ratio change read -1.10% with MPI and MNI twice as wide (rings 20% slower), -0.97% with both at L = 0.25 um (33% slower), -1.24% with the stage load doubled, -1.25% with the starve devices 1.5 times wider, -1.29 to -1.38% with the PMOS bias diode 0.8 to 1.25 times as wide, -1.33% without the tap buffer, -1.25% without the junctions of the starve drains, -1.32% with both bias gates held by 100 pF, and -0.78% with the starve devices next to the output (42% slower, and -0.75% at fast). Only rings near 23 MHz, twice as slow, reached -0.38%, which doubles the window. Not taken.
+   2. The PTAT resistor as rppd and rhigh in series, 30, 45 and 60% rhigh at 27 C. rhigh spreads 25% over the passives' corners, and with 60% rhigh the cores' ratio moved 3% between fast and slow passives against 21% before. The resistor's temperature coefficient fell from +170 to about -1300 ppm/K, which bends the PTAT current, and the cores' current ratio alone left 4.6 to 8.0 C after trim at typical against 0.76 C (dc temperature sweeps, schematic). Not taken.
+   3. Taken. The PTAT resistor is rhigh (8.3 um, 18 squares) and rsil (1480 um, 2960 squares) in series, 54% rhigh at 27 C. The two coefficients (-2300 and +3100 ppm/K) add up to about the +170 ppm/K of the rppd, and the two spreads to about 20%, so the PTAT current follows the passives' corner as the constant current does. PTAT over constant at 27 C reads 1.029, 1.024, 1.020, 1.049 and 1.054 at typical, slow, slow with fast passives, fast and fast with slow passives (schematic, operating point). The supply row reads 0.205, 0.219 and 0.061 C at typical, slow and fast, and 0.118 and 0.512 C at slow transistors with fast passives and fast transistors with slow passives (``signoff sim supply``, extracted core, 2026-12-27). The rsil is drawn as 20 segments of 74 um beside two rhigh segments of 4.15 um, and the core grew from 402 by 184 um to 431 by 188 um (81,112 um2). The PTAT current now rises with fast passives as the constant current does, so the PTAT ring at fast, 125 C, 1.08 V runs 89.6 MHz against 78.7 MHz (``signoff sim ring_frequency``).
+
+PTAT resistor over the substrate
+   The first drawn cut of the rhigh and rsil resistor stood on the substrate, and the ripple row read 0.435, 0.384 and 0.317 C at -40, 27 and 125 C against 0.027, 0.069 and 0.086 C before (``signoff sim ripple``, extracted core, 2026-12-27). The 740 um2 of rsil holds its capacitance to its body, so at 156.25 MHz the pair source ns followed the supply late and the weak-inversion pair rectified the difference. The extracted netlist with the resistor bodies on vdd and every capacitor from the chain to vss moved to vdd read 0.019 C at 27 C (edited netlist, not kept). The chain now stands in an n-well on vdd with an n-tap row below it, and an nBuLay block (32/21) over the well keeps the kit's rules from placing an n buried layer there, whose notches between the segments broke NBL.b. The row reads 0.035, 0.0005 and 0.007 C.
+
 Start-up bench on the ring currents
    The start-up bench timed the voltage across each core's resistor, which is the branch current and not the current that reaches the ring, so a core that settled to a wrong value passed. It now reads the input node of each ring and turns it into current through a replica of the ring input (first the 1/2 um diode, now an instance of the ring_bias cell) outside the circuit, swept at the bench temperature. A fresh operating point with en high failed at slow, -40 C, so the bench sweeps temperature down from 130 C to the bench temperature in one DC run and compares the final transient current with that point. On the first circuit the worst figures are 1.31 us (PTAT, slow, -40 C) and 1.01 us (constant, slow, 125 C), against 1.08 and 0.84 us by the old measure (signoff sim of 2026-12-25, schematic).
 
@@ -224,7 +234,7 @@ Layout
 The core is drawn by layout/anotherm_core.tcl (``make layout``) in three rows: the cores and the start-up circuit, then ring5, then ring11. The cores, the start-up circuit and the ring bias are drawn by one generic procedure, each under Metal4 tracks and joined by Metal3 link columns on the left. The ring stage has a procedure of its own, and each ring places one drawn stage N times in one row. Each failure below was met on the way to DRC zero and LVS match.
 
 Generator and rule traps
-   Abutted guard rings merged their tie contacts into contact bars (CntB rules) and broke the pSD rules, so devices sit 0.6 um apart. A device with one gate contact put pSD too close to the gate, so both contacts are kept and the unused one gets a Metal2 pad (M2.d). Narrow devices broke M1.d, M2.d, M1.b and V1.b, so their outer stripes are widened outwards and their gate contacts moved out below 1 um of width. The 1.14 um ring stage capacitor is under the MIM area minimum (MIM.f), so it is drawn 1.15 by 1.14 um. The generator centres a channel on the 5 nm grid, so the 0.375 um devices came out 0.38 um (LVS off by 1.3%); the top 5 nm of diffusion is cut off again. Magic writes rppd without EXTBlock, so each segment gets EXTBlock in its GDS and is read back with ``gds readonly true``.
+   Abutted guard rings merged their tie contacts into contact bars (CntB rules) and broke the pSD rules, so devices sit 0.6 um apart. A device with one gate contact put pSD too close to the gate, so both contacts are kept and the unused one gets a Metal2 pad (M2.d). Narrow devices broke M1.d, M2.d, M1.b and V1.b, so their outer stripes are widened outwards and their gate contacts moved out below 1 um of width. The 1.14 um ring stage capacitor is under the MIM area minimum (MIM.f), so it is drawn 1.15 by 1.14 um. The generator centres a channel on the 5 nm grid, so the 0.375 um devices came out 0.38 um (LVS off by 1.3%); the top 5 nm of diffusion is cut off again. Magic writes rhigh without EXTBlock and nSD, so each rhigh segment gets both in its GDS and is read back with ``gds readonly true``; the nBuLay block over the n-well of the PTAT resistor is a GDS cell read back the same way, because Magic keeps no mask hint in a .mag file.
 
 Script traps
    Generated cells are named after their parameters and Magic read a stale file of the same name, so ``make layout`` deletes build/layout/*.mag first. Tcl integer division made the resistor segments 23 and 70 um long. A repeated gencell call with one instance name carried the previous device's parameters over. Inner nets of the two cores were joined at the level above until only port columns were exported.

@@ -23,7 +23,7 @@ Findings
    * - R2
      - high
      - Trim at 0 and 100 C, read at -40 C. With a near-linear resistor and m = 1.5 no resistor mix nulls the curvature of the ratio, leaving 3.2 C.
-     - All-rsil constant-core resistor, its value and K chosen from a measured temperature sweep. The rppd value of the PTAT core is the second knob.
+     - All-rsil constant-core resistor, its value and K chosen from a measured temperature sweep. The value of the PTAT resistor is the second knob.
      - Later: temperature sweeps of both cores at each corner and the model rows (trim_error, monotonic).
    * - R3
      - high
@@ -68,7 +68,7 @@ Findings
    * - R11
      - low
      - ptat_bias at typical, 27 C. A resistor sized from n UT ln K with the body on vss gives 12% less current than planned.
-     - The rppd length was set from the simulated operating point, with the bulk of the pair on vdd.
+     - The length of the PTAT resistor was set from the simulated operating point, with the bulk of the pair on vdd.
      - Covered now: ``make review`` (ptat_bias operating point at typical, 27 C).
    * - R12
      - low
@@ -144,7 +144,7 @@ The first circuit was read as a designer reads it at a design review: leaf netli
 Review of the drawn core
 ------------------------
 
-The drawn core was read with its extraction in every transistor row, with DC temperature sweeps of both cores at the three corners and both supply ends and single-device operating points of the pair devices at 125 C. Its findings are D1 to D7. D6 and D7 are mended in this tree. D1 to D5 are for the redesign for accuracy and stay open; the model measures D1 to D4 where it can, and the figures below are from the model with parameters from block runs of the extracted core at each corner's own supply (``signoff sim model``, 2026-12-26, nominal devices) unless marked otherwise.
+The drawn core was read with its extraction in every transistor row, with DC temperature sweeps of both cores at the three corners and both supply ends and single-device operating points of the pair devices at 125 C. Its findings are D1 to D7, and D8 came from the corner crossings later. D4, D6, D7 and D8 are mended in this tree. D1 to D3 and D5 are for the redesign for accuracy and stay open; the model measures D1 to D3 where it can, and the figures below are from the model with parameters from block runs of the extracted core at each corner's own supply (``signoff sim model``, 2026-12-26, nominal devices) unless marked otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -173,8 +173,8 @@ The drawn core was read with its extraction in every transistor row, with DC tem
    * - D4
      - medium
      - supply_shift at slow, 27 C reads 1.97 C against 2.0 C.
-     - Open for the redesign (starve devices wider at the same length, core currents equal at 27 C). The model reads the error after trim at both supply ends of typical as 3.07 C at 1.08 V and 3.54 C at 1.32 V.
-     - supply_shift and supply_shift_stretch at every corner (1.97 C at slow, ``signoff sim supply``, 2026-12-25, extracted core; 1.90 C from the dc walk, 2026-12-26).
+     - Mended with D8: the ratio of the core currents at 27 C spans 1.020 to 1.054 over the corners and crossings, against 0.874 to 1.141 before (schematic), and the row reads 0.219 C at slow.
+     - supply_shift and supply_shift_stretch at every corner (``signoff sim supply``, 2026-12-27, extracted core).
    * - D5
      - medium
      - The rings lock to the ripple by 0.73 to 1.44 C at their harmonic crossings (C8); the likely seat is the level buffer drawing its charge through the shared supply at one fixed stage.
@@ -190,3 +190,8 @@ The drawn core was read with its extraction in every transistor row, with DC tem
      - CI's wall time: 49.8 minutes on an idle machine, set by the ripple bench with a 60-minute allowance.
      - Mended. The ripple and supply benches run single whole circuits side by side, each from its dc walk, instead of two copies or four runs in one simulation (doc/design_notes.rst, Ripple bench cost, third cut). A ripple run took 8.0 to 8.2 minutes and 18 minutes of CPU, three side by side, against 37 minutes on an idle machine, so it keeps signoff's default 30 minutes and its 60-minute allowance is gone; a supply run 2.7 to 3.4 minutes. The shift reads 0.027, 0.069 and 0.086 C at -40, 27 and 125 C, and the supply shift 0.033, 1.903 and 1.136 C at typical, slow and fast (signoff sim, 2026-12-26). The model runs on the rings alone, without the cores, which stand still there, which cut a ring point from 73 to 43 s of CPU.
      - Bench times and CI's wall time in the README.
+   * - D8
+     - high
+     - Slow transistors with fast passives: supply shift 3.24 C, the cores 13% apart.
+     - Mended: a PTAT resistor of rhigh and rsil follows the passives as the constant core does.
+     - The anotherm_crossings supply row.

@@ -61,7 +61,8 @@ set size(ring_bias.CC)   {w 5 l 5}
 
 set size(ptat_bias.MP1)   {w 32 l 2 ng 4}
 set size(ptat_bias.MP2)   {w 256 l 2 ng 32}
-set size(ptat_bias.R1)    {w 0.5 l 94}
+set size(ptat_bias.R1)    {w 0.5 l 8.3}
+set size(ptat_bias.R2)    {w 0.5 l 1480}
 set size(ptat_bias.MN1C)  {w 8 l 2 ng 1}
 set size(ptat_bias.MN1)   {w 8 l 8 ng 1}
 set size(ptat_bias.MN2C)  {w 8 l 2 ng 1}
@@ -93,7 +94,8 @@ set size(const_bias.MS2)  {w 0.5 l 1 ng 1}
 
 # resistor segments in series (a serpentine joined on Metal2), with one
 # dummy segment at each end
-set segments(ptat_bias.R1)  4
+set segments(ptat_bias.R1)  2
+set segments(ptat_bias.R2)  20
 set segments(const_bias.R1) 40
 
 # floor plan (um)
@@ -108,6 +110,8 @@ set plan(part_gap)      2.0
 set plan(island_gap)    1.1
 set plan(resistor_gap)  1.0
 set plan(segment_space) 0.9
+set plan(well_tap)      1.0
+set plan(well_margin)   0.6
 set plan(cell_gap)      2.0
 set plan(channel_gap)   1.0
 set layout_dir    [file normalize build/layout]
@@ -200,10 +204,42 @@ proc read_geometry {cell} {
     return $result
 }
 
-# Magic writes an rppd without its EXTBlock (111/0), so the segment is
-# written to GDS, given an EXTBlock 0.18 um around its poly, and read back
-# read-only under a new name, which keeps that layer in every GDS written
-proc with_extblock {geometry} {
+# a cell of rectangles {layer datatype x1 y1 x2 y2} (um), written as GDS and
+# read back read-only, for layers that Magic does not draw
+proc gds_boxes {cell boxes} {
+    global layout_dir
+    set out [binary format SuSuSu 6 0x0002 600]
+    append out [binary format SuSuS12 28 0x0102 {0 0 0 0 0 0 0 0 0 0 0 0}]
+    append out [binary format SuSua4 8 0x0206 MARK]
+    # units: 1e-3 user unit and 1e-9 m, as GDS reals
+    append out [binary format SuSuH16H16 20 0x0305 3E4189374BC6A7EF 3944B82FA09B5A53]
+    append out [binary format SuSuS12 28 0x0502 {0 0 0 0 0 0 0 0 0 0 0 0}]
+    set padded [expr {[string length $cell] % 2 ? "$cell\0" : $cell}]
+    append out [binary format SuSu [expr {4 + [string length $padded]}] 0x0606]$padded
+    foreach item $boxes {
+        lassign $item layer datatype x1 y1 x2 y2
+        set points {}
+        foreach {x y} [list $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1] {
+            lappend points [expr {round($x * 1000)}] [expr {round($y * 1000)}]
+        }
+        append out [binary format SuSu 4 0x0800] [binary format SuSuS 6 0x0D02 $layer] \
+            [binary format SuSuS 6 0x0E02 $datatype] [binary format SuSuI10 44 0x1003 $points] \
+            [binary format SuSu 4 0x1100]
+    }
+    append out [binary format SuSu 4 0x0700] [binary format SuSu 4 0x0400]
+    set file [open $layout_dir/$cell.gds wb]
+    puts -nonewline $file $out
+    close $file
+    gds readonly true
+    gds read $layout_dir/$cell.gds
+    gds readonly false
+    return $cell
+}
+
+# Magic writes an rhigh without its EXTBlock (111/0) and nSD (7/0), so the
+# segment is written to GDS, given both layers 0.18 um around its poly, and
+# read back read-only under a new name, which keeps them in every GDS written
+proc with_rhigh_layers {geometry} {
     global layout_dir
     set cell [dict get $geometry cell]
     load $cell
@@ -240,9 +276,11 @@ proc with_extblock {geometry} {
                 lappend points [expr {round($x * 1e-6 / $unit + $sx * $grow)}] \
                     [expr {round($y * 1e-6 / $unit + $sy * $grow)}]
             }
-            append out [binary format Sucuc 4 8 0] [binary format SucucS 6 13 2 111] \
-                [binary format SucucS 6 14 2 0] [binary format Sucuc 44 16 3] \
-                [binary format I10 $points] [binary format Sucuc 4 17 0]
+            foreach layer {111 7} {
+                append out [binary format Sucuc 4 8 0] [binary format SucucS 6 13 2 $layer] \
+                    [binary format SucucS 6 14 2 0] [binary format Sucuc 44 16 3] \
+                    [binary format I10 $points] [binary format Sucuc 4 17 0]
+            }
         }
         append out $record
         incr position $length
@@ -366,7 +404,7 @@ proc port_pin {cell net x top} {
 # sources leave their stripe on Metal3 (Metal5 for the PMOS stripes, which
 # cross the NMOS ones). Metal3 link columns on the left join a net's tracks
 # and the rails.
-proc block {name nrow prow ports {caps {}} {resistor {}}} {
+proc block {name nrow prow ports {caps {}} {resistors {}}} {
     global pitch via_gap plan pins extent
     load $name
 
@@ -390,7 +428,7 @@ proc block {name nrow prow ports {caps {}} {resistor {}}} {
         }
     }
     foreach cap $caps { lappend channel(middle) {*}[lrange $cap 1 2] }
-    if {$resistor ne ""} { lappend channel(middle) {*}[lrange $resistor 2 4] }
+    foreach resistor $resistors { lappend channel(middle) {*}[lrange $resistor 2 4] }
     foreach side {bottom middle top} { set channel($side) [order [lsort -unique $channel($side)]] }
 
     # link columns: nets in more than one channel, ports and rails
@@ -552,8 +590,9 @@ proc block {name nrow prow ports {caps {}} {resistor {}}} {
     }
 
     # resistor segments standing right of everything, their lower
-    # contacts above the middle channel
-    if {$resistor ne ""} {
+    # contacts above the middle channel, one chain after the other
+    set well {}
+    foreach resistor $resistors {
         lassign $resistor geometry count first_net last_net dummy_net
         set box [dict get $geometry box]
         set labels [dict get $geometry labels]
@@ -563,6 +602,8 @@ proc block {name nrow prow ports {caps {}} {resistor {}}} {
         set upper [expr {$y0 + [lindex [dict get $labels R1] 1]}]
         set lower [expr {$y0 + [lindex [dict get $labels R2] 1]}]
         set x [expr {max($row_end(n), $row_end(p), $x) + $plan(resistor_gap)}]
+        set chain_left $x
+        set dummy_x [list [expr {$x - [lindex $box 0]}]]
         for {set segment -1} {$segment <= $count} {incr segment} {
             set x0 [expr {$x - [lindex $box 0]}]
             box values [grid $x0] [grid $y0] [grid $x0] [grid $y0]
@@ -596,8 +637,49 @@ proc block {name nrow prow ports {caps {}} {resistor {}}} {
             }
             set x [expr {$x + $step}]
         }
+        lappend dummy_x [expr {$x - $step - [lindex $box 0]}]
+        if {$dummy_net eq "vdd"} {
+            lappend well [list $chain_left $base [expr {$x - $plan(segment_space)}] \
+                [expr {$y0 + [lindex $box 3]}] $dummy_x]
+        }
         set block_top [expr {max($block_top, $y0 + [lindex $box 3] + 1.0)}]
         set row_end(n) [expr {max($row_end(n), $x)}]
+    }
+
+    # chains on vdd stand in one n-well, so that their capacitance follows
+    # the supply: over the substrate the long rsil of the PTAT core let the
+    # supply ripple reach the pair source late, which the weak-inversion pair
+    # rectified. An n-tap row below the lower heads joins each end dummy's
+    # column, which runs down to the vdd track.
+    if {$well ne ""} {
+        set left [tcl::mathfunc::min {*}[lmap part $well {lindex $part 0}]]
+        set bottom [tcl::mathfunc::min {*}[lmap part $well {lindex $part 1}]]
+        set right [tcl::mathfunc::max {*}[lmap part $well {lindex $part 2}]]
+        set top [tcl::mathfunc::max {*}[lmap part $well {lindex $part 3}]]
+        set tap_y [expr {$bottom - $plan(well_tap)}]
+        set well_box [list [expr {$left - $plan(well_margin)}] [expr {$tap_y - $plan(well_margin)}] \
+            [expr {$right + $plan(well_margin)}] [expr {$top + $plan(well_margin)}]]
+        rect nwell {*}$well_box
+
+        # a wide n-well gets an n buried layer in the kit's rules, whose
+        # notches between the segments break NBL.b, so the well carries an
+        # nBuLay block (32/21). Magic keeps no mask hint in a .mag file, so
+        # the block is a GDS cell of its own, read back read-only.
+        set marker [gds_boxes ${name}_nbl_block [list [list 32 21 {*}$well_box] [list 31 0 {*}$well_box]]]
+        load $name
+        box values 0 0 0 0
+        getcell $marker child 0 0 parent 0 0
+
+        rect nsubdiff $left [expr {$tap_y - 0.15}] $right [expr {$tap_y + 0.15}]
+        rect nsubdiffcont [expr {$left + 0.07}] [expr {$tap_y - 0.08}] [expr {$right - 0.07}] [expr {$tap_y + 0.08}]
+        rect metal1 $left [expr {$tap_y - 0.15}] $right [expr {$tap_y + 0.15}]
+        foreach part $well {
+            foreach x [lindex $part 4] {
+                via via1 metal1 metal2 $x $tap_y 0
+                pad metal2 $x $tap_y
+                via via2 metal2 metal3 $x $tap_y 0
+            }
+        }
     }
 
     # tracks, from the link column (if any) to the last pin
@@ -1178,9 +1260,9 @@ foreach {name drain gate source} {
 } { lappend prow {*}[split_units startup $name p $drain $gate $source] }
 block startup $nrow $prow {vdd vss en pgp ngp pgc ngc}
 
-foreach {core pair_pattern resistor_type} {
-    ptat_bias {B B B B A B B B B B B B B A B B B B} rppd
-    const_bias {B B A B B} rsil
+foreach {core pair_pattern chains} {
+    ptat_bias {B B B B A B B B B B B B B A B B B B} {{R1 rhigh vdd nr vdd} {R2 rsil nr ns vdd}}
+    const_bias {B B A B B} {{R1 rsil vdd ns vss}}
 } {
     # PMOS pair in common centroid (A the diode device, B the K side)
     set a_count [llength [lsearch -all $pair_pattern A]]
@@ -1204,11 +1286,15 @@ foreach {core pair_pattern resistor_type} {
         MN1C pg nc x  MN2C ng nc x2  MNB nc nc vss  MNPB pc ng vss
     } { lappend nrow {*}[split_units $core $name n $drain $gate $source] }
 
-    set length [expr {double([dict get $size($core.R1) l]) / $segments($core.R1)}]
-    set segment [device $resistor_type w [dict get $size($core.R1) w] l $length guard 0 bar 0]
-    if {$resistor_type eq "rppd"} { set segment [with_extblock $segment] }
-    block $core $nrow $prow {vdd vss en iout pg ng} {} \
-        [list $segment $segments($core.R1) vdd ns vss]
+    set resistors {}
+    foreach chain $chains {
+        lassign $chain resistor type first_net last_net body
+        set length [expr {double([dict get $size($core.$resistor) l]) / $segments($core.$resistor)}]
+        set segment [device $type w [dict get $size($core.$resistor) w] l $length guard 0 bar 0]
+        if {$type eq "rhigh"} { set segment [with_rhigh_layers $segment] }
+        lappend resistors [list $segment $segments($core.$resistor) $first_net $last_net $body]
+    }
+    block $core $nrow $prow {vdd vss en iout pg ng} {} $resistors
 }
 
 stage_cell [mim ring_stage CL]

@@ -99,21 +99,21 @@ def write_resistor_run(folder, ohms, densities):
 
 def test_resistors_with_thermal_noise_pass(tmp_path):
     thermal = np.sqrt(4 * 1.380649e-23 * 300.15 * 4e4)
-    write_resistor_run(tmp_path / "run", {"ppd": 4e4, "sil": 4e4}, {"ppd": thermal * 1.01, "sil": thermal})
+    write_resistor_run(tmp_path / "run", {"high": 4e4, "sil": 4e4}, {"high": thermal * 1.01, "sil": thermal})
     shares = resistor_check(tmp_path / "run", 27.0)
-    assert shares["rppd_thermal_share"] == pytest.approx(1.01)
+    assert shares["rhigh_thermal_share"] == pytest.approx(1.01)
     assert shares["rsil_thermal_share"] == pytest.approx(1.0)
 
 
 def test_a_silent_resistor_fails(tmp_path):
     thermal = np.sqrt(4 * 1.380649e-23 * 300.15 * 4e4)
-    write_resistor_run(tmp_path / "run", {"ppd": 4e4, "sil": 4e4}, {"ppd": thermal, "sil": thermal / 2})
+    write_resistor_run(tmp_path / "run", {"high": 4e4, "sil": 4e4}, {"high": thermal, "sil": thermal / 2})
     with pytest.raises(ModelError, match="rsil_thermal_share"):
         resistor_check(tmp_path / "run", 27.0)
 
 
 def test_a_resistor_run_without_its_value_fails(tmp_path):
-    write_resistor_run(tmp_path / "run", {"ppd": 4e4}, {"ppd": 1e-8, "sil": 1e-8})
+    write_resistor_run(tmp_path / "run", {"high": 4e4}, {"high": 1e-8, "sil": 1e-8})
     with pytest.raises(ModelError, match="r_sil"):
         resistor_check(tmp_path / "run", 27.0)
 

@@ -8,7 +8,9 @@ T {weak-inversion beta multiplier, PMOS pair K = 8, I = n UT ln 8 / R} -400 -560
 T {R sized from the simulated operating point with the body on vss} -400 -520 0 0 0.3 0.3 {}
 T {diode unit, IC near 0.2, L 2u keeps it saturated at 125 C} -120 -470 0 0 0.2 0.2 {}
 T {K = 8 units} 180 -470 0 0 0.2 0.2 {}
-T {rppd, 188 squares} 200 -640 0 0 0.2 0.2 {}
+T {rhigh and rsil in series: the temperature coefficient of rppd, and the corner spread of the constant core} 200 -700 0 0 0.2 0.2 {}
+T {in an n-well on vdd, so that the supply ripple reaches ns in step with vdd} 200 -680 0 0 0.2 0.2 {}
+T {rhigh 18 squares, rsil 2960 squares} 200 -640 0 0 0.2 0.2 {}
 T {cascode, this drain follows vdd} -120 -170 0 0 0.2 0.2 {}
 T {mirror, L 8u for matching} -120 30 0 0 0.2 0.2 {}
 T {copies the cascode drop so both mirror drains match} 180 -170 0 0 0.2 0.2 {}
@@ -39,10 +41,14 @@ C {devices/lab_pin.sym} 220 -430 0 0 {name=l5 lab=ns}
 C {devices/lab_pin.sym} 180 -400 0 0 {name=l6 lab=pg}
 C {devices/lab_pin.sym} 220 -370 0 0 {name=l7 lab=ng}
 C {devices/lab_pin.sym} 220 -400 0 0 {name=l8 lab=vdd}
-C {sg13g2_pr/rppd.sym} 200 -560 0 0 {name=R1 w=0.5u l=94u model=rppd body=vss spiceprefix=X b=0
+C {sg13g2_pr/rhigh.sym} 200 -560 0 0 {name=R1 w=0.5u l=8.3u model=rhigh body=vdd spiceprefix=X b=0
 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
 C {devices/lab_pin.sym} 200 -590 0 0 {name=l9 lab=vdd}
-C {devices/lab_pin.sym} 200 -530 0 0 {name=l10 lab=ns}
+C {devices/lab_pin.sym} 200 -530 0 0 {name=l10 lab=nr}
+C {sg13g2_pr/rsil.sym} 320 -560 0 0 {name=R2 w=0.5u l=1480u model=rsil body=vdd spiceprefix=X b=0
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+C {devices/lab_pin.sym} 320 -590 0 0 {name=l72 lab=nr}
+C {devices/lab_pin.sym} 320 -530 0 0 {name=l73 lab=ns}
 C {sg13g2_pr/sg13_lv_nmos.sym} -100 -100 0 0 {name=MN1C l=2u w=8u ng=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps"
 ad=2.72p as=2.72p pd=16.7u ps=16.7u}

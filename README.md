@@ -65,7 +65,7 @@ Of the review of the first circuit, C1, C3, C4 and C5 are mended; C2, C6, C7 and
 
 | Block | View | Content |
 |---|---|---|
-| ptat_bias | xschem | weak-inversion beta multiplier, PMOS pair K = 8, rppd resistor, cascoded NMOS mirror and output |
+| ptat_bias | xschem | weak-inversion beta multiplier, PMOS pair K = 8, rhigh and rsil resistor in an n-well on vdd, cascoded NMOS mirror and output |
 | const_bias | xschem | the same topology in strong inversion, PMOS pair K = 4, rsil resistor |
 | startup | xschem | one circuit for both cores, drives both gate nodes of a core until a current ratio of 4 is sensed |
 | ring_stage | xschem | current-starved inverter with L = 0.5 um starve devices, enable devices, a tap buffer as the level buffer's input load and a MIM load |
