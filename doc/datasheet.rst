@@ -3,14 +3,14 @@ Anotherm temperature sensor
 
 Anotherm is an on-die temperature sensor for IHP SG13G2 at 1.2 V. Two current-starved ring oscillators share one supply. The PTAT ring is starved by the current of a weak-inversion beta multiplier, and the reference ring by the near-constant current of a strong-inversion beta multiplier. The control logic counts PTAT-ring edges during a window of 2^N reference-ring cycles (N = 11, near 100 us), so the code is the ratio of the two ring frequencies times 2^N. Supply and process move both rings alike and cancel to first order in the ratio. The host trims the code at 0 and 100 C.
 
-The analog part (both bias cores, their start-up circuit and both rings) is drawn in one Magic cell, anotherm_core, of 402 by 184 um. The level buffers into the logic are schematic, and the logic is SystemVerilog.
+The analog part (both bias cores, their start-up circuit and both rings) is drawn in one Magic cell, anotherm_core, of 431 by 188 um. The level buffers into the logic are schematic, and the logic is SystemVerilog.
 
 .. image:: plots/ratio.png
 
 Figures
 -------
 
-Every row is measured from -40 to 125 C at the slow, typical and fast corners, each at its own supply (slow 1.08 V, -40 C; typical 1.2 V, 27 C; fast 1.32 V, 125 C), unless the condition says otherwise. "Extracted core" is the drawn core with its extracted capacitance and the level buffers as schematic. "Model" is the Python model with parameters from block runs of the extracted core at the same corner, sample and supply. "CI of commit X" is the sign-off run of ``make test`` on a fresh clone of that commit (4fe9d10 and 0020d8d, 2026-12-26, with the same circuit and model); "signoff sim" names one bench run, and "make X" the target that wrote a record in doc/results.
+Every row is measured from -40 to 125 C at the slow, typical and fast corners, each at its own supply (slow 1.08 V, -40 C; typical 1.2 V, 27 C; fast 1.32 V, 125 C), unless the condition says otherwise. "Extracted core" is the drawn core with its extracted capacitance and the level buffers as schematic. "Model" is the Python model with parameters from block runs of the extracted core at the same corner, sample and supply. "CI of commit X" is the sign-off run of ``make test`` on a fresh clone of that commit (26946aa, 2026-12-27); "signoff sim" names one bench run, and "make X" the target that wrote a record in doc/results.
 
 .. list-table::
    :header-rows: 1
@@ -35,21 +35,21 @@ Every row is measured from -40 to 125 C at the slow, typical and fast corners, e
      -
    * - Error after two-point trim
      - nominal devices, typical, slow, fast
-     - 3.33, 4.01, 1.49 C, missed at typical and slow
+     - 2.90, 3.98, 1.56 C, missed at slow
      - within 3.0 C (stretch 1.5 C)
-     - CI of commit 4fe9d10, model bench
+     - CI of commit 26946aa, model bench
      - model
    * - Error after two-point trim
-     - nominal devices, other supply end: typical 1.08 V, slow 1.32 V, fast 1.08 V
-     - 3.07, 5.53, 2.16 C, missed at typical and slow
+     - nominal devices, other supply ends: typical 1.08 and 1.32 V, slow 1.32 V, fast 1.08 V
+     - 2.43 and 2.78, 5.64, 1.46 C, missed at slow
      - within 3.0 C
-     - CI of commit 4fe9d10, model bench
+     - CI of commit 26946aa, model bench
      - model
    * - Error after two-point trim
      - five mismatch samples a corner, each trimmed alone: typical, slow, fast
-     - 2.31 to 4.59, 3.84 to 4.42, 1.54 to 3.81 C, missed
+     - 1.88 to 5.32, 3.82 to 4.93, 1.56 to 3.49 C, missed
      - within 3.0 C
-     - CI of commit 0020d8d, model bench (doc/results/mismatch.rst)
+     - CI of commit 26946aa, model bench (doc/results/mismatch.rst)
      - model
    * - Error after two-point trim
      - nominal devices, 14 temperatures: typical, slow, fast
@@ -59,21 +59,27 @@ Every row is measured from -40 to 125 C at the slow, typical and fast corners, e
      - extracted core
    * - Supply shift
      - 1.08 to 1.32 V at 27 C: typical, slow, fast
-     - 0.033, 1.903, 1.136 C
-     - at most 2.0 C (stretch 0.5 C, met at typical only)
-     - signoff sim supply, 2026-12-26
+     - 0.205, 0.219, 0.061 C
+     - at most 2.0 C (stretch 0.5 C)
+     - CI of commit 26946aa, supply bench
+     - extracted core
+   * - Supply shift
+     - 1.08 to 1.32 V at 27 C, trimmed at its own supply: slow transistors with fast passives (1.08 V), fast transistors with slow passives (1.32 V)
+     - 0.118, 0.512 C
+     - at most 2.0 C
+     - signoff sim supply, 2026-12-27
      - extracted core
    * - Reading against supply
      - span of the reading at 27 C over 1.08, 1.14, 1.20, 1.26 and 1.32 V: typical, slow, fast
-     - 0.134, 1.903, 1.136 C
+     - 0.255, 0.226, 0.241 C
      -
      - make supply-sweep (doc/results/supply_sweep.txt)
      - extracted core
    * - Ripple shift
      - 30 mV square at 156.25 MHz, 100 ps edges, through 5 ohm, 2 us window, typical: -40, 27, 125 C
-     - 0.027, 0.069, 0.086 C
+     - 0.035, 0.0005, 0.007 C
      - at most 0.5 C
-     - signoff sim ripple, 2026-12-26
+     - CI of commit 26946aa, ripple bench
      - extracted core
    * - Ring lock to the ripple
      - at the four crossings of a ring harmonic with the ripple, typical
@@ -83,25 +89,25 @@ Every row is measured from -40 to 125 C at the slow, typical and fast corners, e
      - schematic, first stage load
    * - Start-up
      - both bias cores within 1% of their final current after enable, worst: typical, slow, fast
-     - 0.91, 1.22, 1.08 us
+     - 0.95, 1.22, 1.00 us
      - at most 2 us
-     - signoff sim startup
+     - CI of commit 26946aa, startup bench
      - extracted core
    * - Analog power
      - converting, typical, 27 C
-     - 55.0 uW
+     - 55.2 uW
      - at most 100 uW
-     - signoff sim power
+     - CI of commit 26946aa, power bench
      - extracted core
    * - Noise
      - quantization and reference-current noise of one 100 us conversion, from 10 Hz: typical, slow, fast
-     - 0.123, 0.103, 0.152 C rms, missed
+     - 0.120, 0.097, 0.152 C rms, missed at typical and fast
      - at most 0.1 C rms
      - make sweep-model
      - model
    * - Noise
      - as above, from 1 mHz, an estimate from .noise
-     - 0.191, 0.160, 0.238 C rms
+     - 0.185, 0.149, 0.237 C rms
      -
      - make sweep-model
      - model
@@ -113,7 +119,7 @@ Every row is measured from -40 to 125 C at the slow, typical and fast corners, e
      - extracted core
    * - Code range
      - -40 to 125 C: typical, slow, fast
-     - 3153 to 7082, 3565 to 7279, 2703 to 6352
+     - 3136 to 7215, 3241 to 6895, 3121 to 7260
      - 14 bits
      - make sweep-model
      - model
@@ -125,31 +131,31 @@ Every row is measured from -40 to 125 C at the slow, typical and fast corners, e
      - extracted core
    * - Monotonic code
      - least rise between 1 C steps at 1.08 and 1.32 V: typical, slow, fast
-     - 20.9 and 22.3, 21.2 and 22.9, 20.1 and 20.8 LSB
+     - 21.8 and 23.2, 20.6 and 22.0, 22.5 and 23.3 LSB
      - at least 0.5 LSB
-     - CI of commit 4fe9d10, model bench
+     - CI of commit 26946aa, model bench
      - model
    * - Conversion on transistors
      - code against 2^N times the ratio over the same window, N = 4: typical, slow, fast
-     - 0.35, 0.14, 0.37 LSB
+     - 0.25, 0.32, 0.27 LSB
      - within 2 LSB
-     - signoff sim conversion
+     - CI of commit 26946aa, conversion bench
      - extracted core with the logic
    * - Model against transistors
      - ratio at -25, 45 and 100 C, in C at the trimmed slope: typical, slow, fast
-     - 0.058, 0.039, 0.018 C
+     - 0.035, 0.053, 0.036 C
      - within 0.5 C
-     - CI of commit 4fe9d10, agreement bench
+     - CI of commit 26946aa, agreement bench
      - model; extracted core
    * - PTAT ring frequency
      - highest at both supply ends
-     - 78.7 MHz (fast, 125 C, 1.08 V)
+     - 89.6 MHz (fast, 125 C, 1.08 V)
      - at most 100 MHz
-     - signoff sim ring_frequency
+     - CI of commit 26946aa, ring_frequency bench
      - extracted core
    * - Area
      - analog core
-     - 402 by 184 um, 74,147 um2
+     - 431 by 188 um, 81,112 um2
      -
      - layout/anotherm_core.tcl
      - layout
@@ -163,14 +169,14 @@ Every row is measured from -40 to 125 C at the slow, typical and fast corners, e
      - worst slack with a 5% derate, clk at 100 MHz: setup at slow, fast; hold at slow, fast
      - 5.588, 6.425 ns; 0.273, 0.117 ns
      - at least 0
-     - CI of commit 0020d8d, flow bench
+     - CI of commit 26946aa, flow bench
      - routed layout, OpenRCX extraction
 
-The error after trim is set by the curvature of the ratio. The model splits it into the share of the cores' current ratio and the share that the rings add. At typical the cores leave 1.88 C and the rings add 1.61 C (model, CI of commit 4fe9d10). The noise is set by flicker noise of the bias cores. Both are measured misses that the redesign for accuracy addresses (doc/design_review.rst, D1 to D5).
+The error after trim is set by the curvature of the ratio. The model splits it into the share of the cores' current ratio and the share that the rings add. At typical the cores' current ratio alone leaves 1.31 C and the rings' share is 1.59 C (model, make sweep-model). The noise is set by flicker noise of the bias cores. Both are measured misses that the redesign for accuracy addresses (doc/design_review.rst, D1 to D5).
 
 .. image:: plots/trim_error.png
 
-The thin lines are the mismatch samples of the CI run of commit 0020d8d (doc/results/mismatch_errors_*.txt), each trimmed alone. The reading against supply below is from whole circuits on transistors at 27 C, each corner trimmed at its own supply.
+The thin lines are the mismatch samples of the CI run of commit 26946aa (doc/results/mismatch_errors_*.txt), each trimmed alone. The reading against supply below is from whole circuits on transistors at 27 C, each corner trimmed at its own supply.
 
 .. image:: plots/supply.png
 

@@ -77,7 +77,7 @@ Supply shift at slow transistors with fast passives
 
    1. Rings whose frequency stays proportional to the current at slow, 1.08 V. With the same fixed currents (schematic, exploratory decks) the ratio change read -1.10% with MPI and MNI twice as wide (rings 20% slower), -0.97% with both at L = 0.25 um (33% slower), -1.24% with the stage load doubled, -1.25% with the starve devices 1.5 times wider, -1.29 to -1.38% with the PMOS bias diode 0.8 to 1.25 times as wide, -1.33% without the tap buffer, -1.25% without the junctions of the starve drains, -1.32% with both bias gates held by 100 pF, and -0.78% with the starve devices next to the output (42% slower, and -0.75% at fast). Only rings near 23 MHz, twice as slow, reached -0.38%, which doubles the window. Not taken.
    2. The PTAT resistor as rppd and rhigh in series, 30, 45 and 60% rhigh at 27 C. rhigh spreads 25% over the passives' corners, and with 60% rhigh the cores' ratio moved 3% between fast and slow passives against 21% before. The resistor's temperature coefficient fell from +170 to about -1300 ppm/K, which bends the PTAT current, and the cores' current ratio alone left 4.6 to 8.0 C after trim at typical against 0.76 C (dc temperature sweeps, schematic). Not taken.
-   3. Taken. The PTAT resistor is rhigh (8.3 um, 18 squares) and rsil (1480 um, 2960 squares) in series, 54% rhigh at 27 C. The two coefficients (-2300 and +3100 ppm/K) add up to about the +170 ppm/K of the rppd, and the two spreads to about 20%, so the PTAT current follows the passives' corner as the constant current does. PTAT over constant at 27 C reads 1.029, 1.024, 1.020, 1.049 and 1.054 at typical, slow, slow with fast passives, fast and fast with slow passives (schematic, operating point). The supply row reads 0.205, 0.219 and 0.061 C at typical, slow and fast, and 0.118 and 0.512 C at slow transistors with fast passives and fast transistors with slow passives (``signoff sim supply``, extracted core, 2026-12-27). The rsil is drawn as 20 segments of 74 um beside two rhigh segments of 4.15 um, and the core grew from 402 by 184 um to 431 by 188 um (81,112 um2). The PTAT current now rises with fast passives as the constant current does, so the PTAT ring at fast, 125 C, 1.08 V runs 89.6 MHz against 78.7 MHz (``signoff sim ring_frequency``).
+   3. Taken. The PTAT resistor is rhigh (8.3 um, 18 squares) and rsil (1480 um, 2960 squares) in series, 54% rhigh at 27 C. The two coefficients (-2300 and +3100 ppm/K) add up to about the +170 ppm/K of the rppd, and the two spreads to about 20%, so the PTAT current follows the passives' corner as the constant current does. PTAT over constant at 27 C reads 1.029, 1.024, 1.020, 1.049 and 1.054 at typical, slow, slow with fast passives, fast and fast with slow passives (schematic, operating point). The supply row reads 0.205, 0.219 and 0.061 C at typical, slow and fast, and 0.118 and 0.512 C at slow transistors with fast passives and fast transistors with slow passives (``signoff sim supply``, extracted core, 2026-12-27). The rsil is drawn as 20 segments of 74 um beside two rhigh segments of 4.15 um, and the core grew from 402 by 184 um to 431 by 188 um (81,112 um2). The PTAT current now rises with fast passives as the constant current does, so the PTAT ring at fast, 125 C, 1.08 V runs 89.6 MHz against 78.7 MHz (``signoff sim ring_frequency``). The model of the extracted core reads the error after trim as 2.90, 3.98 and 1.56 C at typical, slow and fast with nominal devices, against 3.33, 4.01 and 1.49 C before, and the noise as 0.120, 0.097 and 0.152 C rms against 0.123, 0.103 and 0.152 C rms (``make sweep-model``).
 
 PTAT resistor over the substrate
    The first drawn cut of the rhigh and rsil resistor stood on the substrate, and the ripple row read 0.435, 0.384 and 0.317 C at -40, 27 and 125 C against 0.027, 0.069 and 0.086 C before (``signoff sim ripple``, extracted core, 2026-12-27). The 740 um2 of rsil holds its capacitance to its body, so at 156.25 MHz the pair source ns followed the supply late and the weak-inversion pair rectified the difference. The extracted netlist with the resistor bodies on vdd and every capacitor from the chain to vss moved to vdd read 0.019 C at 27 C (edited netlist, not kept). The chain now stands in an n-well on vdd with an n-tap row below it, and an nBuLay block (32/21) over the well keeps the kit's rules from placing an n buried layer there, whose notches between the segments broke NBL.b. The row reads 0.035, 0.0005 and 0.007 C.

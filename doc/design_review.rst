@@ -144,7 +144,7 @@ The first circuit was read as a designer reads it at a design review: leaf netli
 Review of the drawn core
 ------------------------
 
-The drawn core was read with its extraction in every transistor row, with DC temperature sweeps of both cores at the three corners and both supply ends and single-device operating points of the pair devices at 125 C. Its findings are D1 to D7, and D8 came from the corner crossings later. D4, D6, D7 and D8 are mended in this tree. D1 to D3 and D5 are for the redesign for accuracy and stay open; the model measures D1 to D3 where it can, and the figures below are from the model with parameters from block runs of the extracted core at each corner's own supply (``signoff sim model``, 2026-12-26, nominal devices) unless marked otherwise.
+The drawn core was read with its extraction in every transistor row, with DC temperature sweeps of both cores at the three corners and both supply ends and single-device operating points of the pair devices at 125 C. Its findings are D1 to D7, and D8 came from the corner crossings later. D4, D6, D7 and D8 are mended in this tree. D1 to D3 and D5 are for the redesign for accuracy and stay open; the model measures D1 to D3 where it can, and the figures below are from the model with parameters from block runs of the extracted core at each corner's own supply (``make sweep-model``, 2026-12-27, nominal devices) unless marked otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -158,17 +158,17 @@ The drawn core was read with its extraction in every transistor row, with DC tem
    * - D1
      - high
      - Error after trim at 125 C at every corner. The PTAT pair device MP2 (256 um wide) leaks into its bulk, and in the kit's model this leak scales with width, so the 8:1 pair leaks 8:1 and the loop reads it as a PTAT error.
-     - Open. Both branches should see the same leaking width at the same drain-bulk voltage, and the curvature is then nulled again. Bulk current as a share of its branch at 125 C (model): MP2 of the PTAT core 1.55, 1.41 and 1.65% at typical, slow and fast, MP1 0.055, 0.066 and 0.045%; the constant core's pair 0.12, 0.12 and 0.11% (MP2) and 0.014, 0.016 and 0.011% (MP1). At slow the error after trim reads 4.01 C at 1.08 V and 5.53 C at 1.32 V (model, CI of commit b6fcdcc).
+     - Open. Both branches should see the same leaking width at the same drain-bulk voltage, and the curvature is then nulled again. Bulk current as a share of its branch at 125 C (model): MP2 of the PTAT core 1.52, 1.51 and 1.44% at typical, slow and fast, MP1 0.055, 0.069 and 0.041%; the constant core's pair 0.12, 0.12 and 0.11% (MP2) and 0.014, 0.016 and 0.011% (MP1). At slow the error after trim reads 3.98 C at 1.08 V and 5.64 C at 1.32 V (model, CI of commit 26946aa).
      - The model bench prints each pair device's bulk share (``bulk_share_*``); trim_error rows.
    * - D2
      - high
      - The constant core's mirror MN2 is held below saturation by its cascode at typical and fast, 125 C, so the mirror ratio drifts with temperature and the constant current turns up at the hot end at fast.
-     - Open. An NMOS mirror in moderate to strong inversion with a replica-biased cascode, mended with D1, then the rsil null taken again on the drawn serpentine (C6). The cores' current ratio alone leaves 1.88, 3.05 and 1.21 C after trim at typical, slow and fast (model, ``trim_error_cores_c``).
+     - Open. An NMOS mirror in moderate to strong inversion with a replica-biased cascode, mended with D1, then the rsil null taken again on the drawn serpentine (C6). The cores' current ratio alone leaves 1.31, 3.17 and 2.22 C after trim at typical, slow and fast (model, ``trim_error_cores_c``).
      - trim_error rows; the model's split of the error after trim.
    * - D3
      - medium
      - The rings' own temperature behaviour adds to the error after trim, because the two rings run at different and differently moving currents. The ring table of the older composition stopped below the current of fast, 125 C.
-     - Open for the redesign. The model's ring table spans each run's own core currents with a 2% margin, and a point outside it stops the model. Error after trim 3.33, 4.01 and 1.49 C at typical, slow and fast (worst over -40 to 125 C), of which the cores' current ratio leaves 1.88, 3.05 and 1.21 C and the rings add 1.61, 0.96 and 1.20 C (worst of each part over the range, model).
+     - Open for the redesign. The model's ring table spans each run's own core currents with a 2% margin, and a point outside it stops the model. Error after trim 2.90, 3.98 and 1.56 C at typical, slow and fast (worst over -40 to 125 C), of which the cores' current ratio alone leaves 1.31, 3.17 and 2.22 C and the rings' share is 1.59, 1.00 and 1.44 C (worst of each part over the range, model).
      - The model's split (``trim_error_cores_c``, ``trim_error_rings_c``); trim_error rows.
    * - D4
      - medium

@@ -20,33 +20,34 @@ Anotherm is an on-die temperature sensor for IHP SG13G2 at 1.2 V. A ring oscilla
 
 The datasheet, `doc/datasheet.rst`, gives every figure of the specification with the run that made it, and its plots in `doc/plots/` are made by `make plots` from the records in `doc/results/`. The table below holds the same figures and more.
 
-The rows of `signoff/anotherm.toml` run on the drawn core, extracted by Magic with its capacitance (`layout/anotherm_core.tcl`, 402 by 184 um, 74,147 um2), with the level buffers and the logic as schematic and RTL; signoff marks those runs "schematic" in its tables because the level buffers are. `signoff/anotherm_core.toml` signs off the drawn core alone with DRC, LVS and its start-up row on the extraction. "signoff sim" names a run of one bench on the final circuit of this tree (2026-12-25, runs in build/sim_ext, not kept); "make X" names the target that wrote a record in `doc/results/`, whose header names the circuit it ran on.
+The rows of `signoff/anotherm.toml` run on the drawn core, extracted by Magic with its capacitance (`layout/anotherm_core.tcl`, 431 by 188 um, 81,112 um2), with the level buffers and the logic as schematic and RTL; signoff marks those runs "schematic" in its tables because the level buffers are. `signoff/anotherm_core.toml` signs off the drawn core alone with DRC, LVS and its start-up row on the extraction. "signoff sim" names a run of one bench on the final circuit of this tree (2026-12-25, runs in build/sim_ext, not kept); "make X" names the target that wrote a record in `doc/results/`, whose header names the circuit it ran on.
 
 | Figure | Value | Limit | Run | View |
 |---|---|---|---|---|
-| conversion: code error at typical, slow, fast | 0.35, 0.14, 0.37 LSB | within 2 LSB | signoff sim conversion | extracted core |
-| supply shift, 1.08 to 1.32 V at 27 C: typical, slow, fast | 0.033, 1.903, 1.136 C (slow with 0.10 C of margin) | at most 2 C (stretch 0.5 C, met at typical only) | signoff sim supply (2026-12-26) | extracted core |
-| ripple shift at typical: -40, 27, 125 C | 0.027, 0.069, 0.086 C | at most 0.5 C | signoff sim ripple (2026-12-26) | extracted core |
-| start-up of both cores, worst: typical, slow, fast | 0.91, 1.22, 1.08 us (slow: PTAT at -40 C) | at most 2 us | signoff sim startup | extracted core |
+| conversion: code error at typical, slow, fast | 0.25, 0.32, 0.27 LSB | within 2 LSB | CI of commit 26946aa, conversion bench | extracted core |
+| supply shift, 1.08 to 1.32 V at 27 C: typical, slow, fast | 0.205, 0.219, 0.061 C | at most 2 C (stretch 0.5 C, met at all three) | CI of commit 26946aa, supply bench | extracted core |
+| supply shift at the crossings, each trimmed at its own supply: slow transistors with fast passives (1.08 V), fast transistors with slow passives (1.32 V) | 0.118, 0.512 C | at most 2 C (signoff/anotherm_crossings.toml) | signoff sim supply (2026-12-27) | extracted core |
+| ripple shift at typical: -40, 27, 125 C | 0.035, 0.0005, 0.007 C | at most 0.5 C | CI of commit 26946aa, ripple bench | extracted core |
+| start-up of both cores, worst: typical, slow, fast | 0.95, 1.22, 1.00 us (slow: PTAT at -40 C) | at most 2 us | CI of commit 26946aa, startup bench | extracted core |
 | start-up over five mismatch samples, slowest | 1.33 us (slow, -40 C), 0.76 us (fast, 125 C) | at most 2 us | signoff sim startup --samples 5 (the older doc/results/mismatch.rst, in the history) | schematic, first stage load |
-| PTAT ring frequency, highest of both supply ends | 78.7 MHz (fast, 125 C, 1.08 V) | at most 100 MHz | signoff sim ring_frequency --corner fast | extracted core |
-| ring frequencies at typical, 27 C, 1.08 and 1.32 V: PTAT, reference | 53.1 and 44.5 MHz, 23.4 and 19.6 MHz | (window of 2^11 reference cycles near 100 us: 87 to 104 us) | signoff sim ring_frequency --corner typical | extracted core |
-| analog power, typical, 27 C | 55.0 uW | at most 100 uW | signoff sim power | extracted core |
+| PTAT ring frequency, highest of both supply ends | 89.6 MHz (fast, 125 C, 1.08 V) | at most 100 MHz | CI of commit 26946aa, ring_frequency bench | extracted core |
+| ring frequencies at typical, 27 C, 1.08 and 1.32 V: PTAT, reference | 53.7 and 45.0 MHz, 23.4 and 19.6 MHz | (window of 2^11 reference cycles near 100 us: 87 to 104 us) | CI of commit 26946aa, ring_frequency bench | extracted core |
+| analog power, typical, 27 C | 55.2 uW | at most 100 uW | CI of commit 26946aa, power bench | extracted core |
 | wiring on each ring stage output | 8.1 to 8.6 fF (schematic estimate 7 fF) | | signoff extract, doc/design_notes.rst (Ring wiring load) | extracted core |
-| error after two-point trim at 0 and 100 C, -40 to 125 C, nominal devices: typical, slow, fast | 3.33, 4.01, 1.49 C; the cores' current ratio leaves 1.88, 3.05, 1.21 C and the rings add 1.61, 0.96, 1.20 C | at most 3 C (stretch 1.5 C), missed at typical and slow; at the other supply end 3.07 C (typical, 1.08 V), 5.53 C (slow, 1.32 V), 2.16 C (fast, 1.08 V) | make sweep-model (doc/results/sweep_model_*.txt) | model of the extracted core |
-| error after each mismatch sample's own trim, five samples a corner: typical, slow, fast | 2.31 to 4.59 C, 3.84 to 4.42 C, 1.54 to 3.81 C | at most 3 C, missed | CI of commit 0020d8d, trim_error row (doc/results/mismatch.rst, make mismatch-record) | model of the extracted core |
-| noise of one conversion from 10 Hz: typical, slow, fast | 0.123, 0.103, 0.152 C rms (from 1 mHz, an estimate from .noise: 0.191, 0.160, 0.238) | at most 0.1 C rms, missed | make sweep-model | model of the extracted core |
-| least rise of the code between 1 C steps at 1.08 and 1.32 V: typical, slow, fast | 20.9 and 22.3, 21.2 and 22.9, 20.1 and 20.8 LSB | at least 0.5 LSB | CI of commit 4fe9d10, model bench | model of the extracted core |
-| model against the whole circuit on transistors at -25, 45 and 100 C: typical, slow, fast | 0.058, 0.039, 0.018 C | at most 0.5 C | CI of commit 4fe9d10, agreement bench | model; extracted core |
+| error after two-point trim at 0 and 100 C, -40 to 125 C, nominal devices: typical, slow, fast | 2.90, 3.98, 1.56 C; the cores' current ratio alone leaves 1.31, 3.17, 2.22 C and the rings' share is 1.59, 1.00, 1.44 C | at most 3 C (stretch 1.5 C), missed at slow; at the supply ends 2.43 and 2.78 C (typical, 1.08 and 1.32 V), 5.64 C (slow, 1.32 V), 1.46 C (fast, 1.08 V) (CI of commit 26946aa, model bench) | make sweep-model (doc/results/sweep_model_*.txt) | model of the extracted core |
+| error after each mismatch sample's own trim, five samples a corner: typical, slow, fast | 1.88 to 5.32 C, 3.82 to 4.93 C, 1.56 to 3.49 C | at most 3 C, missed | CI of commit 26946aa, trim_error row (doc/results/mismatch.rst, make mismatch-record) | model of the extracted core |
+| noise of one conversion from 10 Hz: typical, slow, fast | 0.120, 0.097, 0.152 C rms (from 1 mHz, an estimate from .noise: 0.185, 0.149, 0.237) | at most 0.1 C rms, missed at typical and fast | make sweep-model | model of the extracted core |
+| least rise of the code between 1 C steps at 1.08 and 1.32 V: typical, slow, fast | 21.8 and 23.2, 20.6 and 22.0, 22.5 and 23.3 LSB | at least 0.5 LSB | CI of commit 26946aa, model bench | model of the extracted core |
+| model against the whole circuit on transistors at -25, 45 and 100 C: typical, slow, fast | 0.035, 0.053, 0.036 C | at most 0.5 C | CI of commit 26946aa, agreement bench | model; extracted core |
 | error after trim on the whole circuit, each corner at its own supply, 14 temperatures: typical, slow, fast | 3.25, 3.98, 1.51 C (at 125, 125, -40 C) | as above | make sweep | extracted core |
 | code slope at N = 11, least from -40 to 125 C: typical, slow, fast | 21.7, 21.4, 21.1 LSB/C | at least 10 LSB/C (budget of the monotonic row) | make sweep | extracted core |
-| corner crossings (slow and cold with fast passives, fast and hot at 1.08 V, each process with the opposite passives) | every block works, start-up and ring frequency met in all five | rows met | make crossings (doc/results/crossings.rst) | schematic, first stage load |
+| corner crossings (slow and cold with fast passives, fast and hot at 1.08 V, each process with the opposite passives) | every block works, start-up and ring frequency met in all five (start-up 1.23 us at most, PTAT ring 89.6 MHz at most) | rows met | make crossings (doc/results/crossings.rst) | extracted core |
 | ring lock to the ripple at its four crossings, typical | 0.73 to 1.44 C | at most 0.5 C (review C8), missed | make ripple-crossings | schematic, first stage load |
-| headroom of the core devices, lowest: typical, slow, fast | -3.5, -2.8, -4.0 thermal voltages | at least 4 (review C7), missed | make review, ptat_temp | schematic |
+| headroom of the core devices, lowest: typical, slow, fast | -3.45, -2.80, -4.04 thermal voltages | at least 4 (review C7), missed | make review, ptat_temp | schematic |
 | logic bench at N = 11: failed checks, unknown output bits | 0, 0 (220 codes over two runs, and the reset test) | 0, 0 | signoff sim logic (2026-12-26, 30 s), ring frequencies from doc/results/sweep_model_*.txt (make sweep-model) | RTL, ring clocks from the model of the extracted core |
-| worst slack of the routed logic, 5% derate: setup at slow, fast | 5.588, 6.425 ns | at least 0 | CI of commit 0020d8d, flow bench | anotherm_ctrl as routed, OpenRCX extraction |
-| worst slack of the routed logic, 5% derate: hold at slow, fast | 0.273, 0.117 ns | at least 0 | CI of commit 0020d8d, flow bench | anotherm_ctrl as routed, OpenRCX extraction |
-| violations left by the detailed router | 0 | 0 | CI of commit 0020d8d, flow bench | anotherm_ctrl as routed |
+| worst slack of the routed logic, 5% derate: setup at slow, fast | 5.588, 6.425 ns | at least 0 | CI of commit 26946aa, flow bench | anotherm_ctrl as routed, OpenRCX extraction |
+| worst slack of the routed logic, 5% derate: hold at slow, fast | 0.273, 0.117 ns | at least 0 | CI of commit 26946aa, flow bench | anotherm_ctrl as routed, OpenRCX extraction |
+| violations left by the detailed router | 0 | 0 | CI of commit 26946aa, flow bench | anotherm_ctrl as routed |
 | DRC, LVS of anotherm_core | 0 errors, match | 0, match | signoff run signoff/anotherm_core.toml | layout |
 | planted faults: PTAT injectors held off; PTAT mirror at minimum length; ring stage drawn without its load; logic window counter compared with 2^N | caught by startup_ptat; caught by monotonic; caught by LVS; caught by logic_bench (924 failed checks) | caught | CI of commit 0020d8d (the three of signoff/anotherm.toml in 950 s; the logic fault with 924 failed checks in a patched copy by python3 -m anotherm logic, 2026-12-26); the layout fault by signoff/anotherm_core.toml | extracted core; model; layout; RTL |
 | CI, fresh clone, 8 cores | green in 4263 s, 71 min (commit 0020d8d, 2026-12-26, nothing else on the machine): the spec check took 2838 s with only trim_error and noise failing, both pending; its three fault reruns 950 s, all caught; signoff/anotherm_core.toml about 7 minutes, SIGNOFF PASS. 4061 s at commit 4fe9d10 before the logic and flow benches | aim 30 min, limit 120 min; every run at most 30 min | CI | |
@@ -59,7 +60,7 @@ The layout of the core (`make layout-png`):
 
 ![anotherm_core](doc/layout.png)
 
-Of the review of the first circuit, C1, C3, C4 and C5 are mended; C2, C6, C7 and C8 are measured and open. Of the review of the drawn core, D6 and D7 are mended, and D1 to D5 are measured by the model and open for the redesign for accuracy (`doc/design_review.rst`). The trim and noise rows of the model are measured misses. They stand in `signoff/pending` with their figures, and CI prints that list.
+Of the review of the first circuit, C1, C3, C4 and C5 are mended; C2, C6, C7 and C8 are measured and open. Of the review of the drawn core, D4, D6, D7 and D8 are mended, and D1 to D3 and D5 are measured by the model and open for the redesign for accuracy (`doc/design_review.rst`). The trim and noise rows of the model are measured misses. They stand in `signoff/pending` with their figures, and CI prints that list.
 
 ## Blocks
 
@@ -131,7 +132,7 @@ anotherm_ctrl (N = 11) goes through the stock OpenROAD flow on the platform ihp-
 | Clock | Period | Source |
 |---|---|---|
 | clk | 10 ns | host clock, 10 to 100 MHz |
-| clk_ptat | 10 ns | PTAT ring, 78.7 MHz at most on the extracted core and 100 MHz by the specification |
+| clk_ptat | 10 ns | PTAT ring, 89.6 MHz at most on the extracted core and 100 MHz by the specification |
 | clk_ref | 28 ns | reference ring, 27.9 MHz at most on the extracted core (make sweep, fast, -40 C, 1.32 V) |
 
 The three clocks are asynchronous groups. Flags cross through two-flop synchronisers, the ring domains are cleared asynchronously, and clk samples the count bus only after the PTAT domain has stopped counting and its flag has passed a synchroniser. Cell and net delays are derated by 5% early and late. After the flow, `flow/slack.tcl` times `6_final.odb` again with one corner loaded at a time, the SDC and the flow's own OpenRCX extraction. The extraction has a single nominal RC corner, which serves both Liberty corners. The violation count is the number of markers in the detailed router's report, and it must agree with the router's last pass in its log. `python3 -m anotherm flow` reads both and fails on a missing or unreadable report.
