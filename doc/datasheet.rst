@@ -76,7 +76,7 @@ Every row is measured from -40 to 125 C at the slow, typical and fast corners, e
      - make supply-sweep (doc/results/supply_sweep.txt)
      - extracted core
    * - Ripple shift
-     - 30 mV square at 156.25 MHz, 100 ps edges, through 5 ohm, 2 us window, typical: -40, 27, 125 C
+     - 30 mV square at 156.25 MHz, 100 ps edges, through 5 ohm, ratio read over 2 us after the first 1 us under the ripple, typical: -40, 27, 125 C
      - 0.035, 0.0005, 0.007 C
      - at most 0.5 C
      - CI of commit 26946aa, ripple bench
@@ -112,11 +112,17 @@ Every row is measured from -40 to 125 C at the slow, typical and fast corners, e
      - make sweep-model
      - model
    * - Conversion time
-     - start edge to done, 2^11 window and 64 guard cycles of the reference ring
+     - start edge to done, 2^11 window and 64 guard cycles of the reference ring, each corner at its own supply
      - 76 to 119 us
      -
      - make sweep (reference ring 17.8 to 27.9 MHz)
      - extracted core
+   * - Conversion time
+     - as above, over 1.08 to 1.32 V at every corner
+     - 63 to 143 us
+     -
+     - CI of commit 26946aa, model bench at both supply ends (reference ring 14.8 to 33.7 MHz)
+     - model
    * - Code range
      - -40 to 125 C: typical, slow, fast
      - 3136 to 7215, 3241 to 6895, 3121 to 7260
@@ -217,7 +223,7 @@ Pins
 Conversion
 ----------
 
-The host raises en and waits for the bias cores to start, at most 2 us. A rising edge of start in clk starts a conversion. The logic clears done and code, waits for the flags of the previous conversion to leave the synchronisers, and passes a request into the reference-ring domain. That domain acknowledges, lets 64 reference cycles pass as a guard, and then holds the window open for 2^N reference cycles. The PTAT-ring domain counts its own edges while the synchronised window is high. Once both domains report the window closed, the count is loaded into code and done rises. A conversion takes about 2^N + 64 reference cycles plus a few clk and ring cycles, 76 to 119 us over the corners.
+The host raises en and waits for the bias cores to start, at most 2 us. A rising edge of start in clk starts a conversion. The logic clears done and code, waits for the flags of the previous conversion to leave the synchronisers, and passes a request into the reference-ring domain. That domain acknowledges, lets 64 reference cycles pass as a guard, and then holds the window open for 2^N reference cycles. The PTAT-ring domain counts its own edges while the synchronised window is high. Once both domains report the window closed, the count is loaded into code and done rises. A conversion takes about 2^N + 64 reference cycles plus a few clk and ring cycles: 76 to 119 us over the corners at their own supplies, and 63 to 143 us over 1.08 to 1.32 V, from 33.7 MHz of the reference ring at fast, -40 C, 1.08 V to 14.8 MHz at slow, 125 C, 1.32 V (model).
 
 en low during a conversion ends it with code 0 and done high. A watchdog of 65,535 clk cycles (655 us at 100 MHz, 6.6 ms at 10 MHz) ends a conversion whose ring has stopped in the same way.
 

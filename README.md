@@ -27,7 +27,7 @@ The rows of `signoff/anotherm.toml` run on the drawn core, extracted by Magic wi
 | conversion: code error at typical, slow, fast | 0.25, 0.32, 0.27 LSB | within 2 LSB | CI of commit 26946aa, conversion bench | extracted core |
 | supply shift, 1.08 to 1.32 V at 27 C: typical, slow, fast | 0.205, 0.219, 0.061 C | at most 2 C (stretch 0.5 C, met at all three) | CI of commit 26946aa, supply bench | extracted core |
 | supply shift at the crossings, each trimmed at its own supply: slow transistors with fast passives (1.08 V), fast transistors with slow passives (1.32 V) | 0.118, 0.512 C | at most 2 C (signoff/anotherm_crossings.toml) | signoff sim supply (2026-12-27) | extracted core |
-| ripple shift at typical: -40, 27, 125 C | 0.035, 0.0005, 0.007 C | at most 0.5 C | CI of commit 26946aa, ripple bench | extracted core |
+| ripple shift at typical, ratio read over 2 us after the first 1 us under the ripple: -40, 27, 125 C | 0.035, 0.0005, 0.007 C | at most 0.5 C | CI of commit 26946aa, ripple bench | extracted core |
 | start-up of both cores, worst: typical, slow, fast | 0.95, 1.22, 1.00 us (slow: PTAT at -40 C) | at most 2 us | CI of commit 26946aa, startup bench | extracted core |
 | start-up over five mismatch samples, slowest | 1.33 us (slow, -40 C), 0.76 us (fast, 125 C) | at most 2 us | signoff sim startup --samples 5 (the older doc/results/mismatch.rst, in the history) | schematic, first stage load |
 | PTAT ring frequency, highest of both supply ends | 89.6 MHz (fast, 125 C, 1.08 V) | at most 100 MHz | CI of commit 26946aa, ring_frequency bench | extracted core |
@@ -133,7 +133,7 @@ anotherm_ctrl (N = 11) goes through the stock OpenROAD flow on the platform ihp-
 |---|---|---|
 | clk | 10 ns | host clock, 10 to 100 MHz |
 | clk_ptat | 10 ns | PTAT ring, 89.6 MHz at most on the extracted core and 100 MHz by the specification |
-| clk_ref | 28 ns | reference ring, 27.9 MHz at most on the extracted core (make sweep, fast, -40 C, 1.32 V) |
+| clk_ref | 28 ns | reference ring, 27.9 MHz at most at each corner's own supply (make sweep, extracted core, fast, -40 C, 1.32 V) and 33.7 MHz at most over 1.08 to 1.32 V (CI of commit 26946aa, model, fast, -40 C, 1.08 V) |
 
 The three clocks are asynchronous groups. Flags cross through two-flop synchronisers, the ring domains are cleared asynchronously, and clk samples the count bus only after the PTAT domain has stopped counting and its flag has passed a synchroniser. Cell and net delays are derated by 5% early and late. After the flow, `flow/slack.tcl` times `6_final.odb` again with one corner loaded at a time, the SDC and the flow's own OpenRCX extraction. The extraction has a single nominal RC corner, which serves both Liberty corners. The violation count is the number of markers in the detailed router's report, and it must agree with the router's last pass in its log. `python3 -m anotherm flow` reads both and fails on a missing or unreadable report.
 
